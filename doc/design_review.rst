@@ -62,8 +62,8 @@ Findings of the first review
      - The model's equations were used outside their assumptions (eq. 6 misprinted, eq. 9 drops R_B, eq. 7 holds only at an exact match).
      - medium
      - The model derives the CG term afresh, carries R_B, and is checked against noisy ideal netlists at gamma = 1.
-     - The model tests at both scenarios.
-     - no
+     - ``tests/test_model.py`` at both scenarios: the exact form against the noisy ideal netlists in ``tests/cases/``, eq. (9) with R_B open, the error of eq. (9) with R_B, the CG channel share at eq. (7) and at the exact condition, and four planted netlist faults (also ``[[fault]]`` entries in ``signoff/lna.toml``).
+     - yes
    * - 9
      - ``.lib ss`` alone is not sign-off's ss corner with high passives (S11 -11.6 against -10.6 dB at ss_hot).
      - medium

@@ -1,0 +1,77 @@
+"""The lauwin command."""
+
+import argparse
+import sys
+import tempfile
+from pathlib import Path
+
+from lauwin import model, spice
+
+
+def model_rows(s: model.Scenario, g_cg: float, g_cs: float) -> list[tuple[str, float, str]]:
+    point = model.Point(s, g_cg, g_cs)
+    exact = point.nf_db
+    eq9 = model.db10(model.noise_factor_eq9(s))
+    return [
+        ("g_mCG", g_cg * 1e3, "mS"),
+        ("g_mCS", g_cs * 1e3, "mS"),
+        ("g_mCS for cancellation", model.g_cs_cancel(s.r_cg, s.r_cs, s.r_s, s.r_b) * 1e3, "mS"),
+        ("g_mCS by eq. (7)", model.g_cs_eq7(g_cg, s.r_cg, s.r_cs) * 1e3, "mS"),
+        ("Z_in", point.z_in_ohm, "ohm"),
+        ("G", point.gain_db, "dB"),
+        ("G by eq. (8)", model.db20(model.gain_cancelled(s.r_cg, s.r_s)), "dB"),
+        ("NF exact", exact, "dB"),
+        ("NF by eq. (9)", eq9, "dB"),
+        ("eq. (9) less exact", eq9 - exact, "dB"),
+        ("CG channel share of F - 1", point.cg_noise_share, ""),
+    ]
+
+
+NGSPICE_FIGURES = {"Z_in": "zin_ohm", "G": "gain_db", "NF exact": "nf_db", "CG channel share of F - 1": "cg_share"}
+
+
+def run_model(args) -> int:
+    s = model.scenario(args.scenario, args.file)
+    if args.open_rb:
+        s = s.open_rb()
+    g_cg = args.gm_cg * 1e-3 if args.gm_cg else model.g_cg_match(s.r_s, s.r_b)
+    g_cs = args.gm_cs * 1e-3 if args.gm_cs else model.g_cs_cancel(s.r_cg, s.r_cs, s.r_s, s.r_b)
+    simulated = {}
+    if args.netlist:
+        if args.gm_cg or args.gm_cs or args.open_rb:
+            raise model.ModelError("--netlist sets its own values; give no --gm-cg, --gm-cs or --open-rb with it")
+        with tempfile.TemporaryDirectory(prefix="lauwin-model-") as folder:
+            simulated = spice.run(args.netlist, folder, tuple(NGSPICE_FIGURES.values()))
+    r_b = "open" if s.r_b == float("inf") else f"{s.r_b:g}"
+    print(f"scenario {s.name}: R_CG {s.r_cg:g}, R_CS {s.r_cs:g}, R_B {r_b}, R_S {s.r_s:g} ohm, gamma {s.gamma:g}")
+    header = f"{'figure':<28}{'model':>12}" + (f"{'ngspice':>12}" if simulated else "") + "  unit"
+    print(header)
+    for name, value, unit in model_rows(s, g_cg, g_cs):
+        line = f"{name:<28}{value:>12.4f}"
+        if simulated:
+            figure = NGSPICE_FIGURES.get(name)
+            line += f"{simulated[figure]:>12.4f}" if figure else " " * 12
+        print(f"{line}  {unit}".rstrip())
+    return 0
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(prog="lauwin")
+    commands = parser.add_subparsers(dest="command", required=True)
+    first = commands.add_parser("model", help="first-order figures of a scenario")
+    first.add_argument("--scenario", required=True, help="a scenario name, such as start or final")
+    first.add_argument("--file", default=model.SCENARIOS, type=Path, help="scenario file")
+    first.add_argument("--gm-cg", type=float, help="g_mCG in mS (default: the exact match)")
+    first.add_argument("--gm-cs", type=float, help="g_mCS in mS (default: the exact cancellation)")
+    first.add_argument("--open-rb", action="store_true", help="take R_B out")
+    first.add_argument("--netlist", type=Path, help="an ideal netlist to run beside the model")
+    args = parser.parse_args(argv)
+    try:
+        return run_model(args)
+    except (model.ModelError, spice.SpiceError) as error:
+        print(f"lauwin: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
