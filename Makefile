@@ -6,7 +6,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
-.PHONY: setup netlist layout signoff test clean
+.PHONY: setup netlist layout check signoff test clean
 
 setup: $(VENV)/.done
 
@@ -32,6 +32,10 @@ layout: build/gds/lna.gds
 build/gds/lna.gds: designs/lna/lna.param $(wildcard lauwin/layout/*.py) | setup
 	mkdir -p build/gds
 	$(PYTHON) -m lauwin.layout.lna designs/lna/lna.param $@
+
+# signoff's LVS passes a res_high_po head without licon, so the cuts are counted here
+check: layout
+	$(PYTHON) -m lauwin.layout.heads build/gds/lna.gds
 
 signoff: netlist layout
 	signoff run signoff/lna.toml

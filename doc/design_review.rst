@@ -104,3 +104,37 @@ These were found by reading the plan, and each was run where a part exists.
      - Every oscillator row is a stretch row, so a window formed from binding rows alone would shade the whole grid.
      - It holds for the plan. The window is not built yet, so the rule stands in the pending row ``lauwin:xo:window``: a study names the rows that form its window and its score (binding rows by default, all four stretch rows for the oscillator), and an empty set is rejected.
      - The oscillator window, not built yet.
+
+Findings of the review of the layout change
+-------------------------------------------
+
+A later change to the plan added current-density sizing of wires and via stacks, extraction with wire resistance, a stand-in check for resistor heads and signoff's ngspice start-up settings. Its review found the three faults below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 6 26 26 8
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Exists
+   * - 12
+     - One current for every wire of a net cannot be met inside the devices (0.75 mA asked of a 0.26 um drain strap, 17 cuts of a head that holds 5).
+     - medium
+     - Each segment is sized for the largest current it carries over the corners, times 1.5. Inside a device that is a strap's share of the finger current, outside it the branch or supply current. li1 and licon are stated as unrated.
+     - The current-density check of the layout closure. Until then the pending row ``lauwin:layout:current-density`` gives each net's shortfall. Note that an inner strap serves the two fingers beside it, so its share is 2 I / nf.
+     - no
+   * - 13
+     - The 90 C ratings were applied to the 125 C corners.
+     - medium
+     - The datasheet states that electromigration is sized for a 90 C junction and that the 125 C corners are performance corners.
+     - The datasheet's assumptions table (pending row ``lauwin:views:datasheet``).
+     - no
+   * - 14
+     - A worker's ``.spiceinit`` was not signoff's, and ngspice ignores the working folder's file once ``SPICE_USERINIT_DIR`` is set.
+     - low
+     - Every run folder gets signoff's settings, and ``SPICE_USERINIT_DIR`` points at it.
+     - ``tests/test_spice.py`` shows that ``lauwin.spice.run`` writes the settings and that ngspice reads them (10 digits printed). The window engine's comparison of one point with ``signoff sim --schematic`` comes with the engine.
+     - the first yes, the second no

@@ -49,19 +49,37 @@ The gain imbalance is a stretch row that this cut misses. With R_B finite the CS
 Figures after extraction
 ------------------------
 
-From ``signoff run signoff/lna.toml`` at commit 750d2df, on the netlist that Magic extracted from the layout (``spec/values.csv`` of that run).
+Sign-off simulates the netlist that Magic extracts from the layout. The first cut was signed off with capacitance only. It is now extracted with wire resistance as well (``parasitics = "rc"``), because a few ohms in ``x``, in the gate path of ``Mcg`` or in the source of ``Mcs`` add noise that a capacitance-only extraction hides.
 
-=========  ========  ========  =========  ===============  ===============  ========  ========
-Corner     Gain dB   f3db GHz  idd mA     Imbalance dB     Phase error deg  vdd-ibcg  vdd-ibcs
-=========  ========  ========  =========  ===============  ===============  ========  ========
-tt         20.45     3.56      3.48       2.03             5.79             0.574 V   1.060 V
-ss_cold    21.95     3.10      3.22       1.91             6.80             0.371 V   0.902 V
-ss_hot     20.48     2.64      3.20       1.56             8.83             0.391 V   0.973 V
-ff_cold    21.62     4.89      4.00       1.80             2.57             0.774 V   1.185 V
-ff_hot     18.49     4.28      3.95       1.76             4.01             0.779 V   1.232 V
-=========  ========  ========  =========  ===============  ===============  ========  ========
+With capacitance only, from ``signoff run signoff/lna.toml --only lock,drc,lvs,pex,spec`` on the tree of commit 2286eab with the benches' own ``.param vdd`` removed (``spec/values.csv`` of that run). These are the figures of the first cut at commit 750d2df to the printed digits.
 
-Over the 40 mismatch samples at tt the least gain was 20.29 dB. The layout's bounding box is 40,114 um². S11, NF and IIP3 are not measured yet, because their testbenches come with the extractors.
+=======  =======  ========  ======  ============  ===============  ==========  ==========
+Corner   Gain dB  f3db GHz  idd mA  Imbalance dB  Phase error deg  vdd-ibcg V  vdd-ibcs V
+=======  =======  ========  ======  ============  ===============  ==========  ==========
+tt       20.45    3.56      3.48    2.03          5.79             0.574       1.060
+ss_cold  21.95    3.10      3.22    1.91          6.80             0.371       0.902
+ss_hot   20.48    2.64      3.20    1.56          8.83             0.391       0.973
+ff_cold  21.62    4.89      4.00    1.80          2.57             0.774       1.185
+ff_hot   18.49    4.28      3.95    1.76          4.01             0.779       1.232
+=======  =======  ========  ======  ============  ===============  ==========  ==========
+
+The least gain over the 40 mismatch samples at tt was 20.29 dB (sample 21).
+
+With wire resistance, from ``signoff run signoff/lna.toml`` on the same sources with ``parasitics = "rc"``.
+
+=======  =======  ========  ======  ============  ===============  ==========  ==========
+Corner   Gain dB  f3db GHz  idd mA  Imbalance dB  Phase error deg  vdd-ibcg V  vdd-ibcs V
+=======  =======  ========  ======  ============  ===============  ==========  ==========
+tt       18.51    2.38      3.22    1.04          13.26            0.554       1.045
+ss_cold  19.85    2.12      2.99    0.88          14.32            0.352       0.888
+ss_hot   18.68    1.96      3.01    0.69          15.53            0.372       0.959
+ff_cold  19.32    2.79      3.56    0.76          10.85            0.754       1.169
+ff_hot   16.79    2.77      3.63    0.92          11.36            0.759       1.215
+=======  =======  ========  ======  ============  ===============  ==========  ==========
+
+The least gain over the 40 mismatch samples at tt is 18.39 dB (sample 21). The layout's bounding box is 40,114 um². Every binding row that is measured still holds, and so do both headroom rows. The gain row keeps 2.8 dB of margin at ff_hot and f3db keeps 0.46 GHz at ss_hot.
+
+The wire resistance costs about 2 dB of gain and a third of the bandwidth at every corner, and the supply current falls by 8 to 11 %. The gain imbalance improves to 1.04 dB at tt, still just over the 1 dB stretch row, and the phase error grows to 15.5 degrees at ss_hot, past its 10 degree stretch row at every corner. S11, NF and IIP3 are not measured yet, because their testbenches come with the extractors.
 
 Layout
 ------

@@ -17,7 +17,7 @@ SPICEINIT = (
 )
 
 FIGURE = re.compile(r"^\s*([A-Za-z]\w*)\s*=\s*(\S+)\s*$")
-ERROR = re.compile(r"^\s*(error|fatal)\b|\bmeas\w*\b.*\bfailed\b|could not find a valid modelname", re.I)
+ERROR = re.compile(r"^\s*(error|fatal)\b|\bmeas\w*\b.*\bfailed\b|could not find a valid modelname|is not available", re.I)
 
 
 class SpiceError(RuntimeError):

@@ -91,7 +91,7 @@ def head(cell: db.Cell, width: int, near: int, far: int) -> db.DBox:
 
     # The slots start right at the poly_res edge, as the kit's own heads do. Magic derives the
     # head contact from poly and rpm alone, so a head without slots still passes DRC and LVS.
-    # The unit tests count them instead.
+    # lauwin.layout.heads counts them in the built block instead.
     slot_bottom = near if far > near else near - SLOT_LENGTH
     for x in cuts(POLY_OVER_SLOT, width - POLY_OVER_SLOT, SLOT_WIDTH, SLOT_SPACE):
         shape(cell, layers.LICON, um(x, slot_bottom, x + SLOT_WIDTH, slot_bottom + SLOT_LENGTH))

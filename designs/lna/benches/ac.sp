@@ -1,6 +1,5 @@
 LNA small-signal gain, bandwidth and output balance
 .include ../lna.param
-.param vdd = 1.8
 
 Vdd vdd 0 {vdd}
 Ibcg vdd ibcg {i_cg_bias}

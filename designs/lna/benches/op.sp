@@ -1,6 +1,5 @@
 LNA operating point: supply current and bias-pin headroom
 .include ../lna.param
-.param vdd = 1.8
 
 Vdd vdd 0 {vdd}
 Ibcg vdd ibcg {i_cg_bias}
