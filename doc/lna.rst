@@ -81,6 +81,30 @@ The least gain over the 40 mismatch samples at tt is 18.39 dB (sample 21). The l
 
 The wire resistance costs about 2 dB of gain and a third of the bandwidth at every corner, and the supply current falls by 8 to 11 %. The gain imbalance improves to 1.04 dB at tt, still just over the 1 dB stretch row, and the phase error grows to 15.5 degrees at ss_hot, past its 10 degree stretch row at every corner. S11, NF and IIP3 are not measured yet, because their testbenches come with the extractors.
 
+To find where the loss comes from, we copied signoff's tt decks for this run and set the wire resistors of one net at a time to 1 milliohm. These scratch runs were not committed. With every net shorted they give the capacitance-only figures again, so the method is sound.
+
+============  ========  =========  ======  ============  ===============
+Net shorted   Gain dB   f3db GHz   idd mA  Imbalance dB  Phase error deg
+============  ========  =========  ======  ============  ===============
+none          18.51     2.38       3.215   1.04          13.3
+``g``         18.71     2.79       3.215   1.08          6.0
+``x``         19.34     2.58       3.254   0.23          11.5
+``vss``       19.56     2.37       3.435   2.64          12.6
+``ibcg``      18.51     2.48       3.215   1.03          16.9
+``outn``      18.51     2.41       3.234   1.01          12.8
+all           20.45     3.56       3.485   2.03          5.8
+============  ========  =========  ======  ============  ===============
+
+Three nets account for nearly all of it.
+
+The ``Mcs`` current returns to ``vss`` through the single tie of the pair's ring and 22 um of the 0.8 um met3 track. At the operating point the ``Mcs`` sources sit 8.4 mV above the ``Mbs`` sources, so ``Mcs`` runs 0.23 mA below its mirror ratio. Most of the gain lost on ``vss`` is AC, though. About 9.9 ohm from the ``Mcs`` sources to the port degenerates ``Mcs`` at 900 MHz. The ``vss`` label sits halfway along a track that the ``Cb`` drop stretches to 198 um, so about 5 ohm of that lies between the tie and the label.
+
+On ``x``, 9.6 ohm between the ``Cin`` bottom plates and the ``Mcg`` sources sits in series with about 74 ohm looking into the sources, so 0.89 of the drive reaches them and the CG half loses 1 dB. ``Cc`` taps the ``x`` track 150 um away from the ``Cin`` drop (14.3 ohm).
+
+The bandwidth and the phase error are set by the ``Mcs`` gate path. 43 ohm from the ``Cc`` top plate to the 48 gates drives about 0.8 pF of gate and Miller capacitance, a pole near 5 GHz in the CS path alone. A star model of the gate net gives the same figures, so this does not rest on Magic lumping each finger's poly to one terminal.
+
+The layout closure will tie the pair's ring to ``vss`` at several points across ``Mcs``, widen the ``vss`` track, tap ``x`` at both ends of the ``Cin`` strip and feed the ``Mcs`` gate bar with a wider stack. Shorting ``vss`` alone brings the gain imbalance back to 2.6 dB, so ``W_CS`` or ``ibcs`` must be retuned with it.
+
 Layout
 ------
 
