@@ -40,7 +40,7 @@ check: layout
 signoff: netlist layout
 	signoff run signoff/lna.toml
 
-test: setup
+test: setup netlist
 	$(PYTHON) -m pytest -q tests
 
 clean:

@@ -86,3 +86,62 @@ def parse(text: str, figures=(), where: str = "output") -> dict[str, float]:
         if counts[name] > 1:
             raise SpiceError(f"{where}: {name} printed {counts[name]} times")
     return values
+
+
+def corner_header(corner, seed: int = 1, mismatch: bool = False, pdk_root: str | None = None) -> str:
+    """Model header of one corner, built as signoff builds it.
+
+    The kit has no library section for a process corner with high or low passives, so the
+    fet parameters come from the process corner and the resistor and capacitor parameters
+    from the passive corner. A mismatch sample turns MC_MM_SWITCH on and takes its seed.
+    """
+    root = Path(pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
+    if not root.is_dir():
+        raise SpiceError(f"{root}: no sky130A model library")
+    res = {"low": "low", "high": "high", None: "nom"}[corner.res]
+    cap = {"low": "low", "high": "high", None: "nom"}[corner.cap]
+    rescap = f"res_{corner.res}__cap_{corner.cap}" if corner.res else "res_typical__cap_typical"
+    passives = f", res {corner.res}, cap {corner.cap}" if corner.res else ""
+    files = [
+        f"continuous/parameters_fet_{corner.process}.spice",
+        f"continuous/parameters_res_{res}.spice",
+        f"continuous/parameters_cap_{cap}.spice",
+        *(f"continuous/models_{kind}.spice" for kind in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")),
+        f"corners/{corner.process}.spice",
+        f"corners/{corner.process}/specialized_cells.spice",
+        f"rescap/{rescap}.spice",
+        f"rescap/{rescap}__lin.spice",
+    ]
+    lines = [
+        f"* run at {corner.process}, {corner.vdd:g} V, {corner.temp:g} C{passives}",
+        f".param MC_MM_SWITCH={int(mismatch)}",
+        ".param MC_PR_SWITCH=0",
+        ".param corner_factor=1",
+        ".param process_mc_factor=1",
+        ".param mismatch_factor=1",
+    ]
+    for name in files:
+        if not (root / name).is_file():
+            raise SpiceError(f"{root / name}: no such model file")
+        lines.append(f".include {root / name}")
+    lines += [f".option seed={seed}", f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}"]
+    return "\n".join(lines) + "\n"
+
+
+def bench_deck(bench: str | Path, header: str, netlist: str | Path) -> str:
+    """A bench deck under a corner header, with its .include lines made absolute."""
+    bench = Path(bench).resolve()
+    lines = bench.read_text().splitlines()
+    body = []
+    for line in lines[1:]:
+        match = re.match(r"\s*\.include\s+['\"]?([^'\"\s]+)['\"]?\s*$", line, re.I)
+        if match:
+            target = (bench.parent / match[1]).resolve()
+            if not target.is_file():
+                raise SpiceError(f"{bench}: includes {target}, which does not exist")
+            line = f".include {target}"
+        body.append(line)
+    netlist = Path(netlist).resolve()
+    if not netlist.is_file():
+        raise SpiceError(f"{netlist}: no such netlist")
+    return "\n".join([lines[0], header.rstrip(), f".include {netlist}", *body]) + "\n"

@@ -1,6 +1,10 @@
 import os
+import re
 import shutil
 import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
 
 KIT_LIBRARY = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/combined/sky130.lib.spice")
 
@@ -13,3 +17,30 @@ def run_ngspice(folder, title, body):
     run = subprocess.run(["ngspice", "-b", "check.spice"], cwd=folder, capture_output=True, text=True, timeout=120,
                          env=os.environ | {"OMP_NUM_THREADS": "1"})
     return run.stdout + run.stderr
+
+
+def with_params(text, **values):
+    """The deck text with some of its .param values replaced."""
+    for name, value in values.items():
+        text, count = re.subn(rf"(\.param\b.*\b{name} = )('[^']*'|\S+)", rf"\g<1>{value}", text)
+        assert count == 1, f"the deck sets no .param {name}"
+    return text
+
+
+def control_block(bench):
+    """The .control block of a bench deck, so a case circuit runs the bench's own analyses."""
+    text = (ROOT / "designs/lna/benches" / bench).read_text()
+    start, end = text.index(".control"), text.index(".endc")
+    return text[start:end + len(".endc")]
+
+
+def run_case(folder, case, bench, **values):
+    """Run a circuit from tests/cases under a bench's control block; return the run folder."""
+    from lauwin import spice
+
+    text = with_params((ROOT / "tests/cases" / case).read_text(), **values)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / case
+    deck.write_text(text.rstrip() + "\n\n" + control_block(bench) + "\n.end\n")
+    spice.run(deck, folder)
+    return folder

@@ -6,6 +6,7 @@ from pathlib import Path
 
 import pytest
 
+from conftest import with_params
 from lauwin import cli, model, spice
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -20,10 +21,7 @@ DB_TOLERANCE = 0.05
 
 def simulate(netlist: Path, folder: Path, **values) -> dict[str, float]:
     """Run an ideal netlist, with some of its .param values replaced in a copy."""
-    text = netlist.read_text()
-    for name, value in values.items():
-        text, count = re.subn(rf"(\.param\b.*\b{name} = )('[^']*'|\S+)", rf"\g<1>{value}", text)
-        assert count == 1, f"{netlist} sets no .param {name}"
+    text = with_params(netlist.read_text(), **values)
     folder.mkdir(parents=True, exist_ok=True)
     copy = folder / netlist.name
     copy.write_text(text)

@@ -11,12 +11,9 @@ Coutn outn 0 50f
 Xlna in outp outn ibcg ibcs vdd 0 lna
 
 .control
+set wr_singlescale
+set wr_vecnames
 op
-let idd = -i(Vdd) * 1e3
-let cg_room = v(vdd) - v(ibcg)
-let cs_room = v(vdd) - v(ibcs)
-echo "idd_ma = $&idd"
-echo "ibcg_headroom_v = $&cg_room"
-echo "ibcs_headroom_v = $&cs_room"
+wrdata op.data i(vdd) v(vdd) v(ibcg) v(ibcs)
 .endc
 .end
