@@ -21,7 +21,7 @@ Findings of the first review
      - high
      - The bias currents enter at ``ibcg`` and ``ibcs``. Every testbench draws them from ``vdd``, so they count in ``idd_ma``.
      - ``signoff run signoff/lna.toml`` rows ``idd`` and ``nf`` at every corner, and the crossing study at plus and minus 10 % bias.
-     - ``idd`` yes, ``nf`` and the crossing study no
+     - ``idd`` and ``nf`` yes (``nf`` is missed, see ``signoff/pending``), the crossing study no
    * - 2
      - The current-axis window fed ideal currents to the replicas while sign-off ran the block's own bias.
      - high
@@ -33,7 +33,7 @@ Findings of the first review
      - high
      - W_CS lives in ``designs/lna/lna.param``, read by the netlist and the layout. The patch halves ``Mcs`` but not ``Mbs``, with ``build = "make netlist layout"``.
      - The ``[[fault]]`` entry for ``spec:nf``.
-     - no (the ``nf`` bench is not built)
+     - no (the ``nf`` bench exists, but ``nf`` already fails on the clean design, so a fault entry could not turn it from passing to failing)
    * - 4
      - Dropping one cut of a wide ``res_high_po`` head leaves the resistor connected, so LVS passes.
      - medium
@@ -51,13 +51,13 @@ Findings of the first review
      - high
      - The study moves R_CG above R_CS and watches f3db, IIP3, headroom and current.
      - The LNA window study at all five corners, and signoff's ``nf`` row.
-     - no
+     - the ``nf`` row yes (7.45 dB at ss_hot after extraction), the window study no
    * - 7
      - The two-tone bench gave a wrong IIP3 (1025 samples, no maximum step, short settling).
      - high
      - 10 ps maximum step, 400 ns settling, exactly 1024 samples, median floor, two levels with a slope check, a retry at -20 dBm.
-     - The IIP3 extractor tests and one -20 dBm LNA run.
-     - no
+     - ``tests/test_measure_twotone.py`` runs a cubic stand-in behind an RC through the twotone testbench itself and holds the 1024-sample record, the median floor, the slope limits and the move to -25 and -20 dBm. The planted patches ``iip3_factor_two`` and ``iip3_1025_samples`` must be caught (``[[fault]]`` entries). The LNA at tt read 4.29, 4.26 and 4.17 dBm at -30, -25 and -20 dBm on the extracted netlist, with slopes of 3.01 and 3.02 dB/dB.
+     - yes
    * - 8
      - The model's equations were used outside their assumptions (eq. 6 misprinted, eq. 9 drops R_B, eq. 7 holds only at an exact match).
      - medium
@@ -68,8 +68,8 @@ Findings of the first review
      - ``.lib ss`` alone is not sign-off's ss corner with high passives (S11 -11.6 against -10.6 dB at ss_hot).
      - medium
      - Corner headers are built the way signoff builds them. The margin spread comes from mismatch only.
-     - A test of one point per corner against ``signoff sim --corner C --schematic``.
-     - no
+     - ``tests/test_corners.py`` runs the ac testbench on the schematic at each of the five corners under ``lauwin.spice.corner_header`` and compares every figure with ``signoff sim signoff/lna.toml ac --corner C --schematic`` within 0.01 %. The Monte Carlo that takes mismatch only comes with the margin pick.
+     - the corner test yes, the Monte Carlo no
    * - 10
      - Shifted layouts could not be extracted against one schematic.
      - medium

@@ -128,7 +128,7 @@ def test_band_edge_missing_fails(frequency):
 def test_band_density():
     edges = np.logspace(math.log10(0.3e9), 9, 22)
     assert len(data.band(edges, 0.3e9, 1e9, per_decade=40)) == 22
-    with pytest.raises(MeasureError, match="fewer than 41 a decade"):
+    with pytest.raises(MeasureError, match="fewer than 41 points a decade"):
         data.band(edges, 0.3e9, 1e9, per_decade=41)
 
 

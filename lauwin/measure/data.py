@@ -57,8 +57,10 @@ def band(frequency: np.ndarray, low: float, high: float, per_decade: int = 0) ->
             raise MeasureError(f"the sweep has no point at {edge / 1e9:g} GHz, a band edge")
     inside = np.flatnonzero((frequency >= low * (1 - 1e-9)) & (frequency <= high * (1 + 1e-9)))
     if per_decade:
-        needed = per_decade * math.log10(high / low)
-        if len(inside) - 1 < needed - 1e-9:
-            raise MeasureError(f"{len(inside)} points from {low / 1e9:g} to {high / 1e9:g} GHz, "
-                               f"fewer than {per_decade} a decade")
+        # every step is checked, so a sweep that is sparse in one stretch fails too
+        steps = np.diff(np.log10(frequency[inside]))
+        if len(steps) == 0 or steps.max() > (1 + 1e-6) / per_decade:
+            where = frequency[inside][np.argmax(steps)] if len(steps) else low
+            raise MeasureError(f"a step of {steps.max() if len(steps) else math.log10(high / low):.4f} decades "
+                               f"at {where / 1e9:g} GHz, fewer than {per_decade} points a decade")
     return inside
