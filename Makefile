@@ -6,7 +6,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
-.PHONY: setup netlist layout check signoff test clean
+.PHONY: setup netlist layout check window signoff test bench-window clean
 
 setup: $(VENV)/.done
 
@@ -37,11 +37,20 @@ build/gds/lna.gds: designs/lna/lna.param $(wildcard lauwin/layout/*.py) | setup
 check: layout
 	$(PYTHON) -m lauwin.layout.heads build/gds/lna.gds
 
+# full window studies run outside CI; JOBS sets the worker count
+JOBS ?= $(shell nproc)
+window: netlist
+	$(VENV)/bin/lauwin window designs/lna/study.toml -j $(JOBS)
+
 signoff: netlist layout
 	signoff run signoff/lna.toml
 
 test: setup netlist
 	$(PYTHON) -m pytest -q tests
+
+# the batch runner against one fresh ngspice process a point, printed and never asserted
+bench-window: setup netlist
+	$(PYTHON) -m lauwin.bench_window
 
 clean:
 	rm -rf build

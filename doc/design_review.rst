@@ -26,8 +26,8 @@ Findings of the first review
      - The current-axis window fed ideal currents to the replicas while sign-off ran the block's own bias.
      - high
      - Both axis modes sweep the same block and testbenches, the current axes through ``ibcs`` and ``ibcg``.
-     - A test that one grid point gives the same figures in W mode, I mode and ``signoff sim``.
-     - no
+     - ``tests/test_window.py`` runs one point through the window engine with width axes and with current axes and compares ``idd_ma`` and ``nf_db`` with ``signoff sim signoff/lna.toml BENCH --corner ff_cold --schematic``.
+     - yes
    * - 3
      - The W_CS-halved fault touched the schematic only, so only LVS could fail.
      - high
@@ -80,8 +80,8 @@ Findings of the first review
      - At ss_hot with 450 ohm loads ``Mcs`` sat at the edge of triode while every row read as a number.
      - medium
      - A study may add design rows, first V_DS - V_DSAT of ``Mcg`` and ``Mcs`` of at least 100 mV, drawn dashed.
-     - The window study's report.
-     - no
+     - ``designs/lna/study.toml`` draws V_DS - V_DSAT of ``Mcg`` and ``Mcs`` (testbench ``saturation.sp``, at least 100 mV) as dashed design rows, and ``tests/test_saturation.py`` checks the figures against the node voltages. ``tests/test_window.py`` shows that a design row never changes the window.
+     - yes
 
 Cases of the second review
 --------------------------

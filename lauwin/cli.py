@@ -5,7 +5,7 @@ import sys
 import tempfile
 from pathlib import Path
 
-from lauwin import model, spice
+from lauwin import model, spice, study, window
 
 
 def model_rows(s: model.Scenario, g_cg: float, g_cs: float) -> list[tuple[str, float, str]]:
@@ -55,6 +55,36 @@ def run_model(args) -> int:
     return 0
 
 
+def parse_vary(text: str) -> tuple[str, list[float]]:
+    name, equals, values = text.partition("=")
+    if not equals or not name.strip() or not values.strip():
+        raise study.StudyError(f"--vary {text!r} is not NAME=V1,V2,...")
+    name = name.strip()
+    return name, [study.number(value.strip(), f"--vary {name}") for value in values.split(",")]
+
+
+def run_window(args) -> int:
+    if args.jobs is not None and args.jobs < 1:
+        raise study.StudyError(f"-j {args.jobs}: at least one job")
+    plan = study.read(args.study)
+    progress = window.Progress()
+    if args.vary:
+        name, values = parse_vary(args.vary)
+        table, windows = window.vary(plan, name, values, jobs=args.jobs, folder=args.out, progress=progress)
+        print(table, end="")
+        failed = sum(len(result.failures) for result in windows)
+    else:
+        result = window.run(plan, jobs=args.jobs, folder=args.out, progress=progress)
+        print(window.write(result, args.out), end="")
+        failed = len(result.failures)
+    print(f"plots, CSV and report in {args.out}")
+    if failed:
+        runs = "run" if failed == 1 else "runs"
+        print(f"lauwin: {failed} {runs} failed; the report lists them with their logs", file=sys.stderr)
+        return 1
+    return 0
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="lauwin")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -65,10 +95,18 @@ def main(argv=None) -> int:
     first.add_argument("--gm-cs", type=float, help="g_mCS in mS (default: the exact cancellation)")
     first.add_argument("--open-rb", action="store_true", help="take R_B out")
     first.add_argument("--netlist", type=Path, help="an ideal netlist to run beside the model")
+    second = commands.add_parser("window", help="the design window of a study")
+    second.add_argument("study", type=Path, help="study file, such as designs/lna/study.toml")
+    second.add_argument("-j", dest="jobs", type=int, help="ngspice processes at once (default: the number of cores)")
+    second.add_argument("--out", type=Path, default=Path("build/window"), help="output folder")
+    second.add_argument("--vary", metavar="NAME=V1,V2,...",
+                        help="run once per value of a scenario variable (a parameter, or R_CG, R_CS, R_B in ohms)")
     args = parser.parse_args(argv)
     try:
+        if args.command == "window":
+            return run_window(args)
         return run_model(args)
-    except (model.ModelError, spice.SpiceError) as error:
+    except (model.ModelError, spice.SpiceError, study.StudyError, window.WindowError) as error:
         print(f"lauwin: {error}", file=sys.stderr)
         return 1
 

@@ -1,0 +1,56 @@
+Window sweep speed
+==================
+
+A window study runs each bench at each corner over a grid of hundreds of points, so the cost of one point decides whether a full window is affordable. ``lauwin.spice.sweep`` keeps an ngspice process alive over many points. Each worker is one ngspice process with one thread in its own folder (``worker1``, ``worker2`` and so on under the sweep's folder), with signoff's start-up settings in a ``.spiceinit`` there and ``SPICE_USERINIT_DIR`` pointing at it. It loads the corner header, the netlist and the bench once and then walks its share of the points. For each point it sets the parameters with ``alterparam``, rebuilds the circuit with ``reset``, runs the bench's own control lines inside the point's folder and then destroys every plot. The last step matters because ngspice numbers new plots on from those left over, so without it the noise bench's ``setplot noise1`` would read the first point's noise at every point.
+
+Setting parameters
+------------------
+
+ngspice keeps the deck as it was read, ``alterparam`` edits one ``.param`` in that copy and ``reset`` evaluates the edited deck again. The runner sets each name in every scope that defines it.
+
+===================  =========================================  ==================================
+Parameter            Defined in                                 Set with
+===================  =========================================  ==================================
+sizes (``nf_cs``)    ``.param`` lines of ``.subckt lna``        ``alterparam lna nf_cs = 40``
+bias currents        ``lna.param``, included by the bench       ``alterparam i_cs_bias = 0.0002``
+bench parameters     the bench's own ``.param`` lines           ``alterparam pin_dbm = -20``
+===================  =========================================  ==================================
+
+Because the benches include ``lna.param`` at the top level, the sizes are defined there too, and the subcircuit's own copies shadow them. The bias currents likewise have unused copies in the subcircuit. Setting both copies of a name costs nothing and leaves no doubt about which one the circuit reads. The twotone bench's own ``alterparam pin_dbm`` and ``reset`` keep the sizes set before them, since all of them edit the same stored deck.
+
+A name that no deck defines is refused before anything runs, because ngspice only prints an error for it and simulates the old value. A parameter that the netlist uses as a multiplier (``m=nf_cs``) must be a whole number, and ``tests/cases/sweep_fingers.sp`` reads the multiplier of ``Mcs`` and ``Mcg`` back from the kit device to show that each point gets its own. Every point must set the same names, because a name left out would keep the previous point's value.
+
+Points, logs and resume
+-----------------------
+
+Each distinct point gets a folder ``points/KEY`` that holds the bench's data files, ``point.log`` and ``done.json``. The worker echoes ``@@lauwin begin KEY`` and ``@@lauwin end KEY`` around each point, and ``point.log`` is the worker's log between the two marks, so errors and printed figures belong to the right point. The key is a hash of the netlist, the bench, the files the bench includes, the corner header, the seed, the start-up settings and the point's values. A later call with the same inputs finds ``done.json`` and runs only the points without one, while a change to any input changes every key and runs everything again. Figures are read from the stored files on every call, so a fixed extractor needs no new simulation. Outcome's ``log`` is the point's own log, which later runs of the same folder do not overwrite.
+
+===========================================  ===========================================  ==================
+Event                                        Outcome                                      Kept for resume
+===========================================  ===========================================  ==================
+ngspice prints an error within a point       failed, first error line and log path        yes
+the extractor raises or gives NaN            failed                                       read again
+a study bench prints no figure, or one twice failed                                       read again
+the worker process dies                      the point failed, the rest "not run"         no
+no point finishes within 300 s               the worker is killed, as above               no
+the deck does not load                       every point of the worker failed             no
+===========================================  ===========================================  ==================
+
+Note that a point whose netlist no longer parses leaves ngspice without a circuit. With ``nf_cs = 0`` the kit device gets a NaN ``delvto``, ngspice drops the circuit, ignores the next ``alterparam`` and brings the same broken deck back at the next ``reset``, so every later point would fail too. The runner therefore ends a walk after any point with an error and starts a new process for the points left, at the cost of one model load for each failed point. A point that only fails to converge would not need this, but we do not rely on telling the two apart.
+
+Speed
+-----
+
+``make bench-window`` runs a 5 by 5 grid (``nf_cs`` of 32 to 64 in steps of 8, ``nf_cg`` of 8 to 24 in steps of 4) at tt on the op, ac and noise benches. It runs the grid once through ``sweep`` with one worker and once with a fresh ngspice process for every point and bench, with the values written into copies of the netlist and ``lna.param`` (``lauwin.bench_window.fresh``). Both ways use the same extractors, and the target fails if any figure differs by more than 1e-6 relative. The result below was taken on a machine where ``nproc`` prints 8, on Wed Dec 23 07:03:27 UTC 2026, with other jobs sharing the machine (load average about 2).
+
+::
+
+    $ make bench-window
+    window speed at tt: 5 x 5 grid of (nf_cs, nf_cg), benches op, ac, noise, 75 runs, one worker
+    sweep      3.94 s    52.5 ms a run
+    fresh     23.70 s   316.1 ms a run
+    ratio       6.0
+
+The batch runner is 6 times faster here, well short of the 20 we aimed for (an earlier run the same morning gave 5.7). On this machine a fresh process costs about 0.3 s a run, not the 3.4 s we had expected. Of that, about 0.17 s goes into reading the model header and most of the rest into building the circuit. A ``reset`` costs 35 to 40 ms because ngspice evaluates the whole deck again, and nearly all of it goes into expanding the kit subcircuits of the block's twelve devices (the same header with a single resistor resets in about 4 ms). The analyses themselves take a few milliseconds. The ratio therefore cannot pass about 8 however large the grid, unless the cost of ``reset`` comes down. The benchmark is not a test, and no test checks a time.
+
+The same comparison on two points at ss_hot, with ``rcg_l`` swept as well, gave identical figures on the sparam and twotone benches.

@@ -1,0 +1,101 @@
+"""A second path to the LNA's figures, for the window's acceptance test.
+
+Each figure comes from a plain deck with its own analyses and meas lines, written here from
+the kit's files, a copy of the schematic netlist with the point's sizes typed in, and the
+bench circuit. Nothing here goes through lauwin.spice's runner or lauwin.measure.
+"""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
+
+CIRCUIT = """Vdd vdd 0 {vdd}
+Ibcg vdd ibcg {i_cg_bias}
+Ibcs vdd ibcs {i_cs_bias}
+Vsrc src 0 dc 0 ac 1
+Rsrc src sense 50
+Vsense sense in 0
+Coutp outp 0 50f
+Coutn outn 0 50f
+Xlna in outp outn ibcg ibcs vdd 0 lna
+"""
+
+# one control block a figure, each ending in 'NAME = value'
+CONTROL = {
+    "idd_ma": """op
+let idd = -i(vdd) * 1000
+echo "idd_ma = $&idd"
+""",
+    "gain_db": """ac lin 1 900meg 900meg
+let gain = db((v(outp) - v(outn)) / v(in))
+echo "gain_db = $&gain"
+""",
+    "f3db_ghz": """ac dec 400 10meg 20g
+let gain = db((v(outp) - v(outn)) / v(in))
+meas ac peak max gain from=300meg to=1g
+meas ac fpeak max_at gain from=300meg to=1g
+let drop = peak - 3
+meas ac cut when gain=drop fall=1 from=$&fpeak
+let ghz = cut / 1e9
+echo "f3db_ghz = $&ghz"
+""",
+    "s11_db": """ac lin 141 300meg 1g
+let zin = v(in) / i(vsense)
+let s11 = db((zin - 50) / (zin + 50))
+meas ac worst max s11
+echo "s11_db = $&worst"
+""",
+    "nf_db": """noise v(outp, outn) vsrc lin 1 900meg 900meg 1
+setplot noise1
+let ratio = onoise_spectrum^2 / onoise_rsrc^2
+let nf = 10 * log10(1 + (ratio - 1) * (TEMPERATURE + 273.15) / 290)
+echo "nf_db = $&nf"
+""",
+}
+
+
+def header(corner) -> str:
+    res = corner.res or "nom"
+    cap = corner.cap or "nom"
+    rescap = f"res_{corner.res}__cap_{corner.cap}" if corner.res else "res_typical__cap_typical"
+    files = [f"continuous/parameters_fet_{corner.process}.spice", f"continuous/parameters_res_{res}.spice",
+             f"continuous/parameters_cap_{cap}.spice"]
+    files += [f"continuous/models_{kind}.spice" for kind in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
+    files += [f"corners/{corner.process}.spice", f"corners/{corner.process}/specialized_cells.spice",
+              f"rescap/{rescap}.spice", f"rescap/{rescap}__lin.spice"]
+    lines = [".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
+             ".param process_mc_factor=1", ".param mismatch_factor=1"]
+    lines += [f".include {KIT / name}" for name in files]
+    lines += [f".temp {corner.temp}", f".param vdd={corner.vdd}"]
+    return "\n".join(lines)
+
+
+def typed_in(text: str, values: dict[str, float]) -> str:
+    for name, value in values.items():
+        text, count = re.subn(rf"^(\.param {name} = )\S+$", rf"\g<1>{value:.10g}", text, flags=re.M)
+        assert count == 1, f"no '.param {name}' line to type {value} into"
+    return text
+
+
+def figure(name: str, corner, values: dict[str, float], folder: Path) -> float:
+    """One figure of the LNA at one corner and point, from a deck of its own."""
+    folder.mkdir(parents=True, exist_ok=True)
+    sizes = {key: value for key, value in values.items() if not key.startswith("i_")}
+    biases = {key: value for key, value in values.items() if key.startswith("i_")}
+    netlist = typed_in((ROOT / "build/netlist/lna.spice").read_text(), sizes)
+    params = typed_in((ROOT / "designs/lna/lna.param").read_text(), biases)
+    control = CONTROL[name].replace("TEMPERATURE", f"{corner.temp}")
+    deck = "\n".join([f"Plain deck for {name}", header(corner), params, netlist, CIRCUIT,
+                      ".control", control, ".endc", ".end", ""])
+    (folder / "deck.sp").write_text(deck)
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=300,
+                          env=os.environ | {"SPICE_USERINIT_DIR": str(folder), "OMP_NUM_THREADS": "1"})
+    (folder / "deck.log").write_text(done.stdout + done.stderr)
+    found = re.findall(rf"^{name} = (\S+)$", done.stdout, re.M)
+    assert done.returncode == 0 and len(found) == 1, f"{folder / 'deck.log'}: no single {name}"
+    return float(found[0])

@@ -1,0 +1,477 @@
+import csv
+import io
+import math
+import re
+import shutil
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from lauwin import cli, spice, study, window
+from lauwin.layout.poly_resistor import res_high_po_length
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests/cases"
+U, V = np.meshgrid(np.arange(10, 51), np.arange(4, 25), indexing="ij")
+
+
+@dataclass
+class Outcome:
+    values: dict
+    corner: str
+    bench: str
+    figures: dict | None
+    error: str | None
+    log: Path
+
+
+def ac(u, v, corner, point):
+    return {"a": u - 12.0 - 2 * point["cc_n"], "b": float(u + v)}
+
+
+def noise(u, v, corner, point):
+    return {"r": (1.25 if corner == "far" else 1.0) * math.hypot(u - 30, v - 14)}
+
+
+class Fake:
+    """Stands in for spice.sweep with analytic fields in u = nf_cs and v = nf_cg."""
+
+    def __init__(self, fields=None, failing=(), broken=None):
+        self.fields = {"ac": ac, "noise": noise} | (fields or {})
+        self.failing = set(failing)
+        self.broken = broken
+        self.calls = []
+
+    def __call__(self, netlist, bench, corner, points, folder, jobs=None, seed=1, progress=None):
+        bench = Path(bench).stem
+        self.calls.append((bench, corner.name, [dict(point) for point in points]))
+        log = Path(folder) / "worker1.log"
+        outcomes = []
+        for done, point in enumerate(points, 1):
+            u, v = point["nf_cs"], point["nf_cg"]
+            if (bench, corner.name, u, v) in self.failing:
+                outcome = Outcome(dict(point), corner.name, bench, None, f"no convergence, see {log}", log)
+            else:
+                figures = self.fields[bench](u, v, corner.name, point)
+                outcome = Outcome(dict(point), corner.name, bench, figures, None, log)
+            outcomes.append(outcome)
+            if progress:
+                progress(done, len(points))
+        return self.broken(outcomes) if self.broken else outcomes
+
+
+def edited(tmp_path, old="", new=""):
+    """A copy of the field study with one edit, its relative paths made absolute."""
+    text = (CASES / "study_field.toml").read_text()
+    if old:
+        assert re.search(old, text, re.M), f"the field study has no {old!r}"
+        text = re.sub(old, new, text, count=1, flags=re.M)
+    text = re.sub(r'^(limits|schematic|netlist) = "(?!/)', rf'\1 = "{CASES}/', text, flags=re.M)
+    path = tmp_path / "study.toml"
+    path.write_text(text)
+    return path
+
+
+def with_rows(tmp_path, rows, corners=None):
+    extra = f"\nrows = {rows!r}".replace("'", '"')
+    if corners:
+        extra += f"\ncorners = {corners!r}".replace("'", '"')
+    return study.read(edited(tmp_path, r'^benches = .*$', f'benches = ["ac", "noise"]{extra}'))
+
+
+def near_mask(stretch=1.0):
+    return (U >= 20) & (U + V >= 30) & (U + V <= 50) & (stretch * np.hypot(U - 30, V - 14) <= 8)
+
+
+@pytest.fixture
+def field(tmp_path):
+    return window.run(study.read(CASES / "study_field.toml"), Fake(), folder=tmp_path)
+
+
+# masks and the intersection
+
+def test_row_masks_are_the_analytic_ones(field):
+    near, far = 0, 1
+    assert np.array_equal(field.mask("line_a")[near], U >= 20)
+    assert np.array_equal(field.mask("band")[far], (U + V >= 30) & (U + V <= 50))
+    assert np.array_equal(field.mask("circle")[near], np.hypot(U - 30, V - 14) <= 8)
+    assert np.array_equal(field.mask("circle")[far], 1.25 * np.hypot(U - 30, V - 14) <= 8)
+    assert np.array_equal(field.distances["band"][near], np.minimum(U + V - 30, 50 - U - V))
+
+
+def test_intersection_over_two_corners(field):
+    assert np.array_equal(field.feasible[0], near_mask())
+    assert np.array_equal(field.feasible[1], near_mask(1.25))
+    assert field.feasible[1].sum() < field.feasible[0].sum()
+    assert np.array_equal(field.window, near_mask() & near_mask(1.25))
+    assert field.points == int((near_mask() & near_mask(1.25)).sum())
+    assert field.area == field.points * 25
+
+
+def test_design_rows_stay_out_of_the_window(field):
+    # halo (r <= 6) is tighter than circle, so mixing it in would shrink the window
+    assert np.array_equal(field.mask("halo")[0], np.hypot(U - 30, V - 14) <= 6)
+    assert np.array_equal(field.window, near_mask() & near_mask(1.25))
+
+
+def test_every_measured_row_gets_a_distance(field):
+    assert list(field.rows) == ["line_a", "band", "circle", "circle_mismatch", "low", "circle_stretch", "halo"]
+    assert np.array_equal(field.mask("circle_stretch")[0], np.hypot(U - 30, V - 14) <= 4)
+
+
+def test_isolines_lie_on_the_limits(field):
+    line = np.concatenate(field.isolines("line_a", 0))
+    assert np.allclose(line[:, 0], 100.0)
+    assert line[:, 1].min() == pytest.approx(20.0) and line[:, 1].max() == pytest.approx(120.0)
+    for corner, radius in ((0, 40.0), (1, 32.0)):
+        ring = np.concatenate(field.isolines("circle", corner))
+        assert np.allclose(np.hypot(ring[:, 0] - 150, ring[:, 1] - 70), radius, atol=0.5)
+    # across the corners the far corner's tighter circle is the one drawn
+    ring = np.concatenate(field.isolines("circle"))
+    assert np.allclose(np.hypot(ring[:, 0] - 150, ring[:, 1] - 70), 32.0, atol=0.5)
+
+
+def test_a_row_that_never_crosses_has_no_isoline(tmp_path):
+    plan = with_rows(tmp_path, ["line_a"])
+    result = window.run(plan, Fake({"ac": lambda u, v, corner, point: {"a": 1.0, "b": 40.0}}), folder=tmp_path)
+    assert result.isolines("line_a", 0) == []
+    assert result.window.all()
+    assert result.tightest(0) is None
+    assert re.search(r"^tightest\s+-\s+-$", window.report(result), re.M)
+
+
+@pytest.mark.parametrize("row, figure, value, holds", [
+    ("line_a", "a", -0.001, False),
+    ("line_a", "a", 0.0, True),
+    ("line_a", "a", 0.001, True),
+    ("band", "b", 29.999, False),
+    ("band", "b", 30.001, True),
+    ("band", "b", 49.999, True),
+    ("band", "b", 50.001, False),
+])
+def test_just_past_each_limit(tmp_path, row, figure, value, holds):
+    def fields(u, v, corner, point):
+        figures = {"a": 1.0, "b": 40.0}
+        if (u, v) == (25, 10):
+            figures[figure] = value
+        return figures
+
+    result = window.run(with_rows(tmp_path, [row]), Fake({"ac": fields}), folder=tmp_path)
+    assert result.window[15, 6] == holds
+    assert result.window.sum() == 41 * 21 - (not holds)
+
+
+# worst, least and greatest, each in both orders
+
+@pytest.mark.parametrize("rows", [["line_a", "band", "circle"], ["circle", "band", "line_a"]])
+@pytest.mark.parametrize("corners", [["near", "far"], ["far", "near"]])
+def test_worst_row_margin_in_both_orders(tmp_path, rows, corners):
+    result = window.run(with_rows(tmp_path, rows, corners), Fake(), folder=tmp_path)
+    least = np.minimum.reduce([U - 20.0, U + V - 30.0, 50.0 - U - V, 8 - 1.25 * np.hypot(U - 30, V - 14)])
+    value, row, corner, best = result.margin()
+    assert value == pytest.approx(least.max())
+    assert (row, corner) == ("circle", "far")
+    assert least[best] == least.max()
+
+
+@pytest.mark.parametrize("rows", [["line_a", "low"], ["low", "line_a"]])
+def test_empty_window_gives_shares(tmp_path, rows):
+    result = window.run(with_rows(tmp_path, rows), Fake(), folder=tmp_path)
+    assert result.points == 0 and result.area == 0
+    assert result.share("line_a") == pytest.approx([31 / 41, 31 / 41])
+    assert result.share("low") == pytest.approx([6 / 41, 6 / 41])
+    # the best point is nf_cs 17, where line_a is 3 fingers short and low has 2 to spare
+    assert result.margin() == (-3.0, "line_a", "near", (7, 0))
+    text = window.report(result)
+    assert "window: empty" in text
+    assert re.search(r"^line_a\s+75\.6\s+75\.6$", text, re.M)
+    assert re.search(r"^low\s+14\.6\s+14\.6$", text, re.M)
+    assert re.search(r"^tightest\s+low\s+low$", text, re.M)
+    assert "worst-row margin: -3 fingers (line_a at near), at W_CS 85 um, W_CG 20 um" in text
+
+
+@pytest.mark.parametrize("corners", [["near", "far"], ["far", "near"]])
+def test_worst_corner_in_both_orders(tmp_path, corners):
+    result = window.run(with_rows(tmp_path, ["line_a", "band", "circle"], corners), Fake(), folder=tmp_path)
+    assert result.worst_corner() == "far"
+
+
+@pytest.mark.parametrize("rows", [["line_a", "circle"], ["circle", "line_a"]])
+def test_tightest_row_in_both_orders(tmp_path, rows):
+    result = window.run(with_rows(tmp_path, rows), Fake(), folder=tmp_path)
+    assert result.tightest(1) == "circle"
+    assert result.tightest(0) == "circle"
+
+
+def test_worst_corner_tie_takes_the_first(tmp_path):
+    for corners in (["near", "far"], ["far", "near"]):
+        result = window.run(with_rows(tmp_path, ["line_a"], corners), Fake(), folder=tmp_path)
+        assert result.worst_corner() == corners[0]
+
+
+# failed points
+
+def test_failed_point_is_never_feasible(tmp_path, field):
+    fake = Fake(failing={("ac", "near", 30, 14)})
+    result = window.run(study.read(CASES / "study_field.toml"), fake, folder=tmp_path)
+    assert field.window[20, 10] and not result.window[20, 10]
+    assert not result.feasible[0, 20, 10] and result.feasible[1, 20, 10]
+    # noise ran there, but a failed point holds for no row
+    assert not any(result.mask(name)[0, 20, 10] for name in result.rows)
+    assert (result.window ^ field.window).sum() == 1
+    [failure] = result.failures
+    assert (failure.bench, failure.corner, failure.at) == ("ac", "near", (0, 20, 10))
+    text = window.report(result)
+    assert f"ac at near, nf_cs 30, nf_cg 14: no convergence, see {tmp_path}/runs/ac-near/worker1.log" in text
+    assert "failed runs: 1" in text
+
+
+def test_failure_names_its_log(tmp_path):
+    def fields(u, v, corner, point):
+        return {"b": 40.0} if (u, v, corner) == (25, 10, "far") else {"a": 1.0, "b": 40.0}
+
+    result = window.run(with_rows(tmp_path, ["line_a"]), Fake({"ac": fields}), folder=tmp_path)
+    text = window.report(result)
+    assert f"ac at far, nf_cs 25, nf_cg 10: printed no a (log {tmp_path}/runs/ac-far/worker1.log)" in text
+
+
+@pytest.mark.parametrize("figures, words", [
+    ({"b": 40.0}, "printed no a"),
+    ({"a": float("nan"), "b": 40.0}, "a = nan"),
+    ({"a": 1.0, "b": float("inf")}, "b = inf"),
+])
+def test_missing_or_broken_figure_fails_the_point(tmp_path, figures, words):
+    def fields(u, v, corner, point):
+        return figures if (u, v, corner) == (25, 10, "far") else {"a": 1.0, "b": 40.0}
+
+    result = window.run(with_rows(tmp_path, ["line_a", "band"]), Fake({"ac": fields}), folder=tmp_path)
+    [failure] = result.failures
+    assert failure.error == words and failure.at == (1, 15, 6)
+    assert not result.window[15, 6] and result.window.sum() == 41 * 21 - 1
+
+
+def test_every_point_failed(tmp_path):
+    failing = {("noise", corner, u, v) for corner in ("near", "far") for u in range(10, 51) for v in range(4, 25)}
+    result = window.run(study.read(CASES / "study_field.toml"), Fake(failing=failing), folder=tmp_path)
+    assert result.margin() is None and result.points == 0
+    text = window.write(result, tmp_path / "out")
+    assert "worst-row margin: none, every point failed" in text
+    # the report lists twenty, the file every one
+    assert "failed runs: 1722" in text and "and 1702 more, all of them in failures.txt" in text
+    assert len(re.findall(r"^  noise at ", text, re.M)) == 20
+    assert len((tmp_path / "out/failures.txt").read_text().splitlines()) == 1722
+    window.write(window.run(study.read(CASES / "study_field.toml"), Fake(), folder=tmp_path), tmp_path / "out")
+    assert not (tmp_path / "out/failures.txt").exists()
+
+
+@pytest.mark.parametrize("broken, words", [
+    (lambda outcomes: outcomes[:-1], "returned 860 outcomes for 861 points"),
+    (lambda outcomes: outcomes[::-1], "outcome 0 is for ac at near"),
+])
+def test_runner_out_of_step_fails(tmp_path, broken, words):
+    with pytest.raises(window.WindowError, match=words):
+        window.run(study.read(CASES / "study_field.toml"), Fake(broken=broken), folder=tmp_path)
+
+
+def test_missing_netlist_fails_before_running(tmp_path):
+    plan = study.read(edited(tmp_path, r"^netlist = .*$", 'netlist = "none.spice"'))
+    fake = Fake()
+    with pytest.raises(window.WindowError, match="make netlist"):
+        window.run(plan, fake, folder=tmp_path / "out")
+    assert not fake.calls and not (tmp_path / "out").exists()
+
+
+def test_runner_without_sweep_fails(tmp_path, monkeypatch):
+    monkeypatch.delattr(spice, "sweep", raising=False)
+    with pytest.raises(window.WindowError, match="no sweep"):
+        window.run(study.read(CASES / "study_field.toml"), folder=tmp_path)
+
+
+# what is passed to the runner
+
+def test_runner_gets_every_bench_corner_and_point(tmp_path):
+    fake = Fake()
+    window.run(study.read(CASES / "study_field.toml"), fake, jobs=2, folder=tmp_path)
+    assert [(bench, corner) for bench, corner, _ in fake.calls] == [
+        ("ac", "near"), ("noise", "near"), ("ac", "far"), ("noise", "far")]
+    points = fake.calls[0][2]
+    assert len(points) == 861 and points[22] == {"cc_n": 4, "nf_cs": 11, "nf_cg": 5}
+
+
+# output
+
+def test_outputs(tmp_path, field):
+    text = window.write(field, tmp_path / "out")
+    for name in ("window_near.png", "window_far.png", "window_all.png"):
+        assert (tmp_path / "out" / name).read_bytes()[:4] == b"\x89PNG"
+    assert (tmp_path / "out/report.txt").read_text() == text
+    with (tmp_path / "out/window.csv").open() as stream:
+        table = list(csv.DictReader(stream))
+    assert len(table) == 2 * 861
+    line = next(line for line in table if (line["corner"], line["nf_cs"], line["nf_cg"]) == ("far", "30", "14"))
+    assert float(line["ac.a"]) == 10 and float(line["noise.r"]) == 0
+    assert float(line["d_circle"]) == 8 and float(line["d_halo"]) == 6 and float(line["d_low"]) == -15
+    assert (line["failed"], line["feasible"], line["window"]) == ("", "1", "1")
+    assert f"window: {field.points} of 861 points, area {field.points * 25} um x um" in text
+
+
+def test_failed_point_in_the_csv(tmp_path):
+    result = window.run(study.read(CASES / "study_field.toml"), Fake(failing={("noise", "far", 30, 14)}),
+                        folder=tmp_path)
+    window.write(result, tmp_path / "out")
+    with (tmp_path / "out/window.csv").open() as stream:
+        line = next(line for line in csv.DictReader(stream)
+                    if (line["corner"], line["nf_cs"], line["nf_cg"]) == ("far", "30", "14"))
+    assert (line["failed"], line["noise.r"], line["d_circle"], line["window"]) == ("noise", "", "", "0")
+
+
+def test_progress_counts_every_run(tmp_path):
+    stream = io.StringIO()
+    window.run(study.read(CASES / "study_field.toml"), Fake(), folder=tmp_path,
+               progress=window.Progress(stream=stream))
+    lines = stream.getvalue().splitlines()
+    assert lines[-1] == "window: 3444/3444 points"
+    assert 10 <= len(lines) <= 11
+
+
+# the command
+
+@pytest.fixture
+def command(tmp_path, monkeypatch, capsys):
+    fake = Fake()
+    monkeypatch.setattr(spice, "sweep", fake, raising=False)
+
+    def run(*args, study_path=None):
+        out = tmp_path / "out"
+        code = cli.main(["window", str(study_path or CASES / "study_field.toml"), "--out", str(out), *args])
+        captured = capsys.readouterr()
+        return code, captured.out, captured.err, out
+
+    run.fake = fake
+    return run
+
+
+def test_command_writes_the_window(command):
+    code, out, err, folder = command("-j", "2")
+    assert code == 0
+    assert out.startswith("window of ") and "window_" not in err
+    assert (folder / "report.txt").read_text() in out
+    assert "window: 3444/3444 points" in err
+    assert {call[0] for call in command.fake.calls} == {"ac", "noise"}
+
+
+def test_command_with_failed_points_fails(command):
+    command.fake.failing = {("ac", "near", 30, 14)}
+    code, out, err, folder = command()
+    assert code == 1
+    assert "1 run failed" in err and (folder / "report.txt").is_file()
+
+
+@pytest.mark.parametrize("old, new", [
+    (r"^\[x\]", "[x"),
+    (r"^from = 10\nto = 50", "from = 50\nto = 10"),
+    (r"^schematic = .*$", 'schematic = "none.sch"'),
+    (r"^netlist = .*$", 'netlist = "none.spice"'),
+])
+def test_command_with_bad_study_writes_nothing(tmp_path, command, old, new):
+    code, out, err, folder = command(study_path=edited(tmp_path, old, new))
+    assert code == 1 and err.startswith("lauwin: ")
+    assert not folder.exists() and not command.fake.calls
+
+
+@pytest.mark.parametrize("vary, words", [
+    ("R_CG=10", "under the 0.51 um minimum"),
+    ("nf_cs=10,20", "nf_cs is swept on an axis"),
+    ("cc_n=4,4", "given twice"),
+    ("cc_n=4,4.0000001", "given twice"),
+    ("cc_n=4.5", "not a whole number"),
+    ("cc_n=", "is not NAME=V1,V2"),
+    ("cc_n", "is not NAME=V1,V2"),
+    ("cc_n=2,x", "'x' is not a number"),
+    ("bogus=1", "bogus is not a parameter"),
+])
+def test_bad_vary_writes_nothing(command, vary, words):
+    code, out, err, folder = command("--vary", vary)
+    assert code == 1 and words in err
+    assert not folder.exists() and not command.fake.calls
+
+
+def test_bad_job_count_fails(command):
+    code, out, err, folder = command("-j", "0")
+    assert code == 1 and "at least one job" in err and not folder.exists()
+
+
+def test_vary_table_on_a_known_area(tmp_path, command):
+    # ac.a = u - 12 - 2 cc_n, so the window is nf_cs >= 16 at cc_n 2 and nf_cs >= 20 at cc_n 4
+    code, out, err, folder = command("--vary", "cc_n=2,4", study_path=edited(tmp_path, r"^benches = .*$",
+                                     'benches = ["ac", "noise"]\nrows = ["line_a"]'))
+    assert code == 0
+    lines = out.splitlines()
+    assert "area in axis units squared" in lines[0] and "area (um x um)" in lines[1]
+    assert re.fullmatch(r"2\s+735\s+18375\s+\+34 fingers \(line_a at near\), at W_CS 250 um, W_CG 20 um", lines[2])
+    assert re.fullmatch(r"4\s+651\s+16275\s+\+30 fingers \(line_a at near\), at W_CS 250 um, W_CG 20 um", lines[3])
+    assert (folder / "vary_cc_n.txt").read_text() in out
+    assert (folder / "vary_cc_n.png").read_bytes()[:4] == b"\x89PNG"
+    assert (folder / "cc_n=2/report.txt").is_file() and (folder / "cc_n=4/window_all.png").is_file()
+
+
+def test_vary_resistor_sets_its_length(tmp_path, command):
+    code, out, err, folder = command("--vary", "R_CG=300,450")
+    assert code == 0
+    width = study.read(CASES / "study_field.toml").nominal["rcg_w"]
+    lengths = sorted({point["rcg_l"] for _, _, points in command.fake.calls for point in points})
+    assert lengths == [res_high_po_length(width, 300), res_high_po_length(width, 450)]
+    assert "R_CG (ohm)" in out and "rcg_l" in out
+    assert re.search(rf"^300\s+{res_high_po_length(width, 300):g}\s", out, re.M)
+
+
+# the real runner
+
+def signoff_figures(bench: str, corner: str) -> dict[str, float]:
+    assert shutil.which("signoff"), "signoff is not on the path"
+    command = ["signoff", "sim", "signoff/lna.toml", bench, "--corner", corner, "--schematic", "--samples", "0"]
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=300)
+    line = re.search(rf"^{bench} {corner}: (.*)$", done.stdout, re.M)
+    assert line, f"signoff sim printed no {bench} figures at {corner}:\n{done.stdout}{done.stderr}"
+    return {name: float(value) for name, value in re.findall(r"(\w+)=([-+.\deE]+)", line[1])}
+
+
+def lna_study(tmp_path, name, x, y):
+    text = (CASES / "study_lna.toml").read_text()
+    text = re.sub(r'^(limits|schematic|netlist) = "', rf'\1 = "{CASES}/', text, flags=re.M)
+    text = re.sub(r"^benches = .*$", 'benches = ["op", "noise"]\ncorners = ["ff_cold"]', text, flags=re.M)
+    text = text[:text.index("[x]")] + x + "\n" + y + "\n"
+    path = tmp_path / f"{name}.toml"
+    path.write_text(text)
+    return study.read(path)
+
+
+@pytest.mark.ngspice
+def test_one_point_in_both_axis_modes_and_in_signoff(tmp_path):
+    # Both grids hold the block's own sizes and bias, where the two modes and signoff must agree.
+    assert (ROOT / "build/netlist/lna.spice").is_file(), "run make netlist"
+    widths = lna_study(tmp_path, "widths",
+                       '[x]\nparam = "nf_cs"\nlabel = "W_CS"\nunit = "um"\nscale = 5\nfrom = 44\nto = 48\nsteps = 2',
+                       '[y]\nparam = "nf_cg"\nlabel = "W_CG"\nunit = "um"\nscale = 5\nfrom = 16\nto = 20\nsteps = 2')
+    currents = lna_study(tmp_path, "currents",
+                         '[x]\nparam = "i_cs_bias"\nlabel = "I_CS"\nunit = "mA"\nscale = 8000\n'
+                         'from = "215u"\nto = "250u"\nsteps = 2',
+                         '[y]\nparam = "i_cg_bias"\nlabel = "I_CG"\nunit = "mA"\nscale = 8000\n'
+                         'from = "100u"\nto = "125u"\nsteps = 2')
+    assert widths.nominal["nf_cs"] == 48 and widths.nominal["nf_cg"] == 16
+    assert currents.nominal["i_cs_bias"] == pytest.approx(215e-6)
+    assert currents.nominal["i_cg_bias"] == pytest.approx(125e-6)
+    by_width = window.run(widths, jobs=2, folder=tmp_path / "widths")
+    by_current = window.run(currents, jobs=2, folder=tmp_path / "currents")
+    assert not by_width.failures and not by_current.failures
+    theirs = signoff_figures("op", "ff_cold") | signoff_figures("noise", "ff_cold")
+    for figure, name in (("op.idd_ma", "idd_ma"), ("noise.nf_db", "nf_db")):
+        width_mode = by_width.figures[figure][0, 1, 0]
+        current_mode = by_current.figures[figure][0, 0, 1]
+        assert width_mode == pytest.approx(current_mode, rel=1e-9), figure
+        assert width_mode == pytest.approx(theirs[name], rel=2e-4), figure
+    # and a point off the nominal one does move
+    assert by_width.figures["op.idd_ma"][0, 0, 0] != pytest.approx(by_width.figures["op.idd_ma"][0, 1, 0], rel=1e-3)
