@@ -1,0 +1,14 @@
+Study results
+=============
+
+Every file here is generated and copied from ``build/`` after the run named below. None is edited by hand.
+
+==============================  ==================================================================================
+File                            Made by
+==============================  ==================================================================================
+``lna_window_report.txt``       ``make window`` (``build/window/report.txt``)
+``lna_window_all.png``          ``make window`` (``build/window/window_all.png``)
+``lna_window_ss_hot.png``       ``make window`` (``build/window/window_ss_hot.png``)
+``lna_vary_rcg.txt``            ``lauwin window designs/lna/study_scenario.toml --vary R_CG=350,400,450 --out build/window_vary`` (``vary_R_CG.txt``)
+``lna_vary_rcg.png``            the same run (``vary_R_CG.png``)
+==============================  ==================================================================================
