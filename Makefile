@@ -6,7 +6,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
-.PHONY: setup netlist layout check window signoff test bench-window clean
+.PHONY: setup netlist layout check window mc signoff test bench-window clean
 
 setup: $(VENV)/.done
 
@@ -41,6 +41,15 @@ check: layout
 JOBS ?= $(shell nproc)
 window: netlist
 	$(VENV)/bin/lauwin window designs/lna/study.toml -j $(JOBS)
+
+# Monte Carlo at the pick when lauwin pick has written one, else at the sizes in lna.param.
+# MC=process adds the kit's process variation to the mismatch.
+MC_SAMPLES ?= 200
+mc: netlist
+	@case "$(MC)" in ""|process) ;; *) echo "MC=$(MC): leave MC unset, or set MC=process" >&2; exit 1;; esac
+	$(VENV)/bin/lauwin mc designs/lna/study.toml --samples $(MC_SAMPLES) -j $(JOBS) \
+		$(if $(filter process,$(MC)),--process) \
+		$(if $(wildcard build/window/pick.toml),--pick build/window/pick.toml)
 
 signoff: netlist layout
 	signoff run signoff/lna.toml

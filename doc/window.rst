@@ -35,7 +35,7 @@ A study is a small TOML file next to the schematic. Paths are relative to it.
 
 ``[y]`` is written like ``[x]``. A main variable is a finger count (``nf_cs``, ``nf_cg``, which stay whole numbers, with ``scale`` the finger width in um) or a bias current (``i_cs_bias``, ``i_cg_bias``). For the current axes we use ``scale = 8000``, the replica ratio in mA per ampere, so the axis reads the branch current that an ideal mirror would give. ``corners`` picks corners of the limits file (default all) and ``[scenario]`` sets parameters of ``lna.param`` at every point. ``rows`` names the rows that form the window and its score. It defaults to every binding row whose testbench the study runs, and an empty set is refused, because the AND of no rows would shade the whole grid. Design rows of the study's own are drawn dashed and never enter the window. The LNA's study draws V_DS - V_DSAT of ``Mcg`` and ``Mcs`` (at least 100 mV) and the bias-pin headroom rows of ``signoff/lna.toml`` that way. Every error in a study file is reported before anything runs.
 
-``make window`` runs ``designs/lna/study.toml`` with as many workers as cores (``JOBS=N`` sets them) and writes one PNG per corner, one for the intersection, ``window.csv`` and ``report.txt`` to ``build/window/``. An interrupted sweep resumes from the points already run. ``lauwin window STUDY --vary R_CG=350,400,450`` runs the window once for each value of one scenario variable (a parameter, or R_CG, R_CS or R_B in ohms, set through the resistor's length) and prints the window area and worst-row margin of each.
+``make window`` runs ``designs/lna/study.toml`` with as many workers as cores (``JOBS=N`` sets them) and writes one PNG per corner, one for the intersection, ``window.csv`` and ``report.txt`` to ``build/window/``. An interrupted sweep resumes from the points already run. A full window leaves about 1 GB of run folders under ``build/window/runs``. ``signoff run`` copies ``build/`` for every fault it plants, so remove those folders before a local sign-off. ``lauwin window STUDY --vary R_CG=350,400,450`` runs the window once for each value of one scenario variable (a parameter, or R_CG, R_CS or R_B in ohms, set through the resistor's length) and prints the window area and worst-row margin of each.
 
 The LNA's window at the first cut
 ---------------------------------

@@ -5,7 +5,7 @@ import sys
 import tempfile
 from pathlib import Path
 
-from lauwin import model, spice, study, window
+from lauwin import margin, model, montecarlo, spice, study, window
 
 
 def model_rows(s: model.Scenario, g_cg: float, g_cs: float) -> list[tuple[str, float, str]]:
@@ -85,6 +85,55 @@ def run_window(args) -> int:
     return 0
 
 
+def run_mc(args) -> int:
+    if args.jobs is not None and args.jobs < 1:
+        raise study.StudyError(f"-j {args.jobs}: at least one job")
+    plan = study.read(args.study)
+    try:
+        if args.point is not None:
+            point = montecarlo.parse_point(plan, args.point)
+        elif args.pick is not None:
+            point = montecarlo.read_pick(plan, args.pick)
+        else:
+            point = montecarlo.nominal_point(plan)
+        montecarlo.count_checked(args.samples)
+        figures = montecarlo.samples(plan, point, args.samples, jobs=args.jobs, folder=args.out, process=args.process,
+                                     progress=window.Progress("monte carlo"))
+        print(montecarlo.write(plan, figures, args.out), end="")
+    except montecarlo.MonteCarloError as error:
+        print(f"lauwin: {error}", file=sys.stderr)
+        return 1
+    print(f"table and samples in {args.out}")
+    return 0
+
+
+def run_pick(args) -> int:
+    if args.jobs is not None and args.jobs < 1:
+        raise study.StudyError(f"-j {args.jobs}: at least one job")
+    plan = study.read(args.study)
+    result = window.run(plan, jobs=args.jobs, folder=args.out, progress=window.Progress())
+
+    def announce(number, where):
+        print(f"Monte Carlo run {number}: {margin.SAMPLES} samples at {where}", file=sys.stderr, flush=True)
+
+    try:
+        chosen = margin.settle(result, jobs=args.jobs, folder=args.out / "mc", announce=announce)
+    except (margin.MarginError, montecarlo.MonteCarloError) as error:
+        print(f"lauwin: {error}", file=sys.stderr)
+        return 1
+    print(margin.write(chosen, args.out), end="")
+    print(f"report, plot and pick.toml in {args.out}")
+    if chosen.pick is None:
+        print("lauwin: no pick, the report says why", file=sys.stderr)
+        return 1
+    if result.failures:
+        runs = "run" if len(result.failures) == 1 else "runs"
+        print(f"lauwin: {len(result.failures)} window {runs} failed; lauwin window lists them with their logs",
+              file=sys.stderr)
+        return 1
+    return 0
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="lauwin")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -101,10 +150,28 @@ def main(argv=None) -> int:
     second.add_argument("--out", type=Path, default=Path("build/window"), help="output folder")
     second.add_argument("--vary", metavar="NAME=V1,V2,...",
                         help="run once per value of a scenario variable (a parameter, or R_CG, R_CS, R_B in ohms)")
+    monte_carlo = commands.add_parser("mc", help="Monte Carlo of a study at one point, with each row's yield")
+    monte_carlo.add_argument("study", type=Path, help="study file, such as designs/lna/study.toml")
+    chosen = monte_carlo.add_mutually_exclusive_group()
+    chosen.add_argument("--point", metavar="NAME=VALUE,...", help="parameters that differ from lna.param")
+    chosen.add_argument("--pick", type=Path, help="a pick.toml written by lauwin pick")
+    monte_carlo.add_argument("--samples", type=int, default=200, help="sample count, seeds 1 to N (default 200)")
+    monte_carlo.add_argument("--process", action="store_true", help="add the kit's process variation to the mismatch")
+    monte_carlo.add_argument("-j", dest="jobs", type=int,
+                             help="ngspice processes at once (default: the number of cores)")
+    monte_carlo.add_argument("--out", type=Path, default=Path("build/mc"), help="output folder")
+    picking = commands.add_parser("pick", help="the operating point of a study's window by Monte Carlo margin")
+    picking.add_argument("study", type=Path, help="study file, such as designs/lna/study.toml")
+    picking.add_argument("-j", dest="jobs", type=int, help="ngspice processes at once (default: the number of cores)")
+    picking.add_argument("--out", type=Path, default=Path("build/window"), help="output folder")
     args = parser.parse_args(argv)
     try:
         if args.command == "window":
             return run_window(args)
+        if args.command == "pick":
+            return run_pick(args)
+        if args.command == "mc":
+            return run_mc(args)
         return run_model(args)
     except (model.ModelError, spice.SpiceError, study.StudyError, window.WindowError) as error:
         print(f"lauwin: {error}", file=sys.stderr)

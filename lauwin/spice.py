@@ -99,7 +99,8 @@ def parse(text: str, figures=(), where: str = "output") -> dict[str, float]:
     return values
 
 
-def corner_header(corner, seed: int = 1, mismatch: bool = False, pdk_root: str | None = None) -> str:
+def corner_header(corner, seed: int = 1, mismatch: bool = False, pdk_root: str | None = None,
+                  process: bool = False) -> str:
     """Model header of one corner, built as signoff builds it.
 
     The kit has no library section for a process corner with high or low passives, so the
@@ -126,7 +127,7 @@ def corner_header(corner, seed: int = 1, mismatch: bool = False, pdk_root: str |
     lines = [
         f"* run at {corner.process}, {corner.vdd:g} V, {corner.temp:g} C{passives}",
         f".param MC_MM_SWITCH={int(mismatch)}",
-        ".param MC_PR_SWITCH=0",
+        f".param MC_PR_SWITCH={int(process)}",
         ".param corner_factor=1",
         ".param process_mc_factor=1",
         ".param mismatch_factor=1",
@@ -452,7 +453,8 @@ def cached(task: Task):
 
 
 def sweep(netlist: Path, bench: Path, corner, points: list[dict[str, float]], folder: Path,
-          jobs: int | None = None, seed: int = 1, progress=None) -> list[Outcome]:
+          jobs: int | None = None, seed: int = 1, progress=None, mismatch: bool = False,
+          process: bool = False) -> list[Outcome]:
     """Run one bench at one corner over every point, jobs workers at once (default: os.cpu_count()).
 
     Each worker is an ngspice process in its own run folder under `folder` that loads the
@@ -460,7 +462,8 @@ def sweep(netlist: Path, bench: Path, corner, points: list[dict[str, float]], fo
     Outcomes come back in the order of `points`. A point whose figures can't be read is an
     Outcome with figures None. `progress`, if given, is called with (done, total) as points
     finish. Results are kept under `folder` by a hash of everything that went into them,
-    so a second call runs only the points that have none.
+    so a second call runs only the points that have none. With `mismatch` (and `process`)
+    the kit draws one Monte Carlo sample from `seed`, as signoff draws its mismatch samples.
     """
     netlist, bench, folder = Path(netlist).resolve(), Path(bench).resolve(), Path(folder).resolve()
     if not netlist.is_file():
@@ -474,7 +477,7 @@ def sweep(netlist: Path, bench: Path, corner, points: list[dict[str, float]], fo
         raise SpiceError("ngspice is not on the path")
 
     # where each parameter is set
-    header = corner_header(corner, seed)
+    header = corner_header(corner, seed, mismatch, process=process)
     head, control, tail = split_control(bench_deck(bench, header, netlist), bench)
     netlist_text, bench_text = netlist.read_text(), bench.read_text()
     includes = bench_includes(bench)

@@ -4,28 +4,18 @@ import math
 import re
 import shutil
 import subprocess
-from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 from lauwin import cli, spice, study, window
+from lauwin.spice import Outcome
 from lauwin.layout.poly_resistor import res_high_po_length
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases"
 U, V = np.meshgrid(np.arange(10, 51), np.arange(4, 25), indexing="ij")
-
-
-@dataclass
-class Outcome:
-    values: dict
-    corner: str
-    bench: str
-    figures: dict | None
-    error: str | None
-    log: Path
 
 
 def ac(u, v, corner, point):

@@ -1,0 +1,1 @@
+* stands in for the rendered netlist in the margin tests, whose sweep never reads it
