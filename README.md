@@ -9,7 +9,7 @@ On a fresh machine of the project's kind (SKY130 in `$PDK_ROOT`, with xschem, ng
     make signoff    # build the LNA from source (netlist and layout) and sign it off
     make test       # the project's tests
 
-Both create `.venv` first (`make setup`). `.venv/bin/lauwin model --scenario final` prints the first-order figures of one of the paper's scenarios (see `doc/model.rst`). `make netlist` renders the xschem schematic to `build/netlist/lna.spice`, and `make layout` draws `build/gds/lna.gds`, both from the sizes in `designs/lna/lna.param`. `make window` runs the design window of `designs/lna/study.toml` on the schematic and writes plots and a report to `build/window/` (see `doc/window.rst`). `.venv/bin/lauwin pick designs/lna/study.toml` picks the operating point by its Monte Carlo weighted margin, and `make mc` runs a Monte Carlo at that pick (see `doc/margin.rst`). `make check` counts the licon and mcon cuts of every resistor head in the built layout, which signoff's LVS does not see. `.ci/run` does all of this in CI and prints `signoff/pending`.
+Both create `.venv` first (`make setup`). `.venv/bin/lauwin model --scenario final` prints the first-order figures of one of the paper's scenarios (see `doc/model.rst`). `make netlist` renders the xschem schematic to `build/netlist/lna.spice`, and `make layout` draws `build/gds/lna.gds`, both from the sizes in `designs/lna/lna.param`. `make window` runs the design window of `designs/lna/study.toml` on the schematic and writes plots and a report to `build/window/` (see `doc/window.rst`). `.venv/bin/lauwin pick designs/lna/study.toml` picks the operating point by its Monte Carlo weighted margin, and `make mc` runs a Monte Carlo at that pick (see `doc/margin.rst`). `make check` counts the licon and mcon cuts of every resistor head in the built layout, which signoff's LVS does not see. `.ci/run` installs what it needs, runs `make test`, builds the netlist and the layout, runs `make check` and the sign-off, and prints `signoff/pending`. The window, the pick and the Monte Carlo run outside CI.
 
 ## Sign-off
 
@@ -21,8 +21,8 @@ The specification is `signoff/lna.limits.toml` (and `signoff/xo.limits.toml` for
 
 | path | holds |
 |---|---|
-| `designs/lna/` | schematic `lna.sch`, sizes `lna.param`, testbenches in `benches/` |
-| `lauwin/` | the Python package, with the layout generators in `lauwin/layout/` |
+| `designs/lna/` | schematic `lna.sch`, sizes `lna.param`, testbenches in `benches/`, window studies `study*.toml` |
+| `lauwin/` | the Python package, with the figure extractors in `lauwin/measure/` and the layout generators in `lauwin/layout/` |
 | `signoff/` | sign-off configuration, locked limits, `pending` |
-| `tests/` | pytest, with project-written inputs in `tests/cases/` |
-| `doc/` | design notes and the design-review table |
+| `tests/` | pytest, with project-written inputs in `tests/cases/` and planted faults in `tests/faults/` |
+| `doc/` | design notes, the design-review table, and study results in `doc/study/` |
