@@ -137,33 +137,37 @@ def run_pick(args) -> int:
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="lauwin")
     commands = parser.add_subparsers(dest="command", required=True)
-    first = commands.add_parser("model", help="first-order figures of a scenario")
-    first.add_argument("--scenario", required=True, help="a scenario name, such as start or final")
-    first.add_argument("--file", default=model.SCENARIOS, type=Path, help="scenario file")
-    first.add_argument("--gm-cg", type=float, help="g_mCG in mS (default: the exact match)")
-    first.add_argument("--gm-cs", type=float, help="g_mCS in mS (default: the exact cancellation)")
-    first.add_argument("--open-rb", action="store_true", help="take R_B out")
-    first.add_argument("--netlist", type=Path, help="an ideal netlist to run beside the model")
-    second = commands.add_parser("window", help="the design window of a study")
-    second.add_argument("study", type=Path, help="study file, such as designs/lna/study.toml")
-    second.add_argument("-j", dest="jobs", type=int, help="ngspice processes at once (default: the number of cores)")
-    second.add_argument("--out", type=Path, default=Path("build/window"), help="output folder")
-    second.add_argument("--vary", metavar="NAME=V1,V2,...",
+    model_parser = commands.add_parser("model", help="first-order figures of a scenario")
+    model_parser.add_argument("--scenario", required=True, help="a scenario name, such as start or final")
+    model_parser.add_argument("--file", default=model.SCENARIOS, type=Path, help="scenario file")
+    model_parser.add_argument("--gm-cg", type=float, help="g_mCG in mS (default: the exact match)")
+    model_parser.add_argument("--gm-cs", type=float, help="g_mCS in mS (default: the exact cancellation)")
+    model_parser.add_argument("--open-rb", action="store_true", help="take R_B out")
+    model_parser.add_argument("--netlist", type=Path, help="an ideal netlist to run beside the model")
+
+    window_parser = commands.add_parser("window", help="the design window of a study")
+    window_parser.add_argument("study", type=Path, help="study file, such as designs/lna/study.toml")
+    window_parser.add_argument("-j", dest="jobs", type=int, help="ngspice processes at once (default: the number of cores)")
+    window_parser.add_argument("--out", type=Path, default=Path("build/window"), help="output folder")
+    window_parser.add_argument("--vary", metavar="NAME=V1,V2,...",
                         help="run once per value of a scenario variable (a parameter, or R_CG, R_CS, R_B in ohms)")
-    monte_carlo = commands.add_parser("mc", help="Monte Carlo of a study at one point, with each row's yield")
-    monte_carlo.add_argument("study", type=Path, help="study file, such as designs/lna/study.toml")
-    chosen = monte_carlo.add_mutually_exclusive_group()
+
+    mc_parser = commands.add_parser("mc", help="Monte Carlo of a study at one point, with each row's yield")
+    mc_parser.add_argument("study", type=Path, help="study file, such as designs/lna/study.toml")
+    chosen = mc_parser.add_mutually_exclusive_group()
     chosen.add_argument("--point", metavar="NAME=VALUE,...", help="parameters that differ from lna.param")
     chosen.add_argument("--pick", type=Path, help="a pick.toml written by lauwin pick")
-    monte_carlo.add_argument("--samples", type=int, default=200, help="sample count, seeds 1 to N (default 200)")
-    monte_carlo.add_argument("--process", action="store_true", help="add the kit's process variation to the mismatch")
-    monte_carlo.add_argument("-j", dest="jobs", type=int,
+    mc_parser.add_argument("--samples", type=int, default=200, help="sample count, seeds 1 to N (default 200)")
+    mc_parser.add_argument("--process", action="store_true", help="add the kit's process variation to the mismatch")
+    mc_parser.add_argument("-j", dest="jobs", type=int,
                              help="ngspice processes at once (default: the number of cores)")
-    monte_carlo.add_argument("--out", type=Path, default=Path("build/mc"), help="output folder")
-    picking = commands.add_parser("pick", help="the operating point of a study's window by Monte Carlo margin")
-    picking.add_argument("study", type=Path, help="study file, such as designs/lna/study.toml")
-    picking.add_argument("-j", dest="jobs", type=int, help="ngspice processes at once (default: the number of cores)")
-    picking.add_argument("--out", type=Path, default=Path("build/window"), help="output folder")
+    mc_parser.add_argument("--out", type=Path, default=Path("build/mc"), help="output folder")
+
+    pick_parser = commands.add_parser("pick", help="the operating point of a study's window by Monte Carlo margin")
+    pick_parser.add_argument("study", type=Path, help="study file, such as designs/lna/study.toml")
+    pick_parser.add_argument("-j", dest="jobs", type=int, help="ngspice processes at once (default: the number of cores)")
+    pick_parser.add_argument("--out", type=Path, default=Path("build/window"), help="output folder")
+
     args = parser.parse_args(argv)
     try:
         if args.command == "window":
