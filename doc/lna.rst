@@ -79,7 +79,7 @@ ff_hot   16.79    2.77      3.63    0.92          11.36            0.759       1
 
 The least gain over the 40 mismatch samples at tt is 18.39 dB (sample 21). The layout's bounding box is 40,114 um². Every binding row that is measured still holds, and so do both headroom rows. The gain row keeps 2.8 dB of margin at ff_hot and f3db keeps 0.46 GHz at ss_hot.
 
-The wire resistance costs about 2 dB of gain and a third of the bandwidth at every corner, and the supply current falls by 8 to 11 %. The gain imbalance improves to 1.04 dB at tt, still just over the 1 dB stretch row, and the phase error grows to 15.5 degrees at ss_hot, past its 10 degree stretch row at every corner. S11, NF and IIP3 come from the sparam, noise and twotone testbenches, run by ``signoff run signoff/lna.toml`` on the same extracted netlist (commit 73b6d6e with the extractors of these testbenches added).
+The wire resistance costs about 2 dB of gain and a third of the bandwidth at every corner, and the supply current falls by 8 to 11 %. The gain imbalance improves to 1.04 dB at tt, still just over the 1 dB stretch row, and the phase error grows to 15.5 degrees at ss_hot, past its 10 degree stretch row at every corner. S11, NF and IIP3 come from the sparam, noise and twotone testbenches, run by ``signoff run signoff/lna.toml`` on the same extracted netlist at commit b42ee89, which added these testbenches, and again in the clean-clone CI run of that commit.
 
 =======  ========  ======  =========
 Corner   S11 dB    NF dB   IIP3 dBm
@@ -91,7 +91,7 @@ ff_cold  -13.83    5.27    2.04
 ff_hot   -10.32    7.24    2.09
 =======  ========  ======  =========
 
-NF misses the 5 dB row at every corner, by 2.45 dB at ss_hot. Over the 40 mismatch samples at tt it reads 6.17 to 6.23 dB. On the schematic it reads 4.14 dB at tt and 5.48 dB at ss_hot, so the wire resistance adds about 2 dB. In the noise summary at tt, one 25 ohm wire resistor of the ``Mcs`` gate net contributes 0.29 of the source's own output noise, a 30 ohm resistor of ``x`` 0.10 and two ``vss`` resistors 0.11 together, against F_T - 1 of 3.06 in all. S11 holds with 0.19 dB to spare at ss_hot, where the worst point is the 0.3 GHz band edge. IIP3 at tt read 4.29, 4.26 and 4.17 dBm at -30, -25 and -20 dBm per tone, with IM3 slopes of 3.01 and 3.02 dB/dB.
+NF misses the 5 dB row at every corner, by 2.45 dB at ss_hot. Over the 40 mismatch samples at tt it reads 6.17 to 6.23 dB. On the schematic it reads 4.14 dB at tt and 5.48 dB at ss_hot, so the wire resistance adds about 2 dB. In the per-device noise summary of a scratch run of the noise testbench on that netlist at tt, one 25 ohm wire resistor of the ``Mcs`` gate net contributes 0.29 of the source's own output noise, a 30 ohm resistor of ``x`` 0.10 and two ``vss`` resistors 0.11 together, against F_T - 1 of 3.06 in all. S11 holds with 0.19 dB to spare at ss_hot, where the worst point is the 0.3 GHz band edge. In scratch runs of the twotone testbench under signoff's tt header on that netlist, IIP3 read 4.29, 4.26 and 4.17 dBm at -30, -25 and -20 dBm per tone, with IM3 slopes of 3.01 and 3.02 dB/dB.
 
 To find where the loss comes from, we copied signoff's tt decks for this run and set the wire resistors of one net at a time to 1 milliohm. These scratch runs were not committed. With every net shorted they give the capacitance-only figures again, so the method is sound.
 

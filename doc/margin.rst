@@ -13,7 +13,7 @@ Usage
 The LNA's pick at the first cut
 -------------------------------
 
-``lauwin pick designs/lna/study.toml -j 6`` on the window of ``doc/window.rst`` (report ``doc/study/lna_pick.txt``, plot ``doc/study/lna_pick.png``) settled after three Monte Carlo runs.
+``lauwin pick designs/lna/study.toml -j 6`` on the sources of commit de10bca, which added this page, over the window of ``doc/window.rst`` (report ``doc/study/lna_pick.txt``, plot ``doc/study/lna_pick.png``) settled after three Monte Carlo runs.
 
 =====  ========================  ========================  ========  ============
 Run    Monte Carlo at            Pick                      Score     Move (steps)
@@ -25,7 +25,7 @@ Run    Monte Carlo at            Pick                      Score     Move (steps
 
 The pick is W_CS 420 um and W_CG 175 um (``nf_cs = 84``, ``nf_cg = 35``), with a score of 15.4 standard deviations set by idd at ff_cold, and NF at ss_hot close behind at 15.7. The window's centre, W_CS 380 um and W_CG 145 um, scores 7.6, set by NF at ss_hot. The pick sits on the grid's upper W_CS edge, so the study's grid must grow before the pick can be trusted as the best point. Like the window, it is a pick on the schematic, and the NF lost to wire resistance after layout is not in it yet.
 
-``make mc MC_SAMPLES=40 JOBS=6`` at the pick (table ``doc/study/lna_mc_pick.txt``) gave these rows of the study, every one of which holds in all 40 samples.
+``make mc MC_SAMPLES=40 JOBS=6`` at the pick, on the same sources, (table ``doc/study/lna_mc_pick.txt``) gave these rows of the study, every one of which holds in all 40 samples.
 
 =====  =========  ===========  ==========  =========
 Row    Mean       Std dev      Limit       Yield

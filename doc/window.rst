@@ -40,7 +40,7 @@ A study is a small TOML file next to the schematic. Paths are relative to it.
 The LNA's window at the first cut
 ---------------------------------
 
-``make window`` on the commit that added this page, with the first cut's sizes of ``lna.param`` (31 by 31 points, five corners, 24,025 runs, about 3 minutes with 6 workers) gave the window below. Its report is ``doc/study/lna_window_report.txt``, and the plots are ``doc/study/lna_window_all.png`` and ``doc/study/lna_window_ss_hot.png``, copied from ``build/window/``. The CSV (1.2 MB) is not committed.
+``make window JOBS=6`` on the sources of commit 1704704, which added this page, with the first cut's sizes of ``lna.param`` (31 by 31 points, five corners, 24,025 runs, about 3 minutes with 6 workers) gave the window below. Its report is ``doc/study/lna_window_report.txt``, and the plots are ``doc/study/lna_window_all.png`` and ``doc/study/lna_window_ss_hot.png``, copied from ``build/window/``. The CSV (1.2 MB) is not committed.
 
 .. image:: study/lna_window_all.png
 

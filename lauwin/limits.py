@@ -1,9 +1,10 @@
 """The locked limits files: corners and rows, as signoff reads them."""
 
 import math
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
+
+from lauwin import tomlfile
 
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 PASSIVES = ("low", "high")
@@ -72,12 +73,7 @@ def number(table: dict, key: str, where: str) -> float | None:
 
 def read(path: str | Path) -> Limits:
     path = Path(path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except OSError as error:
-        raise LimitsError(f"{path}: {error.strerror}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise LimitsError(f"{path}: not TOML ({error})") from None
+    data = tomlfile.load(path, LimitsError)
 
     corners = []
     for index, table in enumerate(data.get("corner", []), 1):

@@ -7,9 +7,10 @@ units of 4kT, so every temperature drops out of the noise factor.
 """
 
 import math
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
+
+from lauwin import tomlfile
 
 SCENARIOS = Path(__file__).with_name("scenarios.toml")
 SCENARIO_KEYS = ("r_cg", "r_cs", "r_b", "r_s", "gamma")
@@ -34,12 +35,7 @@ class Scenario:
 
 def load_scenarios(path: str | Path = SCENARIOS) -> dict[str, Scenario]:
     path = Path(path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except OSError as error:
-        raise ModelError(f"{path}: {error.strerror}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise ModelError(f"{path}: not TOML ({error})") from None
+    data = tomlfile.load(path, ModelError)
     scenarios = {}
     for name, table in data.items():
         if not isinstance(table, dict):

@@ -8,14 +8,13 @@ sample stops the run with its log, because a dropped sample would flatter the yi
 import csv
 import math
 import os
-import tomllib
 from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from lauwin import limits, spice
+from lauwin import limits, spice, tomlfile
 from lauwin.study import Study, StudyError, parameter, settle
 from lauwin.window import limit_text, plural, point_text
 
@@ -73,14 +72,7 @@ def parse_point(study: Study, text: str) -> dict[str, float]:
 def read_pick(study: Study, path: str | Path) -> dict[str, float]:
     """A pick file (parameter name = value) over the nominal point."""
     path = Path(path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except OSError as error:
-        raise MonteCarloError(f"{path}: {error.strerror}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise MonteCarloError(f"{path}: not TOML ({error})") from None
-    except UnicodeDecodeError:
-        raise MonteCarloError(f"{path}: not a text file") from None
+    data = tomlfile.load(path, MonteCarloError)
     if not data:
         raise MonteCarloError(f"{path}: no parameter")
     given = {}

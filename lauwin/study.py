@@ -1,13 +1,12 @@
 """Window study files: the grid, the scenario and the rows that make the window."""
 
 import math
-import tomllib
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
 
-from lauwin import limits, params
+from lauwin import limits, params, tomlfile
 
 # Widths are finger counts of one kit device repeated, so they stay whole. The bias
 # currents are those of the bench's own sources into ibcg and ibcs.
@@ -247,12 +246,7 @@ def read_rows(chosen, spec: tuple[limits.Row, ...], benches: tuple[str, ...], wh
 
 def read(path: str | Path) -> Study:
     path = Path(path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except OSError as error:
-        raise StudyError(f"{path}: {error.strerror}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise StudyError(f"{path}: not TOML ({error})") from None
+    data = tomlfile.load(path, StudyError)
     where = str(path)
     check_keys(data, KEYS, REQUIRED, where)
 

@@ -44,3 +44,17 @@ def run_case(folder, case, bench, **values):
     deck.write_text(text.rstrip() + "\n\n" + control_block(bench) + "\n.end\n")
     spice.run(deck, folder)
     return folder
+
+
+def run_with_cell(folder, bench, cell, temp_c=27, vdd=1.8):
+    """A bench deck with a stand-in lna cell, assembled as signoff assembles it, run in folder."""
+    from lauwin import spice
+
+    params = (ROOT / "designs/lna/lna.param").read_text()
+    title, *body = (ROOT / "designs/lna/benches" / bench).read_text().splitlines()
+    body = [params if line.strip() == ".include ../lna.param" else line for line in body]
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "cell.sp").write_text(cell)
+    (folder / "run.sp").write_text("\n".join([title, f".temp {temp_c}", f".param vdd={vdd}", ".include cell.sp", *body]) + "\n")
+    spice.run(folder / "run.sp", folder)
+    return folder

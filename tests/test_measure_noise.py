@@ -7,12 +7,11 @@ from pathlib import Path
 
 import pytest
 
-from lauwin import spice
+from conftest import run_with_cell, with_params
 from lauwin.measure import MeasureError, noise
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases"
-BENCH = ROOT / "designs/lna/benches/noise.sp"
 
 # 0.005 dB is far inside what a wrong power ratio or temperature conversion would move
 TOLERANCE_DB = 0.005
@@ -31,17 +30,7 @@ def write_data(folder: Path, rows, names=("frequency", "onoise_spectrum", "onois
 
 def run_bench(folder: Path, temp_c: float, loss: float) -> Path:
     """The noise bench with an attenuator as the lna cell, assembled as signoff does."""
-    cell, count = re.subn(r"(\.param loss = )\S+", rf"\g<1>{loss}", (CASES / "noise_attenuator.sp").read_text())
-    assert count == 1, "noise_attenuator.sp sets no .param loss"
-    params = (ROOT / "designs/lna/lna.param").read_text()
-    title, *body = BENCH.read_text().splitlines()
-    body = [params if line.strip() == ".include ../lna.param" else line for line in body]
-    folder.mkdir(parents=True)
-    (folder / "cell.sp").write_text(cell)
-    (folder / "run.sp").write_text(
-        "\n".join([title, f".temp {temp_c}", ".param vdd=1.8", ".include cell.sp", *body]) + "\n")
-    spice.run(folder / "run.sp", folder)
-    return folder
+    return run_with_cell(folder, "noise.sp", with_params((CASES / "noise_attenuator.sp").read_text(), loss=loss), temp_c)
 
 
 # Hand values

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from lauwin import spice
+from conftest import run_with_cell, with_params
 from lauwin.measure import MeasureError, sparam
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -53,17 +53,7 @@ def write_data(folder: Path, frequency, z_in) -> Path:
 
 def run_bench(case: str, folder: Path, **values) -> dict[str, float]:
     """The sparam bench with a known impedance as the lna cell, assembled as signoff does, then its post."""
-    cell = (CASES / f"sparam_{case}.sp").read_text()
-    for name, value in values.items():
-        cell, count = re.subn(rf"(\.param {name} = )\S+", rf"\g<1>{value}", cell)
-        assert count == 1, f"sparam_{case}.sp sets no .param {name}"
-    params = (ROOT / "designs/lna/lna.param").read_text()
-    title, *body = BENCH.read_text().splitlines()
-    body = [params if line.strip() == ".include ../lna.param" else line for line in body]
-    folder.mkdir(parents=True)
-    (folder / "cell.sp").write_text(cell)
-    (folder / "run.sp").write_text("\n".join([title, ".temp 27", ".param vdd=1.8", ".include cell.sp", *body]) + "\n")
-    spice.run(folder / "run.sp", folder)
+    run_with_cell(folder, "sparam.sp", with_params((CASES / f"sparam_{case}.sp").read_text(), **values))
     return sparam.figures(folder, {"SIGNOFF_TEMP": "27"})
 
 
