@@ -5,7 +5,8 @@ import sys
 import tempfile
 from pathlib import Path
 
-from lauwin import margin, model, montecarlo, spice, study, window
+from lauwin import margin, model, montecarlo, report, spice, study, window
+from lauwin.progress import Progress
 
 
 def model_rows(s: model.Scenario, g_cg: float, g_cs: float) -> list[tuple[str, float, str]]:
@@ -67,15 +68,16 @@ def run_window(args) -> int:
     if args.jobs is not None and args.jobs < 1:
         raise study.StudyError(f"-j {args.jobs}: at least one job")
     plan = study.read(args.study)
-    progress = window.Progress()
+    progress = Progress()
     if args.vary:
         name, values = parse_vary(args.vary)
-        table, windows = window.vary(plan, name, values, jobs=args.jobs, folder=args.out, progress=progress)
-        print(table, end="")
+        settings, windows = window.vary(plan, name, values, jobs=args.jobs, folder=args.out, progress=progress,
+                                        each=lambda value, result: report.write(result, args.out / f"{name}={value:g}"))
+        print(report.write_vary(name, values, settings, windows, args.out), end="")
         failed = sum(len(result.failures) for result in windows)
     else:
         result = window.run(plan, jobs=args.jobs, folder=args.out, progress=progress)
-        print(window.write(result, args.out), end="")
+        print(report.write(result, args.out), end="")
         failed = len(result.failures)
     print(f"plots, CSV and report in {args.out}")
     if failed:
@@ -98,7 +100,7 @@ def run_mc(args) -> int:
             point = montecarlo.nominal_point(plan)
         montecarlo.count_checked(args.samples)
         figures = montecarlo.samples(plan, point, args.samples, jobs=args.jobs, folder=args.out, process=args.process,
-                                     progress=window.Progress("monte carlo"))
+                                     progress=Progress("monte carlo"))
         print(montecarlo.write(plan, figures, args.out), end="")
     except montecarlo.MonteCarloError as error:
         print(f"lauwin: {error}", file=sys.stderr)
@@ -111,7 +113,7 @@ def run_pick(args) -> int:
     if args.jobs is not None and args.jobs < 1:
         raise study.StudyError(f"-j {args.jobs}: at least one job")
     plan = study.read(args.study)
-    result = window.run(plan, jobs=args.jobs, folder=args.out, progress=window.Progress())
+    result = window.run(plan, jobs=args.jobs, folder=args.out, progress=Progress())
 
     def announce(number, where):
         print(f"Monte Carlo run {number}: {margin.SAMPLES} samples at {where}", file=sys.stderr, flush=True)

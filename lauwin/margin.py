@@ -15,9 +15,11 @@ import numpy as np
 from matplotlib.figure import Figure
 from matplotlib.lines import Line2D
 
-from lauwin import limits, montecarlo, window
+from lauwin import limits, montecarlo
 from lauwin.study import Study
-from lauwin.window import Window, limit_text, plural, quantity, where_text
+from lauwin.report import (COLOURS, LISTED, SHADE, dots, draw_contour, failure_text, finish, limit_text, plural,
+                           quantity, shade, where_text)
+from lauwin.window import Window
 
 SAMPLES = 40
 RUNS = 3
@@ -238,9 +240,9 @@ def report(result: Pick) -> str:
         lines.append(f"tightest row by corner: {', '.join(tightest)}")
     if source.failures:
         lines.append(f"failed runs in the window: {len(source.failures)}, never picked")
-        lines += [f"  {window.failure_text(plan, failure)}" for failure in source.failures[:window.LISTED]]
-        if len(source.failures) > window.LISTED:
-            lines.append(f"  and {len(source.failures) - window.LISTED} more, which lauwin window lists")
+        lines += [f"  {failure_text(plan, failure)}" for failure in source.failures[:LISTED]]
+        if len(source.failures) > LISTED:
+            lines.append(f"  and {len(source.failures) - LISTED} more, which lauwin window lists")
     if result.pick is None:
         if source.points:
             lines.append("no window point holds every design row at every corner")
@@ -296,19 +298,19 @@ def plot(result: Pick, path: Path) -> None:
     plan = result.study
     figure = Figure(figsize=(7.5, 5.5), layout="constrained")
     axes = figure.add_subplot()
-    window.shade(axes, plan, source.score.min(axis=0), colors=[window.SHADE])
-    window.dots(axes, plan, result.allowed, "tab:green")
-    handles = [Line2D([], [], color=window.SHADE, linewidth=8, label="window"),
+    shade(axes, plan, source.score.min(axis=0), colors=[SHADE])
+    dots(axes, plan, result.allowed, "tab:green")
+    handles = [Line2D([], [], color=SHADE, linewidth=8, label="window"),
                Line2D([], [], color="tab:green", marker=".", linestyle="", label="pickable")]
     for number, row in enumerate([*plan.rows, *plan.design]):
-        colour = window.COLOURS[number % len(window.COLOURS)]
+        colour = COLOURS[number % len(COLOURS)]
         style = "--" if row in plan.design else "-"
-        window.draw_contour(axes, plan, source.distances[row.name].min(axis=0), colors=[colour],
+        draw_contour(axes, plan, source.distances[row.name].min(axis=0), colors=[colour],
                             linestyles=[style], linewidths=1.4)
         handles.append(Line2D([], [], color=colour, linestyle=style, label=f"{row.name} {limit_text(row)}"))
     broken = source.failed.any(axis=0)
     if broken.any():
-        window.dots(axes, plan, broken, "tab:red", "x", 6)
+        dots(axes, plan, broken, "tab:red", "x", 6)
         handles.append(Line2D([], [], color="tab:red", marker="x", linestyle="", label="failed"))
 
     # score contours up to the pick's
@@ -329,7 +331,7 @@ def plot(result: Pick, path: Path) -> None:
             continue
         mask = np.zeros(result.allowed.shape, dtype=bool)
         mask[index] = True
-        window.dots(axes, plan, mask, colour, marker, 12)
+        dots(axes, plan, mask, colour, marker, 12)
         value = result.at(index)[0]
         handles.append(Line2D([], [], color=colour, marker=marker, linestyle="",
                               label=f"{label}, score {value:+.2f}"))
@@ -338,7 +340,7 @@ def plot(result: Pick, path: Path) -> None:
         axes.set_title("every corner: no pick")
     else:
         axes.set_title(f"every corner: pick at {where_text(plan, result.pick)}")
-    window.finish(figure, axes, plan, handles, path)
+    finish(figure, axes, plan, handles, path)
 
 
 def pick_file(result: Pick) -> str:

@@ -16,7 +16,7 @@ import numpy as np
 
 from lauwin import limits, spice, tomlfile
 from lauwin.study import Study, StudyError, parameter, settle
-from lauwin.window import limit_text, plural, point_text
+from lauwin.report import limit_text, plural, point_text
 
 
 class MonteCarloError(RuntimeError):

@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from lauwin import limits, params, tomlfile
+from lauwin.resistor import res_high_po_length
 
 # Widths are finger counts of one kit device repeated, so they stay whole. The bias
 # currents are those of the bench's own sources into ibcg and ibcs.
@@ -122,9 +123,6 @@ def parameter(name: str, value, axes: tuple[str, ...], where: str) -> float:
 
 def resistor(name: str, ohms: float, nominal: dict[str, float], where: str) -> dict[str, float]:
     """The body length that gives a scenario resistor its value, at the width in lna.param."""
-    # imported here because the layout package loads klayout
-    from lauwin.layout.poly_resistor import res_high_po_length
-
     width_name, length_name = RESISTORS[name]
     if ohms <= 0:
         raise StudyError(f"{where}: {name} = {ohms:g} ohm must be above zero")

@@ -6,7 +6,8 @@ import pytest
 from lauwin import params
 from lauwin.layout import heads, layers, lna
 from lauwin.layout.mim_capacitor import mim_capacitor
-from lauwin.layout.poly_resistor import WIDTHS, poly_resistor
+from lauwin.layout.poly_resistor import poly_resistor
+from lauwin.resistor import WIDTHS
 
 ROOT = Path(__file__).resolve().parents[1]
 

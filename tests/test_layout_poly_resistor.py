@@ -5,8 +5,8 @@ import pytest
 
 from conftest import run_ngspice
 from lauwin.layout import layers
-from lauwin.layout.poly_resistor import (WIDTHS, head_resistance, model_name, poly_resistor, res_high_po_length,
-                                         res_high_po_ohms)
+from lauwin.layout.poly_resistor import poly_resistor
+from lauwin.resistor import WIDTHS, head_resistance, model_name, res_high_po_length, res_high_po_ohms
 
 # slots across the head and mcon columns by rows, for each width
 CUTS = {0.35: (1, 1, 5), 0.69: (1, 1, 5), 1.41: (2, 3, 5), 2.85: (4, 7, 5), 5.73: (8, 15, 5)}

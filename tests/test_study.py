@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from lauwin import study
-from lauwin.layout.poly_resistor import res_high_po_length
+from lauwin.resistor import res_high_po_length
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases"

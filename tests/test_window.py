@@ -9,9 +9,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from lauwin import cli, spice, study, window
+from lauwin import cli, report, spice, study, window
+from lauwin.progress import Progress
 from lauwin.spice import Outcome
-from lauwin.layout.poly_resistor import res_high_po_length
+from lauwin.resistor import res_high_po_length
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases"
@@ -130,7 +131,7 @@ def test_a_row_that_never_crosses_has_no_isoline(tmp_path):
     assert result.isolines("line_a", 0) == []
     assert result.window.all()
     assert result.tightest(0) is None
-    assert re.search(r"^tightest\s+-\s+-$", window.report(result), re.M)
+    assert re.search(r"^tightest\s+-\s+-$", report.report(result), re.M)
 
 
 @pytest.mark.parametrize("row, figure, value, holds", [
@@ -175,7 +176,7 @@ def test_empty_window_gives_shares(tmp_path, rows):
     assert result.share("low") == pytest.approx([6 / 41, 6 / 41])
     # the best point is nf_cs 17, where line_a is 3 fingers short and low has 2 to spare
     assert result.margin() == (-3.0, "line_a", "near", (7, 0))
-    text = window.report(result)
+    text = report.report(result)
     assert "window: empty" in text
     assert re.search(r"^line_a\s+75\.6\s+75\.6$", text, re.M)
     assert re.search(r"^low\s+14\.6\s+14\.6$", text, re.M)
@@ -214,7 +215,7 @@ def test_failed_point_is_never_feasible(tmp_path, field):
     assert (result.window ^ field.window).sum() == 1
     [failure] = result.failures
     assert (failure.bench, failure.corner, failure.at) == ("ac", "near", (0, 20, 10))
-    text = window.report(result)
+    text = report.report(result)
     assert f"ac at near, nf_cs 30, nf_cg 14: no convergence, see {tmp_path}/runs/ac-near/worker1.log" in text
     assert "failed runs: 1" in text
 
@@ -224,7 +225,7 @@ def test_failure_names_its_log(tmp_path):
         return {"b": 40.0} if (u, v, corner) == (25, 10, "far") else {"a": 1.0, "b": 40.0}
 
     result = window.run(with_rows(tmp_path, ["line_a"]), Fake({"ac": fields}), folder=tmp_path)
-    text = window.report(result)
+    text = report.report(result)
     assert f"ac at far, nf_cs 25, nf_cg 10: printed no a (log {tmp_path}/runs/ac-far/worker1.log)" in text
 
 
@@ -247,13 +248,13 @@ def test_every_point_failed(tmp_path):
     failing = {("noise", corner, u, v) for corner in ("near", "far") for u in range(10, 51) for v in range(4, 25)}
     result = window.run(study.read(CASES / "study_field.toml"), Fake(failing=failing), folder=tmp_path)
     assert result.margin() is None and result.points == 0
-    text = window.write(result, tmp_path / "out")
+    text = report.write(result, tmp_path / "out")
     assert "worst-row margin: none, every point failed" in text
     # the report lists twenty, the file every one
     assert "failed runs: 1722" in text and "and 1702 more, all of them in failures.txt" in text
     assert len(re.findall(r"^  noise at ", text, re.M)) == 20
     assert len((tmp_path / "out/failures.txt").read_text().splitlines()) == 1722
-    window.write(window.run(study.read(CASES / "study_field.toml"), Fake(), folder=tmp_path), tmp_path / "out")
+    report.write(window.run(study.read(CASES / "study_field.toml"), Fake(), folder=tmp_path), tmp_path / "out")
     assert not (tmp_path / "out/failures.txt").exists()
 
 
@@ -294,7 +295,7 @@ def test_runner_gets_every_bench_corner_and_point(tmp_path):
 # output
 
 def test_outputs(tmp_path, field):
-    text = window.write(field, tmp_path / "out")
+    text = report.write(field, tmp_path / "out")
     for name in ("window_near.png", "window_far.png", "window_all.png"):
         assert (tmp_path / "out" / name).read_bytes()[:4] == b"\x89PNG"
     assert (tmp_path / "out/report.txt").read_text() == text
@@ -311,7 +312,7 @@ def test_outputs(tmp_path, field):
 def test_failed_point_in_the_csv(tmp_path):
     result = window.run(study.read(CASES / "study_field.toml"), Fake(failing={("noise", "far", 30, 14)}),
                         folder=tmp_path)
-    window.write(result, tmp_path / "out")
+    report.write(result, tmp_path / "out")
     with (tmp_path / "out/window.csv").open() as stream:
         line = next(line for line in csv.DictReader(stream)
                     if (line["corner"], line["nf_cs"], line["nf_cg"]) == ("far", "30", "14"))
@@ -321,7 +322,7 @@ def test_failed_point_in_the_csv(tmp_path):
 def test_progress_counts_every_run(tmp_path):
     stream = io.StringIO()
     window.run(study.read(CASES / "study_field.toml"), Fake(), folder=tmp_path,
-               progress=window.Progress(stream=stream))
+               progress=Progress(stream=stream))
     lines = stream.getvalue().splitlines()
     assert lines[-1] == "window: 3444/3444 points"
     assert 10 <= len(lines) <= 11
