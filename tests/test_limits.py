@@ -52,6 +52,83 @@ def test_garbled_limits_fail(tmp_path, text, words):
         limits.read(path)
 
 
+CORNER = '[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 1.8\ntemp = 27\n'
+NF = '[[spec]]\nname = "nf"\nfigure = "noise.nf_db"\n'
+
+
+@pytest.mark.parametrize("row, words", [
+    ('max = 5\nstretch = "false"\n', "stretch = 'false' is not true or false"),
+    ('max = 5\nstretch = 0\n', "stretch = 0 is not true or false"),
+    ('max = 5\nsamples = 40.9\n', "samples = 40.9 is not a count"),
+    ('max = 5\nsamples = 0\n', "samples = 0 is not a count"),
+    ('max = 5\nsamples = true\n', "samples = True is not a count"),
+    ('mxa = 5\n', "unknown key 'mxa'"),
+    ('max = 5\nat = {vdd = 1.0}\n', "does not handle at"),
+    ('min = 5\nmax = 4\n', "min 5 at or above max 4, an empty range"),
+    ('min = 5\nmax = 5\n', "min 5 at or above max 5, an empty range"),
+    ('max = "5"\n', "max = '5' is not a number"),
+    ('max = 5\nunit = 3\n', "unit = 3 is not a string"),
+])
+def test_strict_rows_fail(tmp_path, row, words):
+    path = tmp_path / "x.limits.toml"
+    path.write_text(CORNER + NF + row)
+    with pytest.raises(limits.LimitsError, match=words):
+        limits.read(path)
+
+
+def test_range_just_inside_reads(tmp_path):
+    path = tmp_path / "x.limits.toml"
+    path.write_text(CORNER + NF + "min = 5\nmax = 5.000001\nsamples = 1\nstretch = false\n")
+    row = limits.read(path).rows[0]
+    assert (row.minimum, row.maximum, row.samples, row.stretch) == (5.0, 5.000001, 1, False)
+
+
+@pytest.mark.parametrize("text, words", [
+    (CORNER.replace("vdd = 1.8", "vdd = 1.8\nvdd_typo = 1"), "unknown key 'vdd_typo'"),
+    (CORNER.replace("vdd = 1.8", "vdd = 1.8\nparams = {x = 1}"), "does not handle params"),
+    (CORNER.replace("vdd = 1.8", "vdd = 0"), "vdd = 0 must be above zero"),
+    (CORNER + CORNER, "corner tt is given twice"),
+    (CORNER + NF + "max = 5\n" + NF + "max = 4\n", "row nf is given twice"),
+    ('kinds = "analog"\n' + CORNER, "unknown key 'kinds'"),
+    (CORNER + '[[spec]]\nname = "nf"\nfigure = "nf_db"\nmax = 5\n', "figure 'nf_db' is not BENCH.NAME"),
+])
+def test_strict_files_fail(tmp_path, text, words):
+    path = tmp_path / "x.limits.toml"
+    path.write_text(text)
+    with pytest.raises(limits.LimitsError, match=words):
+        limits.read(path)
+
+
+def test_configuration_adds_its_own_rows():
+    spec = limits.read(ROOT / "signoff/lna.toml")
+    locked = limits.read(ROOT / "signoff/lna.limits.toml")
+    assert spec.corners == locked.corners
+    assert spec.rows[:len(locked.rows)] == locked.rows
+    headroom = {row.name: row for row in spec.rows[len(locked.rows):]}
+    assert sorted(headroom) == ["ibcg_headroom", "ibcs_headroom"]
+    assert headroom["ibcg_headroom"] == limits.Row("ibcg_headroom", "op.ibcg_headroom_v", minimum=0.2, unit="V")
+    assert [row.name for row in spec.rows if row.binding] == [
+        "s11", "gain", "nf", "iip3", "f3db", "idd", "ibcg_headroom", "ibcs_headroom"]
+
+
+def test_configuration_include_is_read_from_the_project_root(tmp_path):
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff/x.limits.toml").write_text(CORNER + NF + "max = 5\n")
+    config = tmp_path / "signoff/x.toml"
+    config.write_text('include = "signoff/x.limits.toml"\n[[spec]]\nname = "idd"\nfigure = "op.idd_ma"\nmax = 6\n')
+    assert [row.name for row in limits.read(config).rows] == ["nf", "idd"]
+
+    config.write_text('include = "signoff/none.limits.toml"\n')
+    with pytest.raises(limits.LimitsError, match="includes signoff/none.limits.toml, which is in no folder"):
+        limits.read(config)
+    config.write_text('include = "signoff/x.toml"\n')
+    with pytest.raises(limits.LimitsError, match="includes itself"):
+        limits.read(config)
+    config.write_text('include = "signoff/x.limits.toml"\n' + NF + "max = 4\n")
+    with pytest.raises(limits.LimitsError, match="row nf is given twice"):
+        limits.read(config)
+
+
 def test_missing_limits_file_fails(tmp_path):
     with pytest.raises(limits.LimitsError, match="No such file"):
         limits.read(tmp_path / "none.limits.toml")
