@@ -49,7 +49,7 @@ The gain imbalance is a stretch row that this cut misses. With R_B finite the CS
 Figures after extraction
 ------------------------
 
-Sign-off simulates the netlist that Magic extracts from the layout. The first cut was signed off with capacitance only. It is now extracted with wire resistance as well (``parasitics = "rc"``), because a few ohms in ``x``, in the gate path of ``Mcg`` or in the source of ``Mcs`` add noise that a capacitance-only extraction hides.
+Sign-off simulates the netlist that Magic extracts from the layout. The first cut was extracted with capacitance only, and its ``signoff run`` ended SIGNOFF OPEN. DRC, LVS and extraction passed while the rows listed in ``signoff/pending`` stayed open, so the block was not signed off. It is now extracted with wire resistance as well (``parasitics = "rc"``), because a few ohms in ``x``, in the gate path of ``Mcg`` or in the source of ``Mcs`` add noise that a capacitance-only extraction hides.
 
 With capacitance only, from ``signoff run signoff/lna.toml --only lock,drc,lvs,pex,spec`` on the tree of commit 2286eab with the benches' own ``.param vdd`` removed (``spec/values.csv`` of that run). These are the figures of the first cut at commit 750d2df to the printed digits.
 
@@ -91,7 +91,7 @@ ff_cold  -13.83    5.27    2.04
 ff_hot   -10.32    7.24    2.09
 =======  ========  ======  =========
 
-NF misses the 5 dB row at every corner, by 2.45 dB at ss_hot. Over the 40 mismatch samples at tt it reads 6.17 to 6.23 dB. On the schematic it reads 4.14 dB at tt and 5.48 dB at ss_hot, so the wire resistance adds about 2 dB. In the per-device noise summary of a scratch run of the noise testbench on that netlist at tt, one 25 ohm wire resistor of the ``Mcs`` gate net contributes 0.29 of the source's own output noise, a 30 ohm resistor of ``x`` 0.10 and two ``vss`` resistors 0.11 together, against F_T - 1 of 3.06 in all. S11 holds with 0.19 dB to spare at ss_hot, where the worst point is the 0.3 GHz band edge. In scratch runs of the twotone testbench under signoff's tt header on that netlist, IIP3 read 4.29, 4.26 and 4.17 dBm at -30, -25 and -20 dBm per tone, with IM3 slopes of 3.01 and 3.02 dB/dB.
+NF misses the 5 dB row at every corner, by 2.45 dB at ss_hot. Over the 40 mismatch samples at tt it reads 6.17 to 6.23 dB. On the schematic it reads 4.14 dB at tt and 5.48 dB at ss_hot (``signoff sim signoff/lna.toml noise --corner tt --schematic`` and the same at ss_hot, on the sources of commit f234f2e, whose ``lna.param``, schematic and noise testbench are those of b42ee89), so the wire resistance adds about 2 dB. In the per-device noise summary of a scratch run of the noise testbench on that netlist at tt, one 25 ohm wire resistor of the ``Mcs`` gate net contributes 0.29 of the source's own output noise, a 30 ohm resistor of ``x`` 0.10 and two ``vss`` resistors 0.11 together, against F_T - 1 of 3.06 in all. S11 holds with 0.19 dB to spare at ss_hot, where the worst point is the 0.3 GHz band edge. In scratch runs of the twotone testbench under signoff's tt header on that netlist, IIP3 read 4.29, 4.26 and 4.17 dBm at -30, -25 and -20 dBm per tone, with IM3 slopes of 3.01 and 3.02 dB/dB.
 
 To find where the loss comes from, we copied signoff's tt decks for this run and set the wire resistors of one net at a time to 1 milliohm. These scratch runs were not committed. With every net shorted they give the capacitance-only figures again, so the method is sound.
 

@@ -115,8 +115,13 @@ def test_configuration_include_is_read_from_the_project_root(tmp_path):
     (tmp_path / "signoff").mkdir()
     (tmp_path / "signoff/x.limits.toml").write_text(CORNER + NF + "max = 5\n")
     config = tmp_path / "signoff/x.toml"
-    config.write_text('include = "signoff/x.limits.toml"\n[[spec]]\nname = "idd"\nfigure = "op.idd_ma"\nmax = 6\n')
-    assert [row.name for row in limits.read(config).rows] == ["nf", "idd"]
+    config.write_text('include = "signoff/x.limits.toml"\n[[spec]]\nname = "idd"\nfigure = "op.idd_ma"\nmax = 6\n'
+                      + CORNER.replace('"tt"', '"ff_low"', 1).replace('process = "tt"', 'process = "ff"')
+                      + 'res = "low"\ncap = "low"\n')
+    spec = limits.read(config)
+    assert [row.name for row in spec.rows] == ["nf", "idd"]
+    assert [corner.name for corner in spec.corners] == ["tt", "ff_low"]
+    assert spec.corner("ff_low") == limits.Corner("ff_low", "ff", 1.8, 27.0, "low", "low")
 
     config.write_text('include = "signoff/none.limits.toml"\n')
     with pytest.raises(limits.LimitsError, match="includes signoff/none.limits.toml, which is in no folder"):

@@ -43,9 +43,6 @@ def mim_units(farads: float, width: float = UNIT, length: float = UNIT) -> int:
     return max(1, round(farads / mim_unit_farads(width, length)))
 
 
-
-
-
 def mim_capacitor(layout: db.Layout, name: str, width: float, length: float, columns: int = 1, rows: int = 1) -> Part:
     """`columns` by `rows` cap_mim_m3_1 units of `width` (x) by `length` (y) um, with pins top and bottom.
 

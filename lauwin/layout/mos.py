@@ -40,10 +40,6 @@ PIN = 800
 METAL_GAP = 200
 
 
-
-
-
-
 def mos(layout: db.Layout, name: str, finger_width: float, length: float = 0.15, fingers: int = 1,
         dummies: bool = False) -> Part:
     """An nfet_01v8 of `fingers` gates of `finger_width` by `length` um, with pins d, g and s.
