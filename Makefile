@@ -18,10 +18,12 @@ $(VENV)/.done: pyproject.toml
 
 netlist: build/netlist/lna.spice
 
-# xschem needs a writable ~/.xschem, even in batch
+# xschem needs a writable ~/.xschem even in batch, so it runs with a HOME of its own under build/
+# and leaves the user's HOME alone (an empty HOME would have put .xschem at the root)
+XSCHEM_HOME := $(CURDIR)/build/xschem-home
 build/netlist/lna.spice: designs/lna/lna.sch designs/lna/lna.param lauwin/params.py | setup
-	mkdir -p build/netlist $(HOME)/.xschem
-	cd build/netlist && xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	mkdir -p build/netlist $(XSCHEM_HOME)/.xschem
+	cd build/netlist && HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 		--tcl 'set undo_type memory; set top_is_subckt 1' \
 		-o . -N lna.xschem.spice $(CURDIR)/designs/lna/lna.sch
 	test -s build/netlist/lna.xschem.spice

@@ -1,10 +1,12 @@
 """The block's sizes as SPICE .param lines, shared by the netlist and the layout."""
 
+import math
 import re
 import sys
 from pathlib import Path
 
-SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+            "p": 1e-12, "f": 1e-15}
 
 LNA_NAMES = (
     "l_gate", "w_finger", "nf_cg", "nf_cs", "nf_bg", "nf_bs",
@@ -13,7 +15,14 @@ LNA_NAMES = (
     "i_cg_bias", "i_cs_bias",
 )
 
-NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?[a-z]*", re.I)
+# finger counts and MIM unit counts, which the netlist uses as multipliers
+COUNTS = ("nf_cg", "nf_cs", "nf_bg", "nf_bs", "cin_n", "cc_n", "cb_n")
+CURRENTS = ("i_cg_bias", "i_cs_bias")
+
+# ngspice skips any letters after a number, so it reads 4O as 4 and 1F as 1e-15. We take
+# digits and at most one scale suffix, and no unit word, because the file's units are fixed.
+NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[tgkmunpf])?", re.I)
+WRITTEN = "digits with at most a SPICE scale suffix such as u or meg, and no unit"
 
 
 class ParamError(ValueError):
@@ -26,6 +35,20 @@ def number(text: str) -> float:
         raise ValueError(f"{text!r} is not a number")
     scale = SUFFIXES[match[2].lower()] if match[2] else 1.0
     return float(match[1]) * scale
+
+
+def fault(name: str, text: str, value: float) -> str | None:
+    """What is wrong with a value of lna.param, or None."""
+    if not math.isfinite(value):
+        return f"{name} = {text} is not a finite number"
+    if name in COUNTS:
+        if value < 1 or value != round(value):
+            return f"{name} = {text} is a device count, so it must be a whole number of at least 1"
+    elif name in LNA_NAMES and value <= 0:
+        return f"{name} = {text} must be above zero"
+    elif name in LNA_NAMES and name not in CURRENTS and NUMBER.fullmatch(text)[2]:
+        return f"{name} = {text}: sizes are in um, so write the number of um without a scale suffix"
+    return None
 
 
 def read(path: str | Path, names=LNA_NAMES) -> dict[str, float]:
@@ -49,9 +72,12 @@ def read(path: str | Path, names=LNA_NAMES) -> dict[str, float]:
         if not text:
             raise ParamError(f"{where}: {name} has no value")
         try:
-            values[name] = number(text)
+            value = number(text)
         except ValueError:
-            raise ParamError(f"{where}: {text!r} is not a number") from None
+            raise ParamError(f"{where}: {text!r} is not a number (write {WRITTEN})") from None
+        if problem := fault(name, text, value):
+            raise ParamError(f"{where}: {problem}")
+        values[name] = value
         lines[name] = count
     if missing := [name for name in names if name not in values]:
         raise ParamError(f"{path}: missing {', '.join(missing)}")

@@ -161,9 +161,14 @@ def bench_deck(bench: str | Path, header: str, netlist: str | Path) -> str:
 
 # sweeps
 
-# A worker that finishes no point in this many seconds is stopped.
+# A walk is stopped when it takes longer than LOAD_TIMEOUT seconds from its start to its
+# first begin mark, or longer than POINT_TIMEOUT seconds from a begin mark to the point's end
+# mark or from an end mark to the next begin. Each point gets its own allowance, so a slow
+# model load never counts against the first point. Tests replace the clock.
+LOAD_TIMEOUT = 300.0
 POINT_TIMEOUT = 300.0
 POLL = 0.05
+clock = time.monotonic
 
 
 @dataclass
@@ -368,49 +373,60 @@ def follow(walk: Walk, settle, stop: threading.Event) -> list[Task]:
     pending = list(walk.tasks)
     preamble: list[str] = []
     segment: list[str] | None = None
-    deadline = time.monotonic() + POINT_TIMEOUT
+    deadline, limit = clock() + LOAD_TIMEOUT, f"did not load the deck in {LOAD_TIMEOUT:g} s"
     while True:
         try:
             walk.process.wait(timeout=POLL)
         except subprocess.TimeoutExpired:
             pass
         exited = walk.process.poll() is not None
-        late = not exited and time.monotonic() > deadline
-        if late or stop.is_set():
-            walk.stop()
-        for line in walk.lines(final=exited or late):
-            words = line.split()
-            if words[:1] != [MARK]:
-                (preamble if segment is None else segment).append(line)
-                continue
-            if words[1] == "begin":
-                if words[2] != pending[0].key:
-                    raise SpiceError(f"{walk.log}: began {words[2]} where {pending[0].key} was next")
-                if errors := point_errors(preamble):
-                    walk.stop()
-                    for task in pending:
-                        settle(task, f"the deck did not load: {errors[0]} (see {walk.log})", walk.log)
+        late, overrun = False, limit
+
+        # Lateness is judged after this poll's marks are read, so a point that has just begun
+        # has its own allowance. A second reading after a stop takes what ngspice wrote last.
+        for reading in ("marks", "last"):
+            if reading == "last":
+                if not pending:
                     return []
-                preamble, segment = [], [line]
-            elif words[1] == "end":
-                task = pending.pop(0)
-                segment.append(line)
-                task.log.write_text("\n".join(segment) + "\n")
-                errors = point_errors(segment)
-                failure = f"{errors[0]} (see {task.log})" if errors else None
-                temporary = task.record.with_suffix(".tmp")
-                temporary.write_text(json.dumps({"values": task.values, "failure": failure}))
-                temporary.replace(task.record)
-                settle(task, failure, task.log)
-                segment = None
-                deadline = time.monotonic() + POINT_TIMEOUT
-                if failure and pending:
+                late, overrun = not exited and clock() > deadline, limit
+                if late or stop.is_set():
                     walk.stop()
-                    return pending
+                elif not exited:
+                    break
+            for line in walk.lines(final=reading == "last" and (exited or late)):
+                words = line.split()
+                if words[:1] != [MARK]:
+                    (preamble if segment is None else segment).append(line)
+                    continue
+                if words[1] == "begin":
+                    if words[2] != pending[0].key:
+                        raise SpiceError(f"{walk.log}: began {words[2]} where {pending[0].key} was next")
+                    if errors := point_errors(preamble):
+                        walk.stop()
+                        for task in pending:
+                            settle(task, f"the deck did not load: {errors[0]} (see {walk.log})", walk.log)
+                        return []
+                    preamble, segment = [], [line]
+                    deadline, limit = clock() + POINT_TIMEOUT, f"did not finish the point in {POINT_TIMEOUT:g} s"
+                elif words[1] == "end":
+                    task = pending.pop(0)
+                    segment.append(line)
+                    task.log.write_text("\n".join(segment) + "\n")
+                    errors = point_errors(segment)
+                    failure = f"{errors[0]} (see {task.log})" if errors else None
+                    temporary = task.record.with_suffix(".tmp")
+                    temporary.write_text(json.dumps({"values": task.values, "failure": failure}))
+                    temporary.replace(task.record)
+                    settle(task, failure, task.log)
+                    segment = None
+                    deadline, limit = clock() + POINT_TIMEOUT, f"did not begin the next point in {POINT_TIMEOUT:g} s"
+                    if failure and pending:
+                        walk.stop()
+                        return pending
         if stop.is_set() or not pending:
             return []
         if exited or late:
-            how = f"finished no point in {POINT_TIMEOUT:g} s and was stopped" if late else exit_reason(walk.process)
+            how = f"{overrun} and was stopped" if late else exit_reason(walk.process)
             if segment is None:
                 log = walk.log
                 pending[0].log.write_text("\n".join(preamble) + "\n")
@@ -461,9 +477,11 @@ def sweep(netlist: Path, bench: Path, corner, points: list[dict[str, float]], fo
     netlist and models once and walks its share of the points with alterparam and reset.
     Outcomes come back in the order of `points`. A point whose figures can't be read is an
     Outcome with figures None. `progress`, if given, is called with (done, total) as points
-    finish. Results are kept under `folder` by a hash of everything that went into them,
-    so a second call runs only the points that have none. With `mismatch` (and `process`)
-    the kit draws one Monte Carlo sample from `seed`, as signoff draws its mismatch samples.
+    finish, and first, if it has a resume() method, with the number of points that come
+    from stored results. Results are kept under `folder` by a hash of everything that went
+    into them, so a second call runs only the points that have none. With `mismatch` (and
+    `process`) the kit draws one Monte Carlo sample from `seed`, as signoff draws its
+    mismatch samples.
     """
     netlist, bench, folder = Path(netlist).resolve(), Path(bench).resolve(), Path(folder).resolve()
     if not netlist.is_file():
@@ -530,13 +548,17 @@ def sweep(netlist: Path, bench: Path, corner, points: list[dict[str, float]], fo
     with open(folder / "sweep.lock", "w") as held:
         # two sweeps in one folder would share its worker folders
         fcntl.flock(held, fcntl.LOCK_EX)
-        pending = []
+        pending, stored = [], []
         for task in tasks.values():
             found, failure = cached(task)
             if found:
-                settle(task, failure, task.log)
+                stored.append((task, failure))
             else:
                 pending.append(task)
+        if stored and hasattr(progress, "resume"):
+            progress.resume(sum(shares[task.key] for task, _ in stored))
+        for task, failure in stored:
+            settle(task, failure, task.log)
 
         workers = min(jobs, len(pending))
         stop = threading.Event()

@@ -95,11 +95,84 @@ def test_f3db_just_past_the_sweep_end_fails():
     assert ac.f3db_ghz(BAND_F, db(band), WIDE_F, db(wide)) == pytest.approx(crossing(pole, 0.3e9) / 1e9, rel=0.002)
 
 
+# The first wide point above the peak must still be less than 3 dB down, or the crossing
+# could lie anywhere below it.
+@pytest.mark.parametrize("first_db", [17.01, 16.99])
+def test_first_point_above_the_peak(first_db):
+    frequency = np.array([0.1e9, 0.3e9, 0.5e9, 1e9, 2e9])
+    gain = np.array([20.0, 20.0, first_db, 10.0, 5.0])
+    if first_db > 17:
+        found = ac.f3db_ghz(BAND_F, np.full(len(BAND_F), 20.0), frequency, gain)
+        share = (first_db - 17) / (first_db - 10)
+        assert found == pytest.approx(10 ** (math.log10(0.5) + share * math.log10(2)), rel=1e-9)
+    else:
+        with pytest.raises(MeasureError, match="the gain is already 3 dB down at the first point above the peak"):
+            ac.f3db_ghz(BAND_F, np.full(len(BAND_F), 20.0), frequency, gain)
+
+
+# the gain peaks at the upper band edge, 1 GHz, and the wide sweep ends there or just above it
+@pytest.mark.parametrize("above", [0, 2])
+def test_wide_sweep_ending_at_the_peak(above):
+    band_gain = np.linspace(19.0, 20.0, len(BAND_F))
+    frequency = np.array([0.1e9, 0.3e9, 0.6e9, 1e9, 1.001e9, 2e9])[:4 + above]
+    gain = np.array([19.0, 19.0, 19.5, 20.0, 18.0, 15.0])[:4 + above]
+    if above:
+        share = (18 - 17) / (18 - 15)
+        assert ac.f3db_ghz(BAND_F, band_gain, frequency, gain) == pytest.approx(
+            10 ** (math.log10(1.001e9) + share * math.log10(2 / 1.001)) / 1e9, rel=1e-9)
+    else:
+        with pytest.raises(MeasureError, match="the wide sweep stops below the gain peak"):
+            ac.f3db_ghz(BAND_F, band_gain, frequency, gain)
+
+
 def test_gain_needs_the_spot_frequency():
     ones = np.ones(len(BAND_F))
     assert ac.gain_db(BAND_F, 10 * ones, ones) == pytest.approx(20.0)
     with pytest.raises(MeasureError, match="900 MHz"):
         ac.gain_db(BAND_F + 0.5e6, ones, ones)
+
+
+# the spot may be off 900 MHz by 1e-9 of it for rounding, and no further
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("offset", [0.5e-9, 2e-9])
+def test_spot_just_off_900_mhz(sign, offset):
+    frequency = BAND_F.copy()
+    spot = int(np.argmin(np.abs(frequency - 900e6)))
+    frequency[spot] = 900e6 * (1 + sign * offset)
+    ones = np.ones(len(frequency))
+    if offset < 1e-9:
+        assert ac.gain_db(frequency, 10 * ones, ones) == pytest.approx(20.0)
+    else:
+        with pytest.raises(MeasureError, match="no single point at 900 MHz"):
+            ac.gain_db(frequency, 10 * ones, ones)
+
+
+# a band edge may be off by 1e-9 of it for rounding, and no further
+@pytest.mark.parametrize("edge", [0, -1])
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("offset", [0.5e-9, 2e-9])
+def test_band_edge_just_off(edge, sign, offset):
+    frequency = BAND_F.copy()
+    frequency[edge] *= 1 + sign * offset
+    if offset < 1e-9:
+        assert len(data.band(frequency, *ac.BAND)) == len(BAND_F)
+    else:
+        with pytest.raises(MeasureError, match="band edge"):
+            data.band(frequency, *ac.BAND)
+
+
+# a step may be 1e-6 longer than a 40th of a decade for rounding, and no further
+@pytest.mark.parametrize("excess", [0.5e-6, 2e-6])
+def test_band_density_just_short(excess):
+    step = (1 + excess) / 40
+    logs = np.arange(math.log10(0.3e9), 9, step)
+    frequency = np.append(10 ** logs, 1e9)
+    assert np.diff(np.log10(frequency)).max() == pytest.approx(step, rel=1e-9)
+    if excess < 1e-6:
+        assert len(data.band(frequency, 0.3e9, 1e9, per_decade=40)) == len(frequency)
+    else:
+        with pytest.raises(MeasureError, match="fewer than 40 points a decade"):
+            data.band(frequency, 0.3e9, 1e9, per_decade=40)
 
 
 @pytest.mark.parametrize("worst_at", [0, -1])

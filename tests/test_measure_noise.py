@@ -63,6 +63,22 @@ def test_total_below_the_source_share_fails():
         noise.nf_db(1e-18 * (1 - 1e-6), 1e-18, 27)
 
 
+# the ratio may fall 1e-9 below 1 for rounding, and no further
+@pytest.mark.parametrize("short", [0.5e-9, 2e-9])
+def test_total_just_past_rounding_fails(short):
+    if short < 1e-9:
+        assert noise.nf_db(1 - short, 1.0, 27) == pytest.approx(0, abs=1e-6)
+    else:
+        with pytest.raises(MeasureError, match="below 1"):
+            noise.nf_db(1 - short, 1.0, 27)
+
+
+def test_temperature_just_above_absolute_zero_passes():
+    assert noise.nf_db(2.0, 1.0, -273.14) == pytest.approx(10 * math.log10(1 + 0.01 / 290), abs=1e-9)
+    with pytest.raises(MeasureError, match="absolute zero"):
+        noise.nf_db(2.0, 1.0, -273.15)
+
+
 @pytest.mark.parametrize("total, source, temp_c, message", [
     (math.nan, 1e-18, 27, "finite"),
     (2e-18, math.nan, 27, "finite"),
@@ -138,10 +154,36 @@ def test_wrong_frequency_fails(tmp_path):
         noise.figures(tmp_path, {"SIGNOFF_TEMP": "27"})
 
 
+# the point may be off 900 MHz by 1e-9 of it (0.9 Hz) for rounding, and no further
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("offset", [0.5e-9, 2e-9])
+def test_frequency_just_off_900_mhz(tmp_path, sign, offset):
+    frequency = 900e6 * (1 + sign * offset)
+    write_data(tmp_path, [(frequency, 2e-9, 1e-9, 27)])
+    if offset < 1e-9:
+        assert noise.figures(tmp_path, {"SIGNOFF_TEMP": "27"})["nf_db"] == pytest.approx(attenuator_db(4, 27), abs=1e-9)
+    else:
+        with pytest.raises(MeasureError, match=rf"noise at {frequency / 1e6:.10g} MHz, not 900 MHz"):
+            noise.figures(tmp_path, {"SIGNOFF_TEMP": "27"})
+
+
 def test_run_at_another_temperature_fails(tmp_path):
     write_data(tmp_path, [(900e6, 2e-9, 1e-9, 27)])
     with pytest.raises(MeasureError, match="while SIGNOFF_TEMP is 125"):
         noise.figures(tmp_path, {"SIGNOFF_TEMP": "125"})
+
+
+# the simulated temperature may differ from SIGNOFF_TEMP by 1 mC for rounding, and no further
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("offset", [0.9e-3, 1.1e-3])
+def test_temperature_just_off_signoff_temp(tmp_path, sign, offset):
+    write_data(tmp_path, [(900e6, 2e-9, 1e-9, 125 + sign * offset)])
+    if offset < 1e-3:
+        assert noise.figures(tmp_path, {"SIGNOFF_TEMP": "125"})["nf_db"] == pytest.approx(attenuator_db(4, 125),
+                                                                                         abs=1e-9)
+    else:
+        with pytest.raises(MeasureError, match=f"simulated at {125 + sign * offset:g} C while SIGNOFF_TEMP is 125 C"):
+            noise.figures(tmp_path, {"SIGNOFF_TEMP": "125"})
 
 
 # Through the bench deck in ngspice

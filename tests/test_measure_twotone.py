@@ -90,20 +90,20 @@ def test_larger_product_and_its_neighbouring_tone_are_taken(products_db, expecte
 
 
 @pytest.mark.parametrize("products_db", [(-80.0, -83.0), (-125.0, -126.0)])
-@pytest.mark.parametrize("slope", [2.6, 3.4])
+@pytest.mark.parametrize("slope", [2.51, 3.49])
 def test_slope_inside_the_limits_passes(products_db, slope):
     found = twotone.iip3(spectra(levels(products_db=products_db, slope=slope)))
     assert found["iip3_slope_db"] == pytest.approx(slope, abs=1e-6)
 
 
 @pytest.mark.parametrize("products_db", [(-80.0, -83.0), (-125.0, -126.0)])
-@pytest.mark.parametrize("slope", [2.4, 3.6])
+@pytest.mark.parametrize("slope", [2.49, 3.51])
 def test_slope_outside_the_limits_fails(products_db, slope):
     with pytest.raises(MeasureError, match=f"rises {slope:.2f} dB/dB"):
         twotone.iip3(spectra(levels(products_db=products_db, slope=slope)))
 
 
-@pytest.mark.parametrize("above_floor_db, level", [(19.0, -25), (21.0, -30)])
+@pytest.mark.parametrize("above_floor_db, level", [(19.0, -25), (19.99, -25), (20.01, -30), (21.0, -30)])
 def test_product_near_the_floor_moves_to_the_upper_pair(above_floor_db, level):
     products_db = (-140.0 + above_floor_db, -140.0 + above_floor_db - 3)
     found = twotone.iip3(spectra(levels(products_db=products_db)))
@@ -147,6 +147,36 @@ def test_record_one_sample_off_fails(samples):
 def test_record_at_another_step_fails():
     with pytest.raises(MeasureError, match="time step"):
         twotone.spectrum_db(*record((-20.0, -20.0), (-80.0, -80.0), step=100e-12))
+
+
+# One sample moved by a share of a step lengthens one step and shortens the next, and
+# leaves the span alone. A single step may be off by 1e-6, and no further.
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("share", [0.5e-6, 1.5e-6])
+def test_one_step_just_off_the_grid(sign, share):
+    time, signal = record((-20.0, -20.0), (-80.0, -80.0))
+    time = time.copy()
+    time[500] += sign * share * twotone.STEP_S
+    if share < 1e-6:
+        assert twotone.spectrum_db(time, signal)[twotone.TONES[0]] == pytest.approx(-20.0, abs=1e-6)
+    else:
+        with pytest.raises(MeasureError, match="time step is not 97.6562 ps throughout"):
+            twotone.spectrum_db(time, signal)
+
+
+# Every step a little long or short: the steps stay inside 1e-6 and the span may be off by 1e-7, and no further.
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("share", [0.5e-7, 2e-7])
+def test_span_just_off_the_grid(sign, share):
+    step = twotone.STEP_S * (1 + sign * share)
+    time, signal = record((-20.0, -20.0), (-80.0, -80.0), step=step)
+    assert np.allclose(np.diff(time), twotone.STEP_S, rtol=1e-6, atol=0)
+    if share < 1e-7:
+        # the tone itself now sits a little off its bin
+        assert twotone.spectrum_db(time, signal)[twotone.TONES[0]] == pytest.approx(-20.0, abs=1e-4)
+    else:
+        with pytest.raises(MeasureError, match="time step is not 97.6562 ps throughout"):
+            twotone.spectrum_db(time, signal)
 
 
 def test_figures_from_the_files(tmp_path):

@@ -237,3 +237,23 @@ def test_given_transconductances_are_used(capsys):
     out = capsys.readouterr().out
     assert re.search(r"Z_in\s+50\.0000", out)
     assert math.isclose(float(re.search(r"NF exact\s+(\S+)", out)[1]), 2.2724, abs_tol=1e-4)
+
+
+@pytest.mark.parametrize("option", ["--gm-cg", "--gm-cs"])
+@pytest.mark.parametrize("value", ["0", "-0", "-5", "-1e-9", "nan", "inf", "-inf", "1e999"])
+def test_transconductance_that_is_not_above_zero_fails(capsys, option, value):
+    assert cli.main(["model", "--scenario", "start", f"{option}={value}"]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert f"{option} " in captured.err and "give a transconductance in mS above zero" in captured.err
+
+
+def test_small_transconductance_is_used_not_replaced(capsys):
+    assert cli.main(["model", "--scenario", "start", "--open-rb", "--gm-cg", "0.001", "--gm-cs", "40"]) == 0
+    assert re.search(r"Z_in\s+1000000\.0000", capsys.readouterr().out)
+
+
+@pytest.mark.parametrize("option", ["--gm-cg", "--gm-cs"])
+def test_zero_transconductance_beside_a_netlist_fails(capsys, option):
+    assert cli.main(["model", "--scenario", "start", "--netlist", str(CASES / "cgcs_start.sp"), option, "0"]) == 1
+    assert "above zero" in capsys.readouterr().err

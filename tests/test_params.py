@@ -1,3 +1,4 @@
+import os
 import shutil
 import subprocess
 from pathlib import Path
@@ -18,15 +19,68 @@ def garbled(tmp_path, old, new):
     return path
 
 
+def line_of(old):
+    text = PARAM.read_text()
+    return text[:text.index(old)].count("\n") + 1
+
+
+def project_copy(tmp_path):
+    """The parts of the repository that make netlist and make layout need, with the venv linked in."""
+    copy = tmp_path / "project"
+    for name in ("designs", "lauwin"):
+        shutil.copytree(ROOT / name, copy / name, ignore=shutil.ignore_patterns("__pycache__"))
+    for name in ("Makefile", "pyproject.toml"):
+        shutil.copy2(ROOT / name, copy / name)
+    (copy / ".venv").symlink_to(ROOT / ".venv")
+    return copy
+
+
 def test_block_file_reads():
     values = params.read(PARAM)
     assert set(values) == set(params.LNA_NAMES)
     assert values["l_gate"] == pytest.approx(0.15)
 
 
-@pytest.mark.parametrize("text, value", [("125u", 125e-6), ("40p", 40e-12), ("2.5meg", 2.5e6), ("1e-3", 1e-3), ("-3", -3.0)])
+@pytest.mark.parametrize("text, value", [
+    ("125u", 125e-6), ("40p", 40e-12), ("2.5meg", 2.5e6), ("2.5MEG", 2.5e6), ("1e-3", 1e-3), ("-3", -3.0),
+    ("1E3k", 1e6), (".5", 0.5), ("+5.", 5.0), ("2mil", 50.8e-6), ("3m", 3e-3), ("1f", 1e-15),
+])
 def test_spice_numbers(text, value):
-    assert params.number(text) == pytest.approx(value)
+    assert params.number(text) == pytest.approx(value, rel=1e-12)
+
+
+# ngspice would read each of these as some number and say nothing
+@pytest.mark.parametrize("text", ["4O", "125uA", "40pF", "5um", "2megohm", "1x", "e3", "1e", "--3", "1.2.3", "0x10",
+                                  "1,5", "inf", "nan", "", "u"])
+def test_trailing_letters_and_other_words_are_refused(text):
+    with pytest.raises(ValueError, match="is not a number"):
+        params.number(text)
+
+
+@pytest.mark.parametrize("name, text", [
+    ("nf_cg", "1"), ("nf_cs", "16.0"), ("cb_n", "1.6e1"), ("w_finger", "0.42"), ("rg_l", "1e-3"),
+    ("i_cg_bias", "125u"), ("i_cs_bias", "1e-9"),
+])
+def test_values_just_inside_the_rules_pass(name, text):
+    assert params.fault(name, text, params.number(text)) is None
+
+
+@pytest.mark.parametrize("name, text, words", [
+    ("nf_cs", "16.5", "nf_cs = 16.5 is a device count, so it must be a whole number of at least 1"),
+    ("nf_bg", "2.000001", "whole number"),
+    ("cin_n", "0", "whole number of at least 1"),
+    ("cc_n", "-4", "whole number of at least 1"),
+    ("w_finger", "-5", "w_finger = -5 must be above zero"),
+    ("l_gate", "0", "l_gate = 0 must be above zero"),
+    ("rcg_l", "-1e-9", "must be above zero"),
+    ("i_cg_bias", "0", "i_cg_bias = 0 must be above zero"),
+    ("i_cs_bias", "-215u", "must be above zero"),
+    ("w_finger", "5u", "sizes are in um"),
+    ("cin_w", "28k", "sizes are in um"),
+    ("rg_l", "1e999", "not a finite number"),
+])
+def test_values_past_the_rules_fail(name, text, words):
+    assert words in params.fault(name, text, params.number(text))
 
 
 @pytest.mark.parametrize("old, new, words", [
@@ -43,6 +97,29 @@ def test_garbled_file_names_the_line(tmp_path, old, new, words):
         params.read(path)
     if "missing" not in words:
         assert f"{path}:" in str(error.value)
+
+
+@pytest.mark.parametrize("old, new, words", [
+    (".param nf_cs = 48", ".param nf_cs = 4O", "'4O' is not a number (write digits with at most a SPICE scale suffix"),
+    (".param i_cg_bias = 125u", ".param i_cg_bias = 125uA", "'125uA' is not a number"),
+    (".param nf_cs = 48", ".param nf_cs = 16.5", "nf_cs = 16.5 is a device count"),
+    (".param cb_n = 4", ".param cb_n = 0", "cb_n = 0 is a device count"),
+    (".param w_finger = 5", ".param w_finger = -5", "w_finger = -5 must be above zero"),
+    (".param rb_l = 2.23", ".param rb_l = 0", "rb_l = 0 must be above zero"),
+    (".param i_cs_bias = 215u", ".param i_cs_bias = -215u", "i_cs_bias = -215u must be above zero"),
+    (".param l_gate = 0.15", ".param l_gate = 0.15u", "sizes are in um"),
+])
+def test_bad_value_names_the_file_line_and_reason(tmp_path, old, new, words):
+    path = garbled(tmp_path, old, new)
+    with pytest.raises(params.ParamError) as error:
+        params.read(path)
+    assert str(error.value).startswith(f"{path}:{line_of(old)}: {new!r}: ")
+    assert words in str(error.value)
+
+
+def test_whole_count_written_with_a_point_reads(tmp_path):
+    values = params.read(garbled(tmp_path, ".param nf_cs = 48", ".param nf_cs = 48.0"))
+    assert values["nf_cs"] == 48
 
 
 def test_missing_file_fails(tmp_path):
@@ -68,20 +145,49 @@ def test_render_without_include_fails(tmp_path):
         params.render(PARAM, netlist, tmp_path / "out.spice")
 
 
-# make netlist and make layout must both stop on a garbled file
+# make netlist and make layout must both stop on a garbled file, naming its line
 @pytest.mark.parametrize("target", ["netlist", "layout"])
-def test_make_stops_on_garbled_file(tmp_path, target):
-    copy = tmp_path / "project"
-    for name in ("designs", "lauwin"):
-        shutil.copytree(ROOT / name, copy / name, ignore=shutil.ignore_patterns("__pycache__"))
-    for name in ("Makefile", "pyproject.toml"):
-        shutil.copy2(ROOT / name, copy / name)
-    (copy / ".venv").symlink_to(ROOT / ".venv")
+@pytest.mark.parametrize("old, new, words", [
+    (".param nf_cs = ", ".param nf_cs = x", "'x48' is not a number"),
+    (".param nf_cs = 48", ".param nf_cs = 4O", "'4O' is not a number"),
+    (".param nf_cs = 48", ".param nf_cs = 16.5", "nf_cs = 16.5 is a device count, so it must be a whole number"),
+    (".param w_finger = 5", ".param w_finger = -5", "w_finger = -5 must be above zero"),
+])
+def test_make_stops_on_garbled_file(tmp_path, target, old, new, words):
+    copy = project_copy(tmp_path)
     param = copy / "designs/lna/lna.param"
-    param.write_text(param.read_text().replace(".param nf_cs = ", ".param nf_cs = x", 1))
+    param.write_text(param.read_text().replace(old, new, 1))
 
-    result = subprocess.run(["make", "-s", "-o", ".venv/.done", target], cwd=copy, capture_output=True, text=True)
+    result = subprocess.run(["make", "-s", "-o", ".venv/.done", target], cwd=copy, capture_output=True, text=True,
+                            env=os.environ | {"HOME": str(tmp_path)})
     assert result.returncode != 0
-    assert "lna.param:" in result.stderr and "nf_cs" in result.stderr
+    assert f"designs/lna/lna.param:{line_of(old)}: " in result.stderr, result.stderr
+    assert words in result.stderr, result.stderr
     assert not (copy / "build/netlist/lna.spice").exists()
     assert not (copy / "build/gds/lna.gds").exists()
+
+
+# xschem writes its ~/.xschem under build/, never into the user's HOME
+@pytest.mark.parametrize("home", ["an empty folder", "an empty string"])
+def test_netlist_leaves_home_alone(tmp_path, home):
+    copy = project_copy(tmp_path)
+    folder = tmp_path / "home"
+    folder.mkdir()
+    environ = os.environ | {"HOME": str(folder) if home == "an empty folder" else ""}
+    before = root_xschem()
+
+    result = subprocess.run(["make", "-s", "-o", ".venv/.done", "netlist"], cwd=copy, capture_output=True, text=True,
+                            env=environ, timeout=20)
+    assert result.returncode == 0, result.stderr
+    assert (copy / "build/netlist/lna.spice").stat().st_size > 0
+    assert list(folder.iterdir()) == []
+    assert root_xschem() == before
+    assert (copy / "build/xschem-home/.xschem").is_dir()
+
+
+def root_xschem():
+    """What /.xschem holds, with times, or None."""
+    folder = Path("/.xschem")
+    if not folder.is_dir():
+        return None
+    return sorted((path.name, path.stat().st_mtime_ns) for path in folder.iterdir())

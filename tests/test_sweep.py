@@ -1,5 +1,7 @@
+import itertools
 import json
 import math
+import os
 import re
 import shutil
 from pathlib import Path
@@ -158,14 +160,83 @@ def test_dead_worker_fails_its_remaining_points(tmp_path):
     assert begun(tmp_path) == 2
 
 
+class StallClock:
+    """A clock that reads 0 at the walk's start and a slow load's 50 s after it, and stands there
+    until a point has left its 'stalled' file. From then on every reading is a day later than the
+    last. No point but the stall can run late, however slow the machine."""
+
+    def __init__(self, folder: Path):
+        self.folder = folder
+        self.readings = 0
+        self.stalled = 0
+
+    def __call__(self) -> float:
+        self.readings += 1
+        if self.readings == 1:
+            return 0.0
+        if any(self.folder.glob("points/*/stalled")):
+            self.stalled += 1
+        return 50.0 + 86400.0 * self.stalled
+
+
+def ended(folder: Path) -> int:
+    """How many points the ngspice processes of a sweep folder finished, by their own logs."""
+    return sum(log.read_text().count(f"{spice.MARK} end") for log in folder.glob("worker*/ngspice-*.log"))
+
+
+def running_under(folder: Path) -> list[str]:
+    """Ids of the processes whose working folder lies under folder."""
+    found = []
+    for entry in Path("/proc").iterdir():
+        try:
+            if entry.name.isdigit() and Path(os.readlink(entry / "cwd")).is_relative_to(folder):
+                found.append(entry.name)
+        except OSError:
+            pass
+    return found
+
+
 @pytest.mark.ngspice
 def test_stalled_worker_is_stopped(tmp_path, monkeypatch):
-    monkeypatch.setattr(spice, "POINT_TIMEOUT", 1.0)
+    monkeypatch.setattr(spice, "LOAD_TIMEOUT", 100.0)
+    monkeypatch.setattr(spice, "POINT_TIMEOUT", 10.0)
+    monkeypatch.setattr(spice, "clock", StallClock(tmp_path))
     points = [{"stall": 0, "ratio": 0.25}, {"stall": 1, "ratio": 0.5}, {"stall": 0, "ratio": 0.75}]
-    outcomes = spice.sweep(NETLIST, CASES / "sweep_trouble.sp", TT, points, tmp_path, jobs=1)
-    assert outcomes[0].error is None
-    assert "finished no point in 1 s and was stopped during this point" in outcomes[1].error
-    assert outcomes[2].error.startswith("not run")
+    outcomes = spice.sweep(NETLIST, CASES / "sweep_stall.sp", TT, points, tmp_path, jobs=1)
+
+    # the 50 s load is past a point's 10 s, and the first point still counts from its own begin
+    assert outcomes[0].error is None and outcomes[0].figures == {"divided": pytest.approx(0.25, rel=1e-9)}
+    assert "did not finish the point in 10 s and was stopped during this point" in outcomes[1].error
+    assert outcomes[2].error.startswith("not run: ngspice did not finish the point in 10 s")
+
+    # stopped, not waited for
+    assert ended(tmp_path) == 1
+    assert running_under(tmp_path) == []
+
+
+@pytest.mark.ngspice
+def test_stalled_worker_is_stopped_on_the_real_clock(tmp_path, monkeypatch):
+    # the stall is the first point and never ends, so only it can reach the second
+    monkeypatch.setattr(spice, "POINT_TIMEOUT", 1.0)
+    points = [{"stall": 1, "ratio": 0.5}, {"stall": 0, "ratio": 0.75}]
+    stalled, after = spice.sweep(NETLIST, CASES / "sweep_stall.sp", TT, points, tmp_path, jobs=1)
+    assert "did not finish the point in 1 s and was stopped during this point" in stalled.error
+    assert str(stalled.log) in stalled.error and stalled.log.is_file()
+    assert after.error.startswith("not run")
+    assert ended(tmp_path) == 0
+    assert running_under(tmp_path) == []
+
+
+@pytest.mark.ngspice
+def test_deck_that_does_not_load_in_time_is_stopped(tmp_path, monkeypatch):
+    # every reading after the first is a day later than the last, and the stall keeps ngspice from ending first
+    monkeypatch.setattr(spice, "LOAD_TIMEOUT", 100.0)
+    readings = itertools.count()
+    monkeypatch.setattr(spice, "clock", lambda: 86400.0 * next(readings))
+    (outcome,) = spice.sweep(NETLIST, CASES / "sweep_stall.sp", TT, [{"stall": 1}], tmp_path, jobs=1)
+    assert outcome.figures is None
+    assert outcome.error.startswith("ngspice did not load the deck in 100 s and was stopped")
+    assert running_under(tmp_path) == []
 
 
 # resume

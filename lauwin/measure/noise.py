@@ -63,7 +63,7 @@ def figures(folder, environ) -> dict[str, float]:
     if len(columns["frequency"]) != 1:
         raise MeasureError(f"{path}: {len(columns['frequency'])} frequencies where the bench writes one")
     if not math.isclose(columns["frequency"][0], FREQUENCY, rel_tol=1e-9):
-        raise MeasureError(f"{path}: noise at {columns['frequency'][0] / 1e6:g} MHz, not {FREQUENCY / 1e6:g} MHz")
+        raise MeasureError(f"{path}: noise at {columns['frequency'][0] / 1e6:.10g} MHz, not {FREQUENCY / 1e6:g} MHz")
 
     # the temperature that ngspice ran at must be the one the conversion uses
     temp_c = temperature(environ)

@@ -1,10 +1,9 @@
-Sweep test: a divider that can print nothing or twice, fail to converge, kill its own ngspice or stall it
+Sweep test: a divider that can print nothing or twice, fail to converge or kill its own ngspice
 .param ratio = 0.5
 .param quiet = 0
 .param twice = 0
 .param diverge = 0
 .param crash = 0
-.param stall = 0
 
 Vin in 0 1
 Rtop in out {1 - ratio}
@@ -12,7 +11,6 @@ Rbottom out 0 {ratio}
 Bquiet quiet 0 v={quiet}
 Btwice twice 0 v={twice}
 Bcrash crash 0 v={crash}
-Bstall stall 0 v={stall}
 
 * no operating point exists for diverge = 1
 Rx x 0 1k
@@ -30,9 +28,6 @@ end
 * ngspice puts its own process id in for $$
 if v(crash) > 0.5
   shell kill -9 $$
-end
-if v(stall) > 0.5
-  shell sleep 3
 end
 .endc
 .end
