@@ -6,7 +6,7 @@ import tempfile
 from pathlib import Path
 
 from lauwin import margin, model, montecarlo, report, spice, study, window
-from lauwin.progress import Progress
+from lauwin.progress import Progress, Relay
 
 
 def model_rows(s: model.Scenario, g_cg: float, g_cs: float) -> list[tuple[str, float, str]]:
@@ -35,11 +35,15 @@ def run_model(args) -> int:
     s = model.scenario(args.scenario, args.file)
     if args.open_rb:
         s = s.open_rb()
-    g_cg = args.gm_cg * 1e-3 if args.gm_cg else model.g_cg_match(s.r_s, s.r_b)
-    g_cs = args.gm_cs * 1e-3 if args.gm_cs else model.g_cs_cancel(s.r_cg, s.r_cs, s.r_s, s.r_b)
+    for option, value in (("--gm-cg", args.gm_cg), ("--gm-cs", args.gm_cs)):
+        if value is not None and not 0 < value < float("inf"):
+            raise model.ModelError(f"{option} {value:g}: give a transconductance in mS above zero, "
+                                   f"or leave {option} out for the designed value")
+    g_cg = model.g_cg_match(s.r_s, s.r_b) if args.gm_cg is None else args.gm_cg * 1e-3
+    g_cs = model.g_cs_cancel(s.r_cg, s.r_cs, s.r_s, s.r_b) if args.gm_cs is None else args.gm_cs * 1e-3
     simulated = {}
     if args.netlist:
-        if args.gm_cg or args.gm_cs or args.open_rb:
+        if args.gm_cg is not None or args.gm_cs is not None or args.open_rb:
             raise model.ModelError("--netlist sets its own values; give no --gm-cg, --gm-cs or --open-rb with it")
         with tempfile.TemporaryDirectory(prefix="lauwin-model-") as folder:
             simulated = spice.run(args.netlist, folder, tuple(NGSPICE_FIGURES.values()))
@@ -61,23 +65,54 @@ def parse_vary(text: str) -> tuple[str, list[float]]:
     if not equals or not name.strip() or not values.strip():
         raise study.StudyError(f"--vary {text!r} is not NAME=V1,V2,...")
     name = name.strip()
-    return name, [study.number(value.strip(), f"--vary {name}") for value in values.split(",")]
+    scaled = name in study.SCALED
+    return name, [study.number(value.strip(), f"--vary {name}", scaled) for value in values.split(",")]
+
+
+def counted_sweep(progress: Progress):
+    """spice.sweep for window.run, with the points that each sweep resumes passed on to progress.
+
+    window.run hands every sweep a callback of its own, which knows nothing of resumed points.
+    """
+    def sweep(*args, **options):
+        if options.get("progress") is not None:
+            options["progress"] = Relay(options["progress"], progress)
+        return spice.sweep(*args, **options)
+    return sweep
 
 
 def run_window(args) -> int:
     if args.jobs is not None and args.jobs < 1:
         raise study.StudyError(f"-j {args.jobs}: at least one job")
     plan = study.read(args.study)
-    progress = Progress()
+    spreads = None
+    if args.spreads is not None:
+        try:
+            spreads = margin.read_spreads(args.spreads, plan.rows)
+        except margin.MarginError as error:
+            print(f"lauwin: --spreads {error}", file=sys.stderr)
+            return 1
+    if args.vary and len(args.vary) > 1:
+        raise study.StudyError(f"--vary is given {len(args.vary)} times ({', '.join(args.vary)}), and a run moves "
+                               "one scenario variable; run them one after another, or set all but one in [scenario]")
     if args.vary:
-        name, values = parse_vary(args.vary)
-        settings, windows = window.vary(plan, name, values, jobs=args.jobs, folder=args.out, progress=progress,
-                                        each=lambda value, result: report.write(result, args.out / f"{name}={value:g}"))
-        print(report.write_vary(name, values, settings, windows, args.out), end="")
+        name, values = parse_vary(args.vary[0])
+        window.vary_settings(plan, name, values)
+
+    # nothing is written before the study, the netlist and the folder pass
+    plan.check_netlist()
+    plan.claim(args.out)
+    progress = Progress()
+    sweep = counted_sweep(progress)
+    if args.vary:
+        settings, windows = window.vary(
+            plan, name, values, sweep, jobs=args.jobs, folder=args.out, progress=progress,
+            each=lambda value, result: report.write(result, args.out / f"{name}={value:g}", spreads))
+        print(report.write_vary(name, values, settings, windows, args.out, spreads), end="")
         failed = sum(len(result.failures) for result in windows)
     else:
-        result = window.run(plan, jobs=args.jobs, folder=args.out, progress=progress)
-        print(report.write(result, args.out), end="")
+        result = window.run(plan, sweep, jobs=args.jobs, folder=args.out, progress=progress)
+        print(report.write(result, args.out, spreads), end="")
         failed = len(result.failures)
     print(f"plots, CSV and report in {args.out}")
     if failed:
@@ -99,8 +134,10 @@ def run_mc(args) -> int:
         else:
             point = montecarlo.nominal_point(plan)
         montecarlo.count_checked(args.samples)
+        plan.check_netlist()
+        plan.claim(args.out)
         figures = montecarlo.samples(plan, point, args.samples, jobs=args.jobs, folder=args.out, process=args.process,
-                                     progress=Progress("monte carlo"))
+                                     progress=Progress("monte carlo", noun="samples"))
         print(montecarlo.write(plan, figures, args.out), end="")
     except montecarlo.MonteCarloError as error:
         print(f"lauwin: {error}", file=sys.stderr)
@@ -113,13 +150,18 @@ def run_pick(args) -> int:
     if args.jobs is not None and args.jobs < 1:
         raise study.StudyError(f"-j {args.jobs}: at least one job")
     plan = study.read(args.study)
-    result = window.run(plan, jobs=args.jobs, folder=args.out, progress=Progress())
+    plan.check_netlist()
+    plan.claim(args.out)
+    progress = Progress()
+    result = window.run(plan, counted_sweep(progress), jobs=args.jobs, folder=args.out, progress=progress)
+    sampled = Progress("monte carlo", noun="samples")
 
     def announce(number, where):
+        sampled.label = f"monte carlo run {number}"
         print(f"Monte Carlo run {number}: {margin.SAMPLES} samples at {where}", file=sys.stderr, flush=True)
 
     try:
-        chosen = margin.settle(result, jobs=args.jobs, folder=args.out / "mc", announce=announce)
+        chosen = margin.settle(result, jobs=args.jobs, folder=args.out / "mc", announce=announce, progress=sampled)
     except (margin.MarginError, montecarlo.MonteCarloError) as error:
         print(f"lauwin: {error}", file=sys.stderr)
         return 1
@@ -134,6 +176,10 @@ def run_pick(args) -> int:
               file=sys.stderr)
         return 1
     return 0
+
+
+# what a rerun of each command finds stored in its --out folder
+STORED = {"window": "points", "pick": "points and samples", "mc": "samples"}
 
 
 def main(argv=None) -> int:
@@ -151,8 +197,11 @@ def main(argv=None) -> int:
     window_parser.add_argument("study", type=Path, help="study file, such as designs/lna/study.toml")
     window_parser.add_argument("-j", dest="jobs", type=int, help="ngspice processes at once (default: the number of cores)")
     window_parser.add_argument("--out", type=Path, default=Path("build/window"), help="output folder")
-    window_parser.add_argument("--vary", metavar="NAME=V1,V2,...",
-                        help="run once per value of a scenario variable (a parameter, or R_CG, R_CS, R_B in ohms)")
+    window_parser.add_argument("--spreads", type=Path, metavar="SAMPLES_CSV",
+                               help="a samples CSV of lauwin mc, to rank the rows in standard deviations")
+    window_parser.add_argument("--vary", metavar="NAME=V1,V2,...", action="append",
+                               help="run once per value of one scenario variable (a parameter, or R_CG, R_CS, "
+                                    "R_B in ohms)")
 
     mc_parser = commands.add_parser("mc", help="Monte Carlo of a study at one point, with each row's yield")
     mc_parser.add_argument("study", type=Path, help="study file, such as designs/lna/study.toml")
@@ -182,6 +231,14 @@ def main(argv=None) -> int:
     except (model.ModelError, spice.SpiceError, study.StudyError, window.WindowError) as error:
         print(f"lauwin: {error}", file=sys.stderr)
         return 1
+    except KeyboardInterrupt:
+        # one line in place of the traceback, below the progress line on a terminal
+        stored = STORED.get(args.command)
+        line = "lauwin: interrupted"
+        if stored:
+            line += f"; a rerun with the same --out resumes from the {stored} already run"
+        print(("\n" if sys.stderr.isatty() else "") + line, file=sys.stderr, flush=True)
+        return 130
 
 
 if __name__ == "__main__":

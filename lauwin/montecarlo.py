@@ -23,6 +23,19 @@ class MonteCarloError(RuntimeError):
     pass
 
 
+class Stored:
+    """A sweep's progress callback that only notes whether the point came from stored results."""
+
+    def __init__(self):
+        self.count = 0
+
+    def __call__(self, done: int, total: int) -> None:
+        pass
+
+    def resume(self, count: int) -> None:
+        self.count += count
+
+
 class Samples(dict):
     """Figure name ("bench.name") to its values in seed order, with what the samples were drawn at."""
 
@@ -105,10 +118,11 @@ def samples(study: Study, point: dict[str, float], count: int, jobs: int | None 
         where = study.limits.corner(corner)
     except limits.LimitsError as error:
         raise MonteCarloError(str(error)) from None
-    if sweep is None:
-        sweep = spice.sweep
-        if not study.netlist.is_file():
-            raise MonteCarloError(f"no netlist {study.netlist} (make netlist renders it)")
+    try:
+        study.check_netlist()
+    except StudyError as error:
+        raise MonteCarloError(str(error)) from None
+    sweep = sweep or spice.sweep
     point = dict(point)
     seeds = tuple(range(1, count + 1))
     kind = "process" if process else "mismatch"
@@ -116,10 +130,11 @@ def samples(study: Study, point: dict[str, float], count: int, jobs: int | None 
     needed = {bench: sorted({row.figure.partition(".")[2] for row in (*study.rows, *study.design)
                              if row.bench == bench}) for bench in study.benches}
 
-    def one(seed: int, bench: str) -> dict[str, float]:
+    def one(seed: int, bench: str) -> tuple[dict[str, float], bool]:
+        stored = Stored()
         try:
             outcomes = sweep(study.netlist, study.bench(bench), where, [point], runs / f"{bench}-{seed}", jobs=1,
-                             seed=seed, mismatch=True, process=process)
+                             seed=seed, mismatch=True, process=process, progress=stored)
         except spice.SpiceError as error:
             raise MonteCarloError(f"seed {seed}, {bench} at {corner}: {error}") from None
         if len(outcomes) != 1 or outcomes[0].bench != bench or outcomes[0].corner != corner:
@@ -136,31 +151,49 @@ def samples(study: Study, point: dict[str, float], count: int, jobs: int | None 
             log = str(outcome.log)
             raise MonteCarloError(f"seed {seed}, {bench} at {corner}: {error}"
                                   + ("" if log in error else f" (log {log})"))
-        return outcome.figures
+        return outcome.figures, stored.count > 0
 
-    # one sweep call a sample and bench, each its own ngspice process
+    # One sweep call a sample and bench, each its own ngspice process. A sample counts as done
+    # when all its benches are, and as resumed when all of them came from stored results.
     tasks = [(seed, bench) for seed in seeds for bench in study.benches]
     results: dict[tuple[int, str], dict[str, float]] = {}
-    errors: dict[tuple[int, str], Exception] = {}
+    errors: dict[tuple[int, str], BaseException] = {}
+    left = {seed: len(study.benches) for seed in seeds}
+    resumed = {seed: True for seed in seeds}
     done = 0
+    futures = {}
     with ThreadPoolExecutor(min(jobs, len(tasks))) as pool:
-        futures = {pool.submit(one, seed, bench): (seed, bench) for seed, bench in tasks}
-        pending = set(futures)
-        while pending:
-            finished, pending = wait(pending, return_when=FIRST_EXCEPTION)
-            for future in finished:
-                if future.cancelled():
-                    continue
-                if future.exception():
-                    errors[futures[future]] = future.exception()
-                else:
-                    results[futures[future]] = future.result()
+        try:
+            for seed, bench in tasks:
+                futures[pool.submit(one, seed, bench)] = (seed, bench)
+            pending = set(futures)
+            while pending:
+                finished, pending = wait(pending, return_when=FIRST_EXCEPTION)
+                for future in finished:
+                    if future.cancelled():
+                        continue
+                    if future.exception():
+                        errors[futures[future]] = future.exception()
+                        continue
+                    seed, bench = futures[future]
+                    results[(seed, bench)], resumed_here = future.result()
+                    resumed[seed] &= resumed_here
+                    left[seed] -= 1
+                    if left[seed]:
+                        continue
                     done += 1
+                    if resumed[seed] and hasattr(progress, "resume"):
+                        progress.resume(1)
                     if progress:
-                        progress(done, len(tasks))
-            if errors:
-                for future in pending:
-                    future.cancel()
+                        progress(done, count)
+                if errors:
+                    for future in pending:
+                        future.cancel()
+        except BaseException:
+            # a Ctrl-C: leaving the pool waits for the runs in flight, not for every sample
+            for future in futures:
+                future.cancel()
+            raise
 
     # the first failure in seed order, so the message does not depend on timing
     if errors:

@@ -1,23 +1,78 @@
 """Progress of long runs on stderr."""
 
+import math
 import sys
+import time
+
+
+def duration(seconds: float) -> str:
+    seconds = int(round(seconds))
+    hours, rest = divmod(seconds, 3600)
+    minutes, seconds = divmod(rest, 60)
+    return f"{hours}:{minutes:02d}:{seconds:02d}" if hours else f"{minutes}:{seconds:02d}"
 
 
 class Progress:
-    """Points done of the total on stderr: one rewritten line on a terminal, every tenth otherwise."""
+    """Runs done of the total on stderr, with the time taken, the time left and the runs resumed.
 
-    def __init__(self, label: str = "window", stream=None):
+    On a terminal one line is rewritten, otherwise every tenth of the run gets a line. A sweep
+    calls resume() with the runs that it takes from stored results, before it counts them, and
+    the time left comes from the rate of the others. A call after a run has finished starts the
+    next run's count, as a --vary or the Monte Carlo runs of a pick need.
+    """
+
+    def __init__(self, label: str = "window", stream=None, noun: str = "points", clock=time.monotonic):
         self.label = label
+        self.noun = noun
         self.stream = stream or sys.stderr
+        self.clock = clock
+        self.restart()
+
+    def restart(self) -> None:
         self.done = None
+        self.total = None
+        self.resumed = 0
+        self.start = None
         self.shown = -1
 
+    @property
+    def finished(self) -> bool:
+        return self.done is not None and self.done == self.total
+
+    def begin(self) -> None:
+        if self.finished:
+            self.restart()
+        if self.start is None:
+            self.start = self.clock()
+
+    def resume(self, count: int) -> None:
+        self.begin()
+        self.resumed += count
+
+    def text(self) -> str:
+        elapsed = self.clock() - self.start
+
+        # a sweep names its stored points before it counts them
+        resumed = min(self.resumed, self.done)
+        parts = [f"{self.label}: {self.done}/{self.total} {self.noun}"]
+        if resumed:
+            parts.append(f"{resumed} resumed")
+        parts.append(f"{duration(elapsed)} elapsed")
+        ran = self.done - resumed
+        if self.done < self.total and ran > 0 and elapsed > 0:
+            parts.append(f"about {duration(math.ceil(elapsed / ran * (self.total - self.done)))} left")
+        elif self.done < self.total:
+            parts.append("time left unknown")
+        return ", ".join(parts)
+
     def __call__(self, done: int, total: int) -> None:
-        if done == self.done:
+        if (done, total) == (self.done, self.total):
             return
-        self.done = done
+        self.begin()
+        self.done, self.total = done, total
         if self.stream.isatty():
-            self.stream.write(f"\r{self.label}: {done}/{total} points")
+            # clear to the end of the line, which may have been longer
+            self.stream.write(f"\r{self.text()}\x1b[K")
             if done == total:
                 self.stream.write("\n")
         else:
@@ -25,5 +80,19 @@ class Progress:
             if tenth == self.shown:
                 return
             self.shown = tenth
-            self.stream.write(f"{self.label}: {done}/{total} points\n")
+            self.stream.write(self.text() + "\n")
         self.stream.flush()
+
+
+class Relay:
+    """Someone else's progress callback, with the resumed runs passed on to a Progress."""
+
+    def __init__(self, callback, progress: Progress):
+        self.callback = callback
+        self.progress = progress
+
+    def __call__(self, done: int, total: int) -> None:
+        self.callback(done, total)
+
+    def resume(self, count: int) -> None:
+        self.progress.resume(count)

@@ -1,6 +1,10 @@
 """Window study files: the grid, the scenario and the rows that make the window."""
 
+import hashlib
 import math
+import os
+import re
+import tomllib
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
@@ -13,9 +17,20 @@ from lauwin.resistor import res_high_po_length
 # currents are those of the bench's own sources into ibcg and ibcs.
 MAIN = ("nf_cs", "nf_cg", "i_cs_bias", "i_cg_bias")
 WHOLE = ("nf_cg", "nf_cs", "nf_bg", "nf_bs", "cin_n", "cc_n", "cb_n")
+CURRENTS = ("i_cg_bias", "i_cs_bias")
 
 # scenario resistors given in ohms, and the parameters that carry them
 RESISTORS = {"R_CG": ("rcg_w", "rcg_l"), "R_CS": ("rcs_w", "rcs_l"), "R_B": ("rb_w", "rb_l")}
+
+# Rbr is the replica of Rb in the source of Mbg, which is Mcg scaled down by N = nf_cg / nf_bg.
+REPLICA = ("rbr_w", "rbr_l")
+
+# The values in SI units, which may carry a SPICE scale suffix ('125u', '3.2k'). Sizes are
+# in um and counts are counts, so a suffix there is refused.
+SCALED = (*CURRENTS, *RESISTORS)
+
+# written into an output folder, naming the study whose results it holds
+STAMP = "lauwin.stamp"
 
 KEYS = ("limits", "schematic", "netlist", "benches", "corners", "rows", "x", "y", "scenario", "design")
 REQUIRED = ("limits", "schematic", "netlist", "benches", "x", "y")
@@ -72,6 +87,7 @@ class Study:
     rows: tuple[limits.Row, ...]
     design: tuple[limits.Row, ...] = ()
     scenario: dict[str, float] = field(default_factory=dict)
+    ohms: dict[str, float] = field(default_factory=dict)
 
     def bench(self, name: str) -> Path:
         return self.schematic.parent / "benches" / f"{name}.sp"
@@ -90,30 +106,136 @@ class Study:
     def with_scenario(self, values: dict[str, float]) -> "Study":
         return replace(self, scenario=self.scenario | values)
 
+    def check_netlist(self) -> None:
+        """Refuse a missing or stale netlist, so that no run takes the sizes of an older lna.param.
+
+        make netlist writes the values of lna.param into the netlist as .param lines after a
+        '* from' line, and those must be the values that the study read. The schematic carries
+        no values, so there the netlist must only be no older than it. A netlist that defines no
+        subcircuit (the stand-in of a test whose sweep never loads it) has nothing to go stale.
+        """
+        again = "make netlist renders it again"
+        if not self.netlist.is_file():
+            raise StudyError(f"no netlist {self.netlist} (make netlist renders it)")
+        try:
+            lines = self.netlist.read_text().splitlines()
+        except (OSError, UnicodeDecodeError) as error:
+            raise StudyError(f"{self.netlist}: can't be read ({error}); {again}") from None
+        start = next((number for number, line in enumerate(lines) if line.startswith("* from ")), None)
+        if start is None:
+            if any(re.match(r"\s*\.subckt\b", line, re.I) for line in lines):
+                raise StudyError(f"{self.netlist} has no '* from' line with the values of {self.param_path}, "
+                                 f"so it was not rendered by make netlist and can't be checked; {again}")
+            return
+
+        # the values it was rendered from
+        found, where = {}, {}
+        for number in range(start + 1, len(lines)):
+            match = re.fullmatch(r"\.param\s+(\w+)\s*=\s*(\S+)", lines[number].strip(), re.I)
+            if not match:
+                break
+            name = match[1].lower()
+            where[name] = f"{self.netlist}:{number + 1}"
+            try:
+                found[name] = params.number(match[2])
+            except ValueError:
+                raise StudyError(f"{where[name]}: {name} = {match[2]!r} is not a number; {again}") from None
+        differ = []
+        for name, value in self.nominal.items():
+            if name not in found:
+                differ.append(f"{self.netlist} sets no {name}")
+            elif not math.isclose(found[name], float(f"{value:.6g}"), rel_tol=1e-12):
+                differ.append(f"{where[name]}: {name} = {found[name]:g} where {self.param_path} has {value:g}")
+        differ += [f"{where[name]}: {name} is not in {self.param_path}" for name in found if name not in self.nominal]
+        if differ:
+            more = f" and {len(differ) - 3} more" if len(differ) > 3 else ""
+            raise StudyError(f"{self.netlist} is stale, its values differ from {self.param_path}: "
+                             f"{'; '.join(differ[:3])}{more}; {again}")
+        if self.netlist.stat().st_mtime < self.schematic.stat().st_mtime:
+            raise StudyError(f"{self.netlist} is older than {self.schematic}; {again}")
+
+    def identity(self) -> str:
+        """A hash of the study file with the corners and rows it takes from the limits file."""
+        digest = hashlib.sha256(self.path.read_bytes())
+        digest.update(repr((self.corners, self.rows, self.design)).encode())
+        return digest.hexdigest()
+
+    def claim(self, folder: str | Path) -> None:
+        """Take folder for this study's results, or refuse it when it holds another study's.
+
+        The stamp names the study and its hash. A rerun of the same study finds its own stamp,
+        so it resumes from the points already stored there.
+        """
+        folder = Path(folder)
+        stamp = folder / STAMP
+        study = str(self.path.resolve())
+        identity = self.identity()
+        fix = f"give another --out, or remove {folder} to start afresh"
+        if stamp.is_file():
+            try:
+                theirs = tomllib.loads(stamp.read_text())
+            except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError):
+                raise StudyError(f"{stamp} is garbled, so whose results {folder} holds can't be told; {fix}") from None
+            if theirs.get("sha256") == identity:
+                return
+            other = theirs.get("study")
+            if other == study:
+                raise StudyError(f"{folder} holds the results of an earlier version of {study} or of the limits "
+                                 f"it reads ({stamp}); {fix}")
+            raise StudyError(f"{folder} holds the results of another study, {other or 'not named'} ({stamp}); {fix}")
+        if folder.exists():
+            if not folder.is_dir():
+                raise StudyError(f"{folder} is not a folder; {fix}")
+            if any(folder.iterdir()):
+                raise StudyError(f"{folder} holds files but no {STAMP}, so they may be another study's results; {fix}")
+        folder.mkdir(parents=True, exist_ok=True)
+        text = f"# the study whose results this folder holds\nstudy = {quoted(study)}\nsha256 = \"{identity}\"\n"
+        temporary = stamp.with_suffix(".tmp")
+        temporary.write_text(text)
+        os.replace(temporary, stamp)
+
+
+def quoted(text: str) -> str:
+    """A TOML basic string."""
+    return '"' + text.replace("\\", "\\\\").replace('"', '\\"') + '"'
+
 
 def settle(name: str, value: float) -> float:
     return int(round(value)) if name in WHOLE else float(value)
 
 
-def number(value, where: str) -> float:
-    """A TOML number, or a string with a SPICE suffix such as '125u'."""
+def number(value, where: str, scaled: bool = False) -> float:
+    """A TOML number, or a string of one; only a scaled value (in SI units) may take a suffix such as '125u'."""
     if isinstance(value, str):
+        text = value.strip()
         try:
-            value = params.number(value)
+            parsed = params.number(text)
         except ValueError:
             raise StudyError(f"{where}: {value!r} is not a number") from None
+        if text[-1:].isalpha() and not scaled:
+            raise StudyError(f"{where}: {value!r} has a scale suffix, which only a bias current or a resistance "
+                             "in ohms may take; write the plain number")
+        value = parsed
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
         raise StudyError(f"{where}: {value!r} is not a number")
     return float(value)
 
 
+def plain(value, where: str) -> float:
+    """A TOML number and nothing else."""
+    if isinstance(value, str):
+        raise StudyError(f"{where}: {value!r} is a string; write a plain TOML number, without quotes or suffix")
+    return number(value, where)
+
+
 def parameter(name: str, value, axes: tuple[str, ...], where: str) -> float:
     """A scenario value, checked for its parameter."""
     if name not in params.LNA_NAMES:
-        raise StudyError(f"{where}: {name} is not a parameter of lna.param")
+        raise StudyError(f"{where}: {name} is not a parameter of lna.param (nor one of "
+                         f"{', '.join(RESISTORS)} in ohms)")
     if name in axes:
         raise StudyError(f"{where}: {name} is swept on an axis, not a scenario variable")
-    value = number(value, f"{where}: {name}")
+    value = number(value, f"{where}: {name}", scaled=name in CURRENTS)
     if value <= 0:
         raise StudyError(f"{where}: {name} = {value:g} must be above zero")
     if name in WHOLE and value != round(value):
@@ -121,23 +243,71 @@ def parameter(name: str, value, axes: tuple[str, ...], where: str) -> float:
     return settle(name, value)
 
 
-def resistor(name: str, ohms: float, nominal: dict[str, float], where: str) -> dict[str, float]:
-    """The body length that gives a scenario resistor its value, at the width in lna.param."""
-    width_name, length_name = RESISTORS[name]
+def carried(name: str) -> tuple[str, ...]:
+    """The lengths that a resistor in ohms sets."""
+    return (RESISTORS[name][1], REPLICA[1]) if name == "R_B" else (RESISTORS[name][1],)
+
+
+def inputs(name: str) -> tuple[str, ...]:
+    """The parameters that a resistor's lengths are worked out from."""
+    return (RESISTORS[name][0], REPLICA[0], "nf_cg", "nf_bg") if name == "R_B" else (RESISTORS[name][0],)
+
+
+def resistor(name: str, ohms: float, values: dict[str, float], where: str) -> dict[str, float]:
+    """The body lengths that give a scenario resistor its value in ohms, at the widths in values.
+
+    values is lna.param with the scenario's own parameters over it. R_B sets Rbr too, to N R_B
+    with N = nf_cg / nf_bg from the scenario where it sets nf_cg or nf_bg, else from lna.param.
+    An axis never sets N, so Rbr keeps one value over the grid as the drawn replica does.
+    """
     if ohms <= 0:
         raise StudyError(f"{where}: {name} = {ohms:g} ohm must be above zero")
-    try:
-        length = res_high_po_length(nominal[width_name], ohms)
-    except ValueError as error:
-        raise StudyError(f"{where}: {name} = {ohms:g} ohm: {error}") from None
-    return {length_name: length}
+    wanted = [(name, RESISTORS[name], ohms)]
+    if name == "R_B":
+        ratio = values["nf_cg"] / values["nf_bg"]
+        wanted.append((f"its replica Rbr = {ratio:g} R_B", REPLICA, ratio * ohms))
+    lengths = {}
+    for label, (width_name, length_name), target in wanted:
+        try:
+            lengths[length_name] = res_high_po_length(values[width_name], target)
+        except ValueError as error:
+            said = f"{name} = {ohms:g} ohm" + (f", {label} = {target:g} ohm" if label != name else "")
+            raise StudyError(f"{where}: {said}: {error}") from None
+    return lengths
+
+
+def resolve(nominal: dict[str, float], given: dict[str, float], ohms: dict[str, float],
+            where: str) -> dict[str, float]:
+    """Scenario parameters from the parameters given and the resistors given in ohms."""
+    values = dict(given)
+    for name, value in ohms.items():
+        if both := [length for length in carried(name) if length in given]:
+            raise StudyError(f"{where}: {name} in ohms sets {' and '.join(carried(name))}, so give "
+                             f"{name} or {' and '.join(both)}, not both")
+        values |= resistor(name, value, nominal | given, where)
+    return values
 
 
 def scenario_values(plan: "Study", name: str, value, where: str) -> dict[str, float]:
-    """Parameter values for one scenario variable, which may be a resistor in ohms."""
+    """Parameter values for one scenario variable, which may be a resistor in ohms.
+
+    A resistor of the study's scenario in ohms whose width or replica ratio the variable moves
+    gets its lengths again, so R_B keeps its value and Rbr stays N R_B.
+    """
+    ohms = dict(plan.ohms)
+    set_by_ohms = {length for resistor_name in ohms for length in carried(resistor_name)}
+    given = {key: value for key, value in plan.scenario.items() if key not in set_by_ohms}
     if name in RESISTORS:
-        return resistor(name, number(value, f"{where}: {name}"), plan.nominal, where)
-    return {name: parameter(name, value, (plan.x.param, plan.y.param), where)}
+        ohms[name] = number(value, f"{where}: {name}", scaled=True)
+        moved = [name]
+    else:
+        given[name] = parameter(name, value, (plan.x.param, plan.y.param), where)
+        moved = [resistor_name for resistor_name in ohms if name in inputs(resistor_name)]
+    values = resolve(plan.nominal, given, ohms, where)
+    chosen = {} if name in RESISTORS else {name: values[name]}
+    for resistor_name in moved:
+        chosen |= {length: values[length] for length in carried(resistor_name)}
+    return chosen
 
 
 def check_keys(table: dict, allowed, required, where: str) -> None:
@@ -172,8 +342,10 @@ def read_axis(table, key: str, where: str) -> Axis:
     name = text(table, "param", where)
     if name not in MAIN:
         raise StudyError(f"{where}: {name!r} is not a main variable (one of {', '.join(MAIN)})")
-    start, stop = number(table["from"], f"{where}: from"), number(table["to"], f"{where}: to")
-    scale = number(table["scale"], f"{where}: scale")
+    scaled = name in CURRENTS
+    start = number(table["from"], f"{where}: from", scaled)
+    stop = number(table["to"], f"{where}: to", scaled)
+    scale = plain(table["scale"], f"{where}: scale")
     steps = table["steps"]
     if isinstance(steps, bool) or not isinstance(steps, int):
         raise StudyError(f"{where}: steps = {steps!r} is not a whole number")
@@ -209,8 +381,8 @@ def read_design(tables, benches: tuple[str, ...], taken: set[str], where: str) -
             raise StudyError(f"{at}: figure {figure!r} is not BENCH.NAME")
         if bench not in benches:
             raise StudyError(f"{at}: figure {figure} needs the {bench} bench, which the study does not run")
-        minimum = number(table["min"], f"{at}: min") if "min" in table else None
-        maximum = number(table["max"], f"{at}: max") if "max" in table else None
+        minimum = plain(table["min"], f"{at}: min") if "min" in table else None
+        maximum = plain(table["max"], f"{at}: max") if "max" in table else None
         if minimum is None and maximum is None:
             raise StudyError(f"{at}: {name} has neither min nor max")
         if minimum is not None and maximum is not None and minimum >= maximum:
@@ -221,9 +393,10 @@ def read_design(tables, benches: tuple[str, ...], taken: set[str], where: str) -
 
 
 def read_rows(chosen, spec: tuple[limits.Row, ...], benches: tuple[str, ...], where: str) -> tuple[limits.Row, ...]:
+    """The rows named in the study, or by default every binding row whose bench the study runs."""
     by_name = {row.name: row for row in spec}
     if chosen is None:
-        rows = tuple(row for row in spec if not row.stretch and not row.samples and row.bench in benches)
+        rows = tuple(row for row in spec if row.binding and row.bench in benches)
         if not rows:
             raise StudyError(f"{where}: no binding row of the limits file is measured by {', '.join(benches)}, "
                              "so the window would be the whole grid")
@@ -287,17 +460,19 @@ def read(path: str | Path) -> Study:
     if x.param == y.param:
         raise StudyError(f"{where}: both axes sweep {x.param}")
 
-    # the scenario
-    scenario = {}
+    # the scenario, resistors in ohms last so that they see the parameters they depend on
     table = data.get("scenario", {})
     if not isinstance(table, dict):
         raise StudyError(f"{where}: scenario is not a table")
-    for name, value in table.items():
-        scenario[name] = parameter(name, value, (x.param, y.param), f"{where}: [scenario]")
+    at = f"{where}: [scenario]"
+    given = {name: parameter(name, value, (x.param, y.param), at)
+             for name, value in table.items() if name not in RESISTORS}
+    ohms = {name: number(value, f"{at}: {name}", scaled=True) for name, value in table.items() if name in RESISTORS}
+    scenario = resolve(nominal, given, ohms, at)
 
     # rows
     rows = read_rows(data.get("rows"), spec.rows, benches, where)
     design = read_design(data.get("design", []), benches, {row.name for row in spec.rows}, where)
 
     return Study(path, limits_path, spec, schematic, netlist, param_path, nominal, benches, corners,
-                 x, y, rows, design, scenario)
+                 x, y, rows, design, scenario, ohms)

@@ -272,7 +272,7 @@ def test_the_command_runs_at_the_point_it_was_given(monkeypatch, tmp_path):
     pick.write_text("nf_cs = 52\nnf_cg = 18\n")
     study_file = str(CASES / "mc_study.toml")
     for extra in ([], ["--point", "nf_cg=20"], ["--pick", str(pick)]):
-        assert cli.main(["mc", study_file, "--samples", "4", *extra]) == 1
+        assert cli.main(["mc", study_file, "--samples", "4", "--out", str(tmp_path / "out"), *extra]) == 1
     assert refused.points == [NOMINAL, {"nf_cs": 48, "nf_cg": 20}, {"nf_cs": 52, "nf_cg": 18}]
     with pytest.raises(SystemExit):
         cli.main(["mc", study_file, "--point", "nf_cg=20", "--pick", str(pick)])

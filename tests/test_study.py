@@ -1,11 +1,13 @@
+import os
 import re
+import shutil
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from lauwin import study
-from lauwin.resistor import res_high_po_length
+from lauwin import montecarlo, params, study, window
+from lauwin.resistor import GRID, res_high_po_length, res_high_po_ohms
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases"
@@ -115,6 +117,22 @@ def test_current_axis_is_not_rounded(tmp_path):
     # files
     (r'^schematic = .*$', 'schematic = "../../designs/lna/none.sch"', "no schematic"),
     (r'^limits = .*$', 'limits = "none.limits.toml"', "limits: .*No such file"),
+    # suffixes only on values in SI units, never on a scale, a finger count, a size or a design limit
+    (r"^scale = 5\nfrom = 10", 'scale = "5u"\nfrom = 10', r"\[x\]: scale: '5u' is a string; write a plain TOML number"),
+    (r"^scale = 5\nfrom = 10", 'scale = "5"\nfrom = 10', r"\[x\]: scale: '5' is a string"),
+    (r"^from = 10\nto = 50", 'from = "10u"\nto = 50', r"\[x\]: from: '10u' has a scale suffix"),
+    (r"^from = 10\nto = 50", 'from = 10\nto = "50k"', r"\[x\]: to: '50k' has a scale suffix"),
+    (r"^cc_n = 4", 'cc_n = "4k"', r"cc_n: '4k' has a scale suffix"),
+    (r"^cc_n = 4", 'rcg_l = "5u"', r"rcg_l: '5u' has a scale suffix"),
+    (r'^figure = "noise.r"\nmax = 6', 'figure = "noise.r"\nmax = "6m"', r"design 1: max: '6m' is a string"),
+    # resistors in ohms, and what they set
+    (r"^cc_n = 4", "R_B = 400\nrb_l = 3", "R_B in ohms sets rb_l and rbr_l, so give R_B or rb_l, not both"),
+    (r"^cc_n = 4", "rbr_l = 6\nR_B = 400", "R_B in ohms sets rb_l and rbr_l, so give R_B or rbr_l, not both"),
+    (r"^cc_n = 4", "R_CG = 400\nrcg_l = 6", "R_CG in ohms sets rcg_l, so give R_CG or rcg_l, not both"),
+    (r"^cc_n = 4", "R_CS = 10", "R_CS = 10 ohm: .*under the 0.51 um minimum"),
+    (r"^cc_n = 4", "R_B = 400\nnf_bg = 16", "R_B = 400 ohm, its replica Rbr = 1 R_B = 400 ohm: .*under the 0.51 um"),
+    (r"^cc_n = 4", "R_B = -400", "R_B = -400 ohm must be above zero"),
+    (r"^cc_n = 4", 'R_B = "many"', "R_B: 'many' is not a number"),
 ])
 def test_bad_study_fails(tmp_path, old, new, words):
     with pytest.raises(study.StudyError, match=words):
@@ -130,8 +148,10 @@ def test_resistor_in_ohms_sets_the_length():
     plan = study.read(CASES / "study_field.toml")
     width = plan.nominal["rcg_w"]
     assert study.scenario_values(plan, "R_CG", 250, "test") == {"rcg_l": res_high_po_length(width, 250)}
+    # R_B takes its replica Rbr along at N = nf_cg / nf_bg = 8
     assert study.scenario_values(plan, "R_B", "1k", "test") == {
-        "rb_l": res_high_po_length(plan.nominal["rb_w"], 1000)}
+        "rb_l": res_high_po_length(plan.nominal["rb_w"], 1000),
+        "rbr_l": res_high_po_length(plan.nominal["rbr_w"], 8000)}
 
 
 @pytest.mark.parametrize("name, value, words", [
@@ -152,3 +172,170 @@ def test_grid_values_are_exact():
     plan = study.read(CASES / "study_field.toml")
     assert np.array_equal(plan.x.values, np.arange(10, 51))
     assert np.array_equal(plan.y.axis, 5 * np.arange(4, 25))
+
+
+# resistors in ohms
+
+def ratio_tolerance(plan, rb_l, rbr_l):
+    """How far Rbr / Rb can be from N when each length is rounded to the 5 nm grid."""
+    half = GRID / 2000
+    rb = res_high_po_ohms(plan.nominal["rb_w"], rb_l)
+    rbr = res_high_po_ohms(plan.nominal["rbr_w"], rbr_l)
+    rb_step = res_high_po_ohms(plan.nominal["rb_w"], rb_l + half) - rb
+    rbr_step = res_high_po_ohms(plan.nominal["rbr_w"], rbr_l + half) - rbr
+    return rbr / rb, rbr / rb * (rb_step / rb + rbr_step / rbr)
+
+
+def test_scenario_takes_resistors_in_ohms(tmp_path):
+    plan = study.read(edited(tmp_path, r"^cc_n = 4", 'cc_n = 4\nR_CS = 300\nR_B = "500"\nR_CG = "0.45k"'))
+    nominal = plan.nominal
+    assert plan.scenario == {
+        "cc_n": 4,
+        "rcs_l": res_high_po_length(nominal["rcs_w"], 300),
+        "rcg_l": res_high_po_length(nominal["rcg_w"], 450),
+        "rb_l": res_high_po_length(nominal["rb_w"], 500),
+        "rbr_l": res_high_po_length(nominal["rbr_w"], 4000),
+    }
+    assert plan.ohms == {"R_CS": 300, "R_B": 500, "R_CG": 450}
+    assert all(point["rbr_l"] == plan.scenario["rbr_l"] for point in plan.points()[:5])
+
+
+@pytest.mark.parametrize("ohms", [300, 400, 650, 1000])
+def test_r_b_keeps_rbr_at_the_replica_ratio(ohms):
+    plan = study.read(CASES / "study_field.toml")
+    ratio = plan.nominal["nf_cg"] / plan.nominal["nf_bg"]
+    assert ratio == 8
+    values = study.scenario_values(plan, "R_B", ohms, "test")
+    assert values["rb_l"] == res_high_po_length(plan.nominal["rb_w"], ohms)
+    found, tolerance = ratio_tolerance(plan, values["rb_l"], values["rbr_l"])
+    assert abs(found - ratio) <= tolerance
+    assert abs(res_high_po_ohms(plan.nominal["rb_w"], values["rb_l"]) - ohms) < 2
+
+
+def test_replica_ratio_comes_from_the_scenario(tmp_path):
+    # the y axis sweeps a current here, so the scenario may set nf_cg too
+    current = 'param = "i_cg_bias"\nlabel = "I_CG"\nunit = "mA"\nscale = 8000\nfrom = 1e-4\nto = 1.5e-4\nsteps = 3'
+    axis = r'param = "nf_cg"\n(.*\n){3}from = 4\nto = 24\nsteps = 21'
+    for extra, ratio in (("nf_bg = 4", 4), ("nf_cg = 24", 12), ("nf_cg = 24\nnf_bg = 4", 6)):
+        path = edited(tmp_path, axis, current)
+        path.write_text(path.read_text().replace("cc_n = 4", f"{extra}\nR_B = 400"))
+        plan = study.read(path)
+        found, tolerance = ratio_tolerance(plan, plan.scenario["rb_l"], plan.scenario["rbr_l"])
+        assert abs(found - ratio) <= tolerance, extra
+        assert plan.scenario["rbr_l"] == res_high_po_length(plan.nominal["rbr_w"], ratio * 400)
+
+
+def test_moving_n_moves_rbr_of_a_scenario_r_b(tmp_path):
+    plan = study.read(edited(tmp_path, r"^cc_n = 4", "cc_n = 4\nR_B = 400"))
+    assert study.scenario_values(plan, "nf_bg", 4, "--vary nf_bg") == {
+        "nf_bg": 4, "rb_l": res_high_po_length(plan.nominal["rb_w"], 400),
+        "rbr_l": res_high_po_length(plan.nominal["rbr_w"], 1600)}
+    assert study.scenario_values(plan, "cc_n", 2, "--vary cc_n") == {"cc_n": 2}
+    with pytest.raises(study.StudyError, match="R_B in ohms sets rb_l and rbr_l, so give R_B or rbr_l, not both"):
+        study.scenario_values(plan, "rbr_l", 6, "--vary rbr_l")
+
+
+def test_r_b_over_a_scenario_length_fails(tmp_path):
+    plan = study.read(edited(tmp_path, r"^cc_n = 4", "cc_n = 4\nrb_l = 3"))
+    with pytest.raises(study.StudyError, match="^--vary R_B: R_B in ohms sets rb_l and rbr_l, so give R_B or rb_l"):
+        study.scenario_values(plan, "R_B", 400, "--vary R_B")
+
+
+@pytest.mark.parametrize("name, value, words", [
+    ("nf_bg", "2k", "'2k' has a scale suffix"),
+    ("rcg_l", "6u", "'6u' has a scale suffix"),
+    ("i_cs_bias", "x215u", "'x215u' is not a number"),
+])
+def test_suffix_only_on_values_in_si_units(name, value, words):
+    plan = study.read(CASES / "study_field.toml")
+    with pytest.raises(study.StudyError, match=words):
+        study.scenario_values(plan, name, value, "test")
+    assert study.scenario_values(plan, "i_cs_bias", "215u", "test") == {"i_cs_bias": pytest.approx(215e-6)}
+    assert study.scenario_values(plan, "nf_bg", "4", "test") == {"nf_bg": 4}
+
+
+# the netlist
+
+XSCHEM = """** sch_path: lna.sch
+.subckt lna in out vss
+XR1 in out vss sky130_fd_pr__res_high_po W=rcg_w L=rcg_l mult=1 m=1
+.include lna.param
+.ends
+"""
+
+
+@pytest.fixture
+def design(tmp_path):
+    """A copy of the design folder with its own lna.param and a netlist rendered from it."""
+    folder = tmp_path / "design"
+    folder.mkdir()
+    shutil.copy(ROOT / "designs/lna/lna.sch", folder / "lna.sch")
+    shutil.copy(ROOT / "designs/lna/lna.param", folder / "lna.param")
+    (folder / "benches").symlink_to(ROOT / "designs/lna/benches")
+    (folder / "lna.xschem.spice").write_text(XSCHEM)
+    params.render(folder / "lna.param", folder / "lna.xschem.spice", folder / "lna.spice")
+    text = (CASES / "study_field.toml").read_text()
+    text = text.replace('"../../designs/lna/lna.sch"', '"lna.sch"').replace('"field_netlist.spice"', '"lna.spice"')
+    text = text.replace('"field_limits.toml"', f'"{CASES}/field_limits.toml"')
+    (folder / "study.toml").write_text(text)
+    return folder
+
+
+def test_fresh_netlist_passes(design):
+    study.read(design / "study.toml").check_netlist()
+
+
+def test_netlist_of_other_values_is_stale(design):
+    param = design / "lna.param"
+    param.write_text(param.read_text().replace(".param rcg_l = 5.78", ".param rcg_l = 6.1"))
+    plan = study.read(design / "study.toml")
+    words = (rf"^{design}/lna.spice is stale, its values differ from {design}/lna.param: "
+             rf"{design}/lna.spice:\d+: rcg_l = 5.78 where {design}/lna.param has 6.1; make netlist renders it again$")
+    with pytest.raises(study.StudyError, match=words):
+        plan.check_netlist()
+
+
+def test_netlist_that_misses_a_value_is_stale(design):
+    netlist = design / "lna.spice"
+    netlist.write_text(netlist.read_text().replace(".param cb_n = 4\n", ""))
+    with pytest.raises(study.StudyError, match="sets no cb_n; make netlist"):
+        study.read(design / "study.toml").check_netlist()
+
+
+def test_netlist_older_than_the_schematic_is_stale(design):
+    netlist, schematic = design / "lna.spice", design / "lna.sch"
+    then = schematic.stat().st_mtime
+    os.utime(netlist, (then - 1, then - 1))
+    words = rf"^{netlist} is older than {schematic}; make netlist renders it again$"
+    with pytest.raises(study.StudyError, match=words):
+        study.read(design / "study.toml").check_netlist()
+    os.utime(netlist, (then, then))
+    study.read(design / "study.toml").check_netlist()
+
+
+def test_netlist_not_rendered_by_make_fails(design):
+    (design / "lna.spice").write_text((design / "lna.xschem.spice").read_text())
+    with pytest.raises(study.StudyError, match="has no '\\* from' line .* can't be checked; make netlist"):
+        study.read(design / "study.toml").check_netlist()
+
+
+def test_stand_in_without_a_circuit_passes():
+    study.read(CASES / "study_field.toml").check_netlist()
+
+
+def test_stale_netlist_stops_window_and_monte_carlo_before_any_run(design, tmp_path):
+    param = design / "lna.param"
+    param.write_text(param.read_text().replace(".param nf_bg = 2", ".param nf_bg = 4"))
+    plan = study.read(design / "study.toml")
+    calls = []
+
+    def sweep(*args, **options):
+        calls.append(args)
+        raise AssertionError("the sweep was reached")
+
+    with pytest.raises(study.StudyError, match="nf_bg = 2 where .* has 4"):
+        window.run(plan, sweep, folder=tmp_path / "window")
+    with pytest.raises(montecarlo.MonteCarloError, match="nf_bg = 2 where .* has 4"):
+        montecarlo.samples(plan, montecarlo.nominal_point(plan), 4, folder=tmp_path / "mc", corner="near",
+                           sweep=sweep)
+    assert not calls and not (tmp_path / "window").exists() and not (tmp_path / "mc").exists()
