@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan in ``architecture.md`` was reviewed before design work. Each finding below names the test or run that covers it and whether that test exists yet in this repository. Severity is the review's.
+The plan, "lauwin architecture", was reviewed before design work, and again at each change to it. Each finding below names the test or run that covers it and whether that test exists yet in this repository. Severity is the review's.
 
 Findings of the first review
 ----------------------------
@@ -68,8 +68,8 @@ Findings of the first review
      - ``.lib ss`` alone is not sign-off's ss corner with high passives (S11 -11.6 against -10.6 dB at ss_hot).
      - medium
      - Corner headers are built the way signoff builds them. The margin spread comes from mismatch only.
-     - ``tests/test_corners.py`` runs the ac testbench on the schematic at each of the five corners under ``lauwin.spice.corner_header`` and compares every figure with ``signoff sim signoff/lna.toml ac --corner C --schematic`` within 0.01 %. The Monte Carlo that takes mismatch only comes with the margin pick.
-     - the corner test yes, the Monte Carlo no
+     - ``tests/test_corners.py`` runs the ac testbench on the schematic at each of the five corners under ``lauwin.spice.corner_header`` and compares every figure with ``signoff sim signoff/lna.toml ac --corner C --schematic`` within 0.01 %. ``lauwin.montecarlo`` draws mismatch only unless ``--process`` is given, and ``tests/test_montecarlo.py`` compares three of its samples with ``signoff sim signoff/lna.toml ac --corner tt --schematic --samples 3``.
+     - yes
    * - 10
      - Shifted layouts could not be extracted against one schematic.
      - medium
@@ -136,5 +136,51 @@ A later change to the plan added current-density sizing of wires and via stacks,
      - A worker's ``.spiceinit`` was not signoff's, and ngspice ignores the working folder's file once ``SPICE_USERINIT_DIR`` is set.
      - low
      - Every run folder gets signoff's settings, and ``SPICE_USERINIT_DIR`` points at it.
-     - ``tests/test_spice.py`` shows that ``lauwin.spice.run`` writes the settings and that ngspice reads them (10 digits printed). The window engine's comparison of one point with ``signoff sim --schematic`` comes with the engine.
-     - the first yes, the second no
+     - ``tests/test_spice.py`` shows that ``lauwin.spice.run`` writes the settings and that ngspice reads them (10 digits printed). ``tests/test_window.py`` (``test_one_point_in_both_axis_modes_and_in_signoff``) runs one point through the window engine and compares ``idd_ma`` and ``nf_db`` with ``signoff sim signoff/lna.toml BENCH --corner ff_cold --schematic``.
+     - yes
+
+Findings of the review of the closure plan
+------------------------------------------
+
+A third change to the plan put IIP3 into the window, set resistance budgets on the signal wiring, moved the window shift into the study, added the crossing list and put the layout closure before the study. Its review ran the project's testbenches on the schematic at the first window's best point (W_CS 420 um, W_CG 190 um) and found the five faults below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 6 26 26 8
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Exists
+   * - 15
+     - The best schematic point reads 4.74 dB of NF at ss_hot, so the allowed 0.3 dB of layout penalty leaves an empty window at R_CG 400 ohm. The budget was set at tt and ss_hot only, while the first cut lost most at ff_hot (7.24 dB extracted against 5.03 dB).
+     - high
+     - The penalty is measured at all five corners, and the study moves the scenario until the schematic margin covers the penalty and the mismatch spread.
+     - The layout closure's penalty table (``signoff run signoff/lna.toml`` against ``signoff sim signoff/lna.toml BENCH --corner C --schematic`` at all five corners) and the study's window after layout.
+     - no (pending rows ``lauwin:study:lna-window`` and ``lauwin:layout:window-shift``)
+   * - 16
+     - The crossings missed ss transistors with low passives when hot, where the best point reads 5.13 dB of NF on the schematic.
+     - high
+     - Passives run against transistors in both senses, at both temperatures and both supplies.
+     - The crossing runs of the study on the schematic.
+     - no (pending row ``lauwin:study:crossings``)
+   * - 17
+     - The crossings ran after the pick. The ff transistors with high passives at 125 C and 1.71 V read an S11 of -9.52 dB at the best point, which would void a pick made on the five corners alone.
+     - high
+     - The crossings run on the schematic at the start of the study, and a failing one becomes a study corner and a ``[[corner]]`` of ``signoff/lna.toml`` before any pick.
+     - The study's report and its crossing table. ``lauwin.limits`` reads the corners and rows of ``signoff/lna.toml`` with what it includes, so a corner added there enters every study that names that file (``tests/test_limits.py``).
+     - the reader yes, the crossing runs no
+   * - 18
+     - A 5 by 5 extracted grid around the candidate could not show the shift, because NF at ss_hot moves only about 0.026 dB a grid step there. With the twotone testbench at three levels on every point the grid would cost about 17 CPU-hours.
+     - medium
+     - A 7 by 7 extracted grid over the study's whole range gives each row's penalty, interpolated onto the fine grid, with the twotone testbench at one level and only at the ff corners. The pick and its neighbours are then extracted directly and must agree.
+     - ``make shift`` and the study's agreement runs at the pick.
+     - no (pending row ``lauwin:layout:window-shift``)
+   * - 19
+     - A fraction of the limit does not rank rows in dB. IIP3's 0 dBm stretch limit divides by zero, and a 7 dB margin on the -5 dBm row reads -1.4 of the limit in dBm and 0.2 in dBW.
+     - medium
+     - Rows are ranked against each other only in units of their Monte Carlo spread. Where no spread is known, the report gives each row's margin in its own unit and ranks nothing.
+     - ``tests/test_window.py``: ``test_unlike_units_are_not_ranked_without_spreads`` (a dB, an mA and a dBm row, in both orders of rows and corners) and ``test_spreads_rank_rows_in_standard_deviations`` (two sets of spreads that rank opposite ways), with ``test_margin_unit`` for a dBm margin printed in dB. ``tests/test_margin.py`` holds the pick's score in units of spread.
+     - yes

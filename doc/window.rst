@@ -3,7 +3,7 @@ Design window
 
 ``lauwin window STUDY`` sweeps two main variables of the LNA, marks where each row of the specification holds at each corner, and shades the window where every row of the study holds at every corner. It follows Section IV of "Design-Window Methodology for Inductorless Noise-Cancelling CMOS LNAs": one plot shows every limit as an isoline over the two variables, so we see what closes the window and how far each row is from moving.
 
-For each corner and testbench the engine hands the grid to ``lauwin.spice.sweep``, which runs it on the schematic netlist with ngspice workers that load the models once (``doc/window_speed.rst``). Each figure comes back from the same ``lauwin.measure`` extractor that signoff's post scripts call. For every row of the limits file whose figure it has, the engine forms the signed distance to the limit (positive where the row holds), the row's mask and its isoline, the zero contour of the distance. The window is the AND of the study's rows, intersected over the corners. A point that failed holds for no row, and the report lists it with its log. An empty window is a valid answer, and the report's table of shares then shows which row closes it at which corner.
+For each corner and testbench the engine hands the grid to ``lauwin.spice.sweep``, which runs it on the schematic netlist with ngspice workers that load the models once (``doc/window_speed.rst``). Each figure comes back from the same ``lauwin.measure`` extractor that signoff's post scripts call. For every row of the limits file whose figure it has, the engine forms the signed distance to the limit (positive where the row holds), the row's mask and its isoline, the zero contour of the distance. The window is the AND of the study's rows, intersected over the corners. A run that failed voids the rows of its own testbench at that point and keeps the point out of the window, and the report lists it with its log. The other rows keep their figures there, so one testbench's failure does not change another row's share of the grid. An empty window is a valid answer, and the report's table of shares then shows which row closes it at which corner.
 
 Study files
 -----------
@@ -12,11 +12,10 @@ A study is a small TOML file next to the schematic. Paths are relative to it.
 
 .. code-block:: toml
 
-   limits = "../../signoff/lna.limits.toml"
+   limits = "../../signoff/lna.toml"
    schematic = "lna.sch"
    netlist = "../../build/netlist/lna.spice"
-   benches = ["op", "ac", "sparam", "noise", "saturation"]
-   rows = ["s11", "gain", "nf", "f3db", "idd"]
+   benches = ["op", "ac", "sparam", "noise", "twotone", "saturation"]
 
    [x]
    param = "nf_cs"
@@ -33,9 +32,38 @@ A study is a small TOML file next to the schematic. Paths are relative to it.
    min = 0.1
    unit = "V"
 
-``[y]`` is written like ``[x]``. A main variable is a finger count (``nf_cs``, ``nf_cg``, which stay whole numbers, with ``scale`` the finger width in um) or a bias current (``i_cs_bias``, ``i_cg_bias``). For the current axes we use ``scale = 8000``, the replica ratio in mA per ampere, so the axis reads the branch current that an ideal mirror would give. ``corners`` picks corners of the limits file (default all) and ``[scenario]`` sets parameters of ``lna.param`` at every point. ``rows`` names the rows that form the window and its score. It defaults to every binding row whose testbench the study runs, and an empty set is refused, because the AND of no rows would shade the whole grid. Design rows of the study's own are drawn dashed and never enter the window. The LNA's study draws V_DS - V_DSAT of ``Mcg`` and ``Mcs`` (at least 100 mV) and the bias-pin headroom rows of ``signoff/lna.toml`` that way. Every error in a study file is reported before anything runs.
+``[y]`` is written like ``[x]``. A main variable is a finger count (``nf_cs``, ``nf_cg``, which stay whole numbers, with ``scale`` the finger width in um) or a bias current (``i_cs_bias``, ``i_cg_bias``). For the current axes we use ``scale = 8000``, the replica ratio in mA per ampere, so the axis reads the branch current that an ideal mirror would give. ``limits`` is the locked limits file or a signoff configuration such as ``signoff/lna.toml``, whose ``include`` is followed and whose own ``[[spec]]`` rows join the specification's. ``corners`` picks corners of it (default all) and ``[scenario]`` sets parameters of ``lna.param``, or resistors in ohms, at every point (below). ``rows`` names the rows that form the window. It defaults to every binding row (neither a stretch row nor one judged over mismatch samples) whose testbench the study runs, and an empty set is refused, because the AND of no rows would shade the whole grid. A binding row that the study leaves out, by ``rows`` or because it runs no testbench for it, is named in the report, because the window can then hold points where that row fails. The rows judged over mismatch samples (``nf_mismatch``, ``gain_mismatch``) belong to the Monte Carlo, and the report says so. Design rows of the study's own are drawn dashed and never enter the window. The LNA's study draws V_DS - V_DSAT of ``Mcg`` and ``Mcs`` (at least 100 mV) that way. Its window rows are the eight binding rows of ``signoff/lna.toml``: S11, gain, NF, IIP3, f3db, idd and the two bias-pin headroom rows. Every error in a study file is reported before anything runs.
 
-``make window`` runs ``designs/lna/study.toml`` with as many workers as cores (``JOBS=N`` sets them) and writes one PNG per corner, one for the intersection, ``window.csv`` and ``report.txt`` to ``build/window/``. An interrupted sweep resumes from the points already run. A full window leaves about 1 GB of run folders under ``build/window/runs``. ``signoff run`` copies ``build/`` for every fault it plants, so remove those folders before a local sign-off. ``lauwin window STUDY --vary R_CG=350,400,450`` runs the window once for each value of one scenario variable (a parameter, or R_CG, R_CS or R_B in ohms, set through the resistor's length) and prints the window area and worst-row margin of each.
+``make window`` runs ``designs/lna/study.toml`` with as many workers as cores (``JOBS=N`` sets them) and writes one PNG per corner, one for the intersection, ``window.csv`` and ``report.txt`` to ``build/window/``, or to the folder that ``--out`` names. A full window leaves about 1 GB of run folders under ``build/window/runs``. ``signoff run`` copies ``build/`` for every fault it plants, so remove those folders before a local sign-off.
+
+Before anything runs, the netlist is checked against its sources. ``make netlist`` writes the values of ``lna.param`` into ``build/netlist/lna.spice`` as ``.param`` lines after a ``* from`` line, and a netlist whose values differ from those of ``lna.param``, or which is older than ``lna.sch``, is refused with the command that renders it again. ``lauwin pick`` and ``lauwin mc`` pass through the same check.
+
+An output folder holds the results of one study. The first run writes ``lauwin.stamp`` into it, with the study's path and a hash of the study file and of the corners and rows that it takes from the limits file. A rerun of the same study finds its own stamp and resumes from the points already run. Another study, an edited study or a folder that holds files but no stamp is refused, so the corner plots or a ``pick.txt`` of an earlier study never sit beside new results. Give another ``--out``, or remove the folder to start afresh.
+
+Progress goes to stderr, as one rewritten line on a terminal and as a line at every tenth of the run otherwise. A rerun of ``lauwin window designs/lna/study_scenario.toml -j 2`` after a Ctrl-C printed, among others, this line::
+
+   window: 388/968 points, 361 resumed, 0:02 elapsed, about 0:40 left
+
+Points taken from an earlier run count as resumed and stay out of the rate, and the time left comes from the rate of the points run now. Note that it counts every point still to come as one to run, so it reads high while later testbenches and corners still have stored points. ``lauwin mc`` and each Monte Carlo run of ``lauwin pick`` count samples the same way. Ctrl-C stops a run with one line and exit status 130::
+
+   lauwin: interrupted; a rerun with the same --out resumes from the points already run
+
+Every finished point and sample is stored as it finishes, so the rerun picks up where the run stopped (``lauwin mc`` says samples, and ``lauwin pick`` points and samples).
+
+A scenario variable is a parameter of ``lna.param`` or one of R_CG, R_CS and R_B in ohms, in ``[scenario]`` as on the command line. A resistor in ohms sets its body length for its width in ``lna.param`` (or the scenario's own width) on the 5 nm grid, by the kit's ``res_high_po`` model in ``lauwin.resistor``. R_B sets the replica ``Rbr`` as well, to N R_B with N = nf_cg / nf_bg (8 in ``lna.param``, so 3.2 kohm against 400 ohm), because ``Mbg`` is ``Mcg`` scaled down by N. N comes from the scenario when it sets ``nf_cg`` or ``nf_bg`` and from ``lna.param`` otherwise, so an axis over ``nf_cg`` leaves ``Rbr`` where the drawn replica has it. A scenario that gives a resistor both in ohms and by its length is refused. Only a bias current or a resistance in ohms takes a SPICE suffix (``"215u"``, ``"3.2k"``). A finger count, a size in um and a design limit are plain numbers, and an axis ``scale`` must be a TOML number, never a string.
+
+``lauwin window STUDY --vary R_CG=350,400,450`` runs the window once for each value of one scenario variable (a parameter, or R_CG, R_CS or R_B in ohms, set through the resistor's length) and prints, for each value, the window's points and area, each row's best margin in its own unit and the sides of the grid that the window touches. One ``--vary`` is allowed a run, and a second one is refused rather than silently replacing the first.
+
+Reading the report
+------------------
+
+Below the window's size the report names every side of the grid that the window touches, for example "W_CS at its upper end (420 um)". A window that touches a side has not been closed there by any row, so its true extent and its best points may lie past the grid, and we widen the grid on that side before trusting either.
+
+Rows are compared with each other only in units of their Monte Carlo spread. Without spreads the report gives a table with one line a row: the row's best margin over the window in its own unit (the least over corners, at the point where that is greatest), the corner or tied corners that set it, the point, and the grid edge that the point lies on, if any. With an empty window the same table is taken over the whole grid, so it shows how far each row is from holding anywhere. Nothing is ranked across rows, and no single best point is chosen, because a dB and a mA do not subtract. A margin is a difference, so a row in dBm (IIP3) gets its margin in dB. Where two points tie, the one nearest the centroid of the window is given, so that a row that does not depend on one variable is not reported at an edge by accident.
+
+``lauwin window STUDY --spreads build/mc/samples_tt_mismatch.csv`` reads the samples that ``lauwin mc`` (``make mc``) writes and takes each row's standard deviation over them (n - 1), as ``lauwin pick`` does. The table then also gives each row's spread and its best margin in standard deviations, and one line ranks the rows: the least margin over rows and corners in standard deviations, the row and corner that set it, and the window point where it is greatest. The spreads are taken as constant over the grid, and the file carries no record of the point where it was drawn, so it should come from a Monte Carlo inside the window. A samples file that is missing, garbled or lacks a figure of the study's rows stops the command before anything runs.
+
+Every plot marks the block's own sizes from ``lna.param`` with an open diamond, and when they lie off the grid the legend says so. Each isoline carries short ticks on the side where its row fails, so the window lies on the smooth side of every line. In the plot over every corner a row's line is the zero contour of its least distance over the corners, and its label names the corner or corners that set it, taken from the grid points on either side of the line (for example "nf (ss_hot)"). The corner that sets more of the line comes first.
 
 The LNA's window at the first cut
 ---------------------------------
@@ -44,7 +72,9 @@ The LNA's window at the first cut
 
 .. image:: study/lna_window_all.png
 
-The window holds 172 of 961 points, in the upper right of the grid, and NF at ss_hot closes it everywhere else. NF is also the tightest row at tt and ff_hot. S11 closes only the bottom of the grid, where W_CG is under about 50 um. Gain, f3db and idd hold over the whole grid at every corner, and so do both saturation rows and both headroom rows inside the window. The best point by the worst-row margin is the largest one, W_CS 420 um and W_CG 190 um, with 0.26 dB of NF to spare at ss_hot.
+The window holds 172 of 961 points, in the upper right of the grid, and NF at ss_hot closes it everywhere else. NF is also the tightest row at tt and ff_hot. S11 closes only the bottom of the grid, where W_CG is under about 50 um. Gain, f3db and idd hold over the whole grid at every corner, and so do both saturation rows and both headroom rows inside the window. The best point by the worst-row margin of that report is the largest one, W_CS 420 um and W_CG 190 um, with 0.26 dB of NF to spare at ss_hot.
+
+The report format has changed since that run. Its "worst-row margin" took the least raw distance across rows in dB, GHz and mA, which the report no longer does, and it did not say that its best point is a corner of the grid, that the window runs off the W_CS and W_CG upper ends, or that IIP3 was left out. The study ran then without the twotone testbench, with the five rows named above, and with the headroom rows as design rows. It has not been run again with the eight rows of ``signoff/lna.toml``.
 
 Note that this window is drawn on the schematic. Extraction with wire resistance adds about 2 dB of NF at the first cut's sizes (``doc/lna.rst``), so the window after layout is far smaller until the layout closure removes that loss. The window shift after extraction comes with the layout closure.
 
@@ -61,9 +91,37 @@ R_CG (ohm)   Points   Area (um²)  Worst-row margin
 450          39       17,550      +0.413 dB, NF at ss_hot
 ===========  =======  ==========  ==========================================
 
+The table is in the report format of that run. Each margin in it is the least raw distance across the rows, and each happened to be set by NF, so it is in dB. The best point of all three is the grid's corner, W_CS 420 um and W_CG 190 um. ``designs/lna/study_scenario.toml`` still names its five rows and runs no twotone testbench, so its report now names IIP3 as left out.
+
 A larger R_CG opens the window toward smaller devices, as eq. (9) suggests, because the load's own noise and the CS channel noise fall against the gain. The cost shows in the rows that the window study watches next, f3db and the output headroom.
 
 Checks
 ------
 
-``tests/test_window.py`` runs the engine on analytic fields with a known window (two straight limits, a band and a disc), just inside and just outside each limit, with failed points and with empty windows. ``tests/test_window_agreement.py`` runs a 7 by 7 window at tt and ss_hot and, for every isoline that crosses the grid, writes plain decks with their own ``meas`` lines (``tests/plain_decks.py``, which shares no code with the runner or the extractors) at the two grid points on either side of it. Each plain figure must match the window's figure and give the same verdict. Three isolines cross that grid, NF at tt and S11 and NF at ss_hot, and all six points agree to 0.0001 dB. A test also shows that one point gives the same figures with width axes, with current axes and in ``signoff sim --schematic``.
+``tests/test_window.py`` runs the engine on analytic fields with a known window (two straight limits, a band and a disc), just inside and just outside each limit, with failed points and with empty windows. Rows in dB, mA and dBm (``tests/cases/units_study.toml``) are run in both orders to show that nothing is ranked without spreads and that with spreads the ranking follows the standard deviations, not the raw units, for two sets of spreads that give different answers. A disc placed inside the grid, against one side and in two corners checks the edges that the report names. The plot tests check that the isolines keep the holding side on their left on a known field (so the ticks stand on the failing side), that the all-corner label names the corner that binds, and that the nominal point is marked or said to be off the grid. Garbled spread files must fail before anything runs.
+
+``tests/test_window_agreement.py`` runs the 7 by 7 window of ``tests/cases/study_agreement.toml`` at tt and ss_hot with two workers. That study reads ``signoff/lna.toml`` and runs the twotone testbench, so its window is formed from all eight binding rows. For every row and corner whose isoline crosses the grid, the test writes plain decks with their own analyses and ``meas`` lines (``tests/plain_decks.py``, which shares no code with the runner or the extractors) at the two grid points on either side of it. Each plain figure must match the window's figure within a tolerance by unit (0.05 dB, 0.1 dBm, 0.02 GHz, 0.005 mA, 1 mV) and give the same verdict. A second test runs the plain deck of every row at each corner at the grid point nearest its limit, so a row whose isoline stays off the grid still has its figure checked once a corner. A test also shows that one point gives the same figures with width axes, with current axes and in ``signoff sim --schematic``.
+
+The plain IIP3 deck runs one two-tone transient at -30 dBm a tone, takes 1024 samples from 520 to 620 ns with steps of at most 5 ps, and reads the tone and IM3 bins of ngspice's own ``fft`` (rectangular window) with ``meas`` lines. It gives P_in + (P_fund - P_IM3) / 2 on the differential output, from the larger IM3 product and the tone beside it. The bench steps at 10 ps, and at W_CS 270 um, W_CG 115 um at tt the plain deck gave 4.844 dBm at 10 ps, 4.811 dBm at 5 ps and 4.796 dBm at 2.5 ps, so the bench reads IIP3 a few hundredths of a dB high. The 0.1 dBm tolerance covers that with room. The headroom decks are an ``op`` with their own ``let`` and ``echo``.
+
+Most rows never cross a grid this small, and the test prints each row and corner that it could not check on both sides of an isoline, with the reason. The run of ``taskset -c 0,1 .venv/bin/python -m pytest -q -s tests/test_window_agreement.py`` on the working tree over commit b6df8d8 (3 minutes on two cores) checked the isolines of NF at tt and of S11 and NF at ss_hot, and all six points agreed to 0.0001 dB. The other 13 pairs went unchecked:
+
+======  ===============  ====================  =========================  ==========================
+Corner  Row              Reason                Nearest the limit          At (W_CS, W_CG)
+======  ===============  ====================  =========================  ==========================
+tt      s11              holds at every point  +0.296 dB                  420 um, 40 um
+tt      gain             holds at every point  +4.415 dB                  120 um, 40 um
+tt      iip3             holds at every point  +8.133 dB                  420 um, 40 um
+tt      f3db             holds at every point  +1.694 GHz                 420 um, 190 um
+tt      idd              holds at every point  +1.523 mA                  420 um, 190 um
+tt      ibcg_headroom    holds at every point  +0.373 V                   120 um, 40 um
+tt      ibcs_headroom    holds at every point  +0.860 V                   120 um, 40 um
+ss_hot  gain             holds at every point  +4.123 dB                  120 um, 40 um
+ss_hot  iip3             holds at every point  +5.810 dB                  420 um, 40 um
+ss_hot  f3db             holds at every point  +0.682 GHz                 420 um, 190 um
+ss_hot  idd              holds at every point  +1.803 mA                  420 um, 190 um
+ss_hot  ibcg_headroom    holds at every point  +0.191 V                   120 um, 40 um
+ss_hot  ibcs_headroom    holds at every point  +0.773 V                   120 um, 40 um
+======  ===============  ====================  =========================  ==========================
+
+At those points nearest the limit every plain figure agreed with the window's, IIP3 to 0.005 dB (3.133 against 3.138 dBm at tt, 0.810 against 0.808 dBm at ss_hot) and the rest to 0.0002 in their units. So IIP3 and the headroom rows are checked against a second path at one point a corner, but no isoline of theirs has been checked, because none crosses this grid.

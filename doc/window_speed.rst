@@ -25,16 +25,17 @@ Points, logs and resume
 
 Each distinct point gets a folder ``points/KEY`` that holds the bench's data files, ``point.log`` and ``done.json``. The worker echoes ``@@lauwin begin KEY`` and ``@@lauwin end KEY`` around each point, and ``point.log`` is the worker's log between the two marks, so errors and printed figures belong to the right point. The key is a hash of the netlist, the bench, the files the bench includes, the corner header, the seed, the start-up settings and the point's values. A later call with the same inputs finds ``done.json`` and runs only the points without one, while a change to any input changes every key and runs everything again. Figures are read from the stored files on every call, so a fixed extractor needs no new simulation. Outcome's ``log`` is the point's own log, which later runs of the same folder do not overwrite.
 
-===========================================  ===========================================  ==================
-Event                                        Outcome                                      Kept for resume
-===========================================  ===========================================  ==================
-ngspice prints an error within a point       failed, first error line and log path        yes
-the extractor raises or gives NaN            failed                                       read again
-a study bench prints no figure, or one twice failed                                       read again
-the worker process dies                      the point failed, the rest "not run"         no
-no point finishes within 300 s               the worker is killed, as above               no
-the deck does not load                       every point of the worker failed             no
-===========================================  ===========================================  ==================
+============================================  ===========================================  ==================
+Event                                         Outcome                                      Kept for resume
+============================================  ===========================================  ==================
+ngspice prints an error within a point        failed, first error line and log path        yes
+the extractor raises or gives NaN             failed                                       read again
+a study bench prints no figure, or one twice  failed                                       read again
+the worker process dies                       the point failed, the rest "not run"         no
+the deck takes over 300 s to load            the worker is killed, as above               no
+a point runs over 300 s                       the worker is killed, as above               no
+the deck does not load                        every point of the worker failed             no
+============================================  ===========================================  ==================
 
 Note that a point whose netlist no longer parses leaves ngspice without a circuit. With ``nf_cs = 0`` the kit device gets a NaN ``delvto``, ngspice drops the circuit, ignores the next ``alterparam`` and brings the same broken deck back at the next ``reset``, so every later point would fail too. The runner therefore ends a walk after any point with an error and starts a new process for the points left, at the cost of one model load for each failed point. A point that only fails to converge would not need this, but we do not rely on telling the two apart.
 
@@ -53,4 +54,37 @@ Speed
 
 The batch runner is 6 times faster here, well short of the 20 we aimed for (an earlier run the same morning gave 5.7). On this machine a fresh process costs about 0.3 s a run, not the 3.4 s we had expected. Of that, about 0.17 s goes into reading the model header and most of the rest into building the circuit. A ``reset`` costs 35 to 40 ms because ngspice evaluates the whole deck again, and nearly all of it goes into expanding the kit subcircuits of the block's twelve devices (the same header with a single resistor resets in about 4 ms). The analyses themselves take a few milliseconds. The ratio therefore cannot pass about 8 however large the grid, unless the cost of ``reset`` comes down. The benchmark is not a test, and no test checks a time.
 
-The same comparison on two points at ss_hot, with ``rcg_l`` swept as well, gave identical figures on the sparam and twotone benches.
+The same comparison on two points at ss_hot, with ``rcg_l`` swept as well, gave identical figures on the sparam and twotone benches. ``tests/test_sweep_twotone.py`` makes the twotone comparison a test. Two points at tt that differ in both widths and both bias currents, swept with one worker and with two, and one point at ff_cold must give the figures of fresh runs to 1e-6. Every stored record must hold exactly 1024 samples, and a point run after another in one worker must give the figures it gives alone, so the ``pin_dbm`` of -20 dBm that the bench's own loop leaves behind reaches no later point.
+
+Window run time with and without twotone
+----------------------------------------
+
+A twotone run is a 520 ns transient at 10 ps steps for each of three tone levels, which costs far more than the small-signal benches. We ran the LNA's study as it stood at commit bdf9b7b (benches op, ac, sparam, noise and saturation, the rows s11, gain, nf, f3db and idd, limits from ``signoff/lna.limits.toml``) from a copy with its paths made absolute, and a second copy with the twotone bench added and the six binding rows, iip3 included. Both ran 31 by 31 points at the five corners with four workers::
+
+    $ nice -n 5 /usr/bin/time -v .venv/bin/lauwin window /tmp/a2/study_plain.toml -j 4 --out /tmp/a2/out_plain
+    $ nice -n 5 /usr/bin/time -v .venv/bin/lauwin window /tmp/a2/study_twotone.toml -j 4 --out /tmp/a2/out_twotone
+
+They ran on Wed Dec 23 2026 from 14:17 and 14:22 UTC, on the working tree over commit bdf9b7b, on a machine where ``nproc`` prints 8 (AMD EPYC) and which other jobs shared. The load is the one-minute load average, sampled every 30 s.
+
+================  ======  ========  ====================  ====================
+Study             Runs    Wall      CPU (user + system)   Load while it ran
+================  ======  ========  ====================  ====================
+without twotone   24,025  2:18      538 s + 24 s          2 to 4
+with twotone      28,830  1:03:49   14,762 s + 531 s      0.4 to 9.6, mean 4.8
+================  ======  ========  ====================  ====================
+
+From the times of the stored results, twotone alone took 3,684 s of the second run for its 4,805 runs, 767 ms a run with four workers or about 3.1 s of one worker a run (2.9 s at tt, 3.2 s at ff_hot). The other benches cost about 23 ms of one worker a run, so one twotone run costs as much as some 130 others, and twotone takes 96 % of a window that runs it.
+
+The second run finished its sweeps and then stopped with a Python error while writing its report, because ``lauwin/report.py`` had been changed in the working tree while it ran. Its report comes from a rerun of the same study on the working tree of 15:28 UTC (``--out /tmp/a2/report_twotone``, a folder stamped for the study with the stored runs moved into it), which took every point from the stored results in 54 s. The window is the same 172 points as without twotone, because IIP3 holds at every point that was measured. IIP3 is least at the largest W_CS and smallest W_CG at three corners (figures from the rerun's ``window.csv``, since the report gives only each row's best margin):
+
+=======  =================  ===================  ======================
+Corner   Least IIP3 (dBm)   At (W_CS, W_CG)      Least in the window
+=======  =================  ===================  ======================
+tt       3.13               420 um, 40 um        3.67 dBm
+ss_cold  1.87               420 um, 40 um        2.81 dBm
+ss_hot   0.81               420 um, 40 um        1.69 dBm
+ff_cold  -0.36              210 um, 40 um        0.82 dBm
+ff_hot   1.18               420 um, 90 um        1.18 dBm
+=======  =================  ===================  ======================
+
+Note that 14 twotone points at ff_hot failed, all at W_CS 120 to 160 um and W_CG 115 to 135 um, outside the window. The product at 930 MHz there rises 3.50 to 3.84 dB/dB from -30 to -25 dBm, past the extractor's 3.5, so these points have no IIP3 (the ff_hot figure above is over the other 947). A failed point holds for no row, so every row's share at ff_hot reads 98.5 % in that report.

@@ -6,6 +6,7 @@ corners is greatest, among the points where the design rows hold too. The Monte 
 again at the pick, up to three runs, until the pick stays within one grid step.
 """
 
+import csv
 import math
 from collections.abc import Callable, Iterable, Mapping, Sequence
 from dataclasses import dataclass
@@ -17,9 +18,9 @@ from matplotlib.lines import Line2D
 
 from lauwin import limits, montecarlo
 from lauwin.study import Study
-from lauwin.report import (COLOURS, LISTED, SHADE, dots, draw_contour, failure_text, finish, limit_text, plural,
-                           quantity, shade, where_text)
-from lauwin.window import Window
+from lauwin.report import (LISTED, SHADE, coverage, dots, failure_text, finish, isolines, limit_text, margin_unit,
+                           nominal, plural, point_sides, quantity, shade, sides_text, where_text)
+from lauwin.window import Spreads, Window
 
 SAMPLES = 40
 RUNS = 3
@@ -60,6 +61,46 @@ def spreads(samples: Mapping[str, Sequence[float]], rows: Iterable[limits.Row],
             raise MarginError(f"{where}: every sample reads {values[0]:g}, a spread of zero")
         found[row.name] = spread(where, values.std(ddof=1))
     return found
+
+
+def read_samples(path: str | Path) -> dict[str, np.ndarray]:
+    """The samples CSV that lauwin mc writes: a seed column, then one column a figure."""
+    path = Path(path)
+    try:
+        with path.open(newline="") as stream:
+            table = list(csv.reader(stream))
+    except OSError as error:
+        raise MarginError(f"{path}: {error.strerror or error}") from None
+    if not table or not table[0]:
+        raise MarginError(f"{path}: empty, no header line")
+    header = table[0]
+    if header[0] != "seed" or len(header) < 2:
+        raise MarginError(f"{path}: line 1 must be seed and the figures, as lauwin mc writes it")
+    if twice := sorted({name for name in header if header.count(name) > 1}):
+        raise MarginError(f"{path}: line 1 names {', '.join(twice)} twice")
+    columns = {name: [] for name in header[1:]}
+    for number, line in enumerate(table[1:], 2):
+        if len(line) != len(header):
+            raise MarginError(f"{path}: line {number} has {len(line)} fields, the header {len(header)}")
+        for name, field in zip(header[1:], line[1:]):
+            try:
+                columns[name].append(float(field))
+            except ValueError:
+                raise MarginError(f"{path}: line {number}: {name} = {field!r} is not a number") from None
+    if len(table) < 2:
+        raise MarginError(f"{path}: no samples")
+    return {name: np.array(values) for name, values in columns.items()}
+
+
+def read_spreads(path: str | Path, rows: Iterable[limits.Row]) -> Spreads:
+    """Each row's spread from a samples file of lauwin mc."""
+    figures = read_samples(path)
+    count = len(next(iter(figures.values())))
+    try:
+        found = spreads(figures, rows, count)
+    except MarginError as error:
+        raise MarginError(f"{path}: {error}") from None
+    return Spreads(found, f"{path}, {plural(count, 'sample')}, standard deviation with n - 1")
 
 
 def margins(distances: Mapping[str, np.ndarray], spreads: Mapping[str, float]) -> dict[str, np.ndarray]:
@@ -181,9 +222,14 @@ def design_masks(result: Window) -> list[np.ndarray]:
 
 
 def settle(result: Window, samples: Callable | None = None, count: int = SAMPLES, runs: int = RUNS,
-           jobs: int | None = None, folder: str | Path = "build/window/mc", announce=None) -> Pick:
-    """Monte Carlo at the window's centre, pick, and again at the pick until it stays within one grid step."""
+           jobs: int | None = None, folder: str | Path = "build/window/mc", announce=None, progress=None) -> Pick:
+    """Monte Carlo at the window's centre, pick, and again at the pick until it stays within one grid step.
+
+    announce, if given, is called with the run's number and place before each run, and progress
+    goes to every run's samples.
+    """
     samples = samples or montecarlo.samples
+    counted = {"progress": progress} if progress else {}
     plan = result.study
     distances = {row.name: result.distances[row.name] for row in plan.rows}
     allowed = pickable(result.window, design_masks(result), result.failed)
@@ -193,7 +239,7 @@ def settle(result: Window, samples: Callable | None = None, count: int = SAMPLES
     while candidate is not None and len(chosen.runs) < runs:
         if announce:
             announce(len(chosen.runs) + 1, where_text(plan, candidate))
-        figures = samples(plan, chosen.point(candidate), count, jobs=jobs, folder=folder, corner=CORNER)
+        figures = samples(plan, chosen.point(candidate), count, jobs=jobs, folder=folder, corner=CORNER, **counted)
         found = spreads(figures, plan.rows, count)
         values = score(margins(distances, found))
         index = best(values, allowed)
@@ -226,7 +272,7 @@ def report(result: Pick) -> str:
     plan = result.study
     corners = [corner.name for corner in plan.corners]
     grid = len(plan.x.values) * len(plan.y.values)
-    lines = [f"operating point of {plan.path}"]
+    lines = [f"operating point of {plan.path}", *coverage(plan)]
     if source.points:
         design = ", ".join(f"{row.name} {limit_text(row)}" for row in plan.design)
         kept = f"{int(result.allowed.sum())} of them hold every design row at every corner" if design \
@@ -234,6 +280,10 @@ def report(result: Pick) -> str:
         lines.append(f"window: {source.points} of {grid} points, {kept}")
         if design:
             lines.append(f"design rows: {design}")
+        if edges := source.edges:
+            lines.append(f"edges: the window touches {sides_text(edges)}")
+        else:
+            lines.append("edges: the window touches no side of the grid")
     else:
         lines.append(f"window: empty, no point of {grid} holds every row at every corner")
         tightest = [f"{name} {source.tightest(c) or '-'}" for c, name in enumerate(corners)]
@@ -269,6 +319,11 @@ def report(result: Pick) -> str:
     for label, index in (("pick", result.pick), ("centre", result.centre)):
         value, name, corner = result.at(index)
         lines.append(f"{label:<8}{index_text(result, index)}, score {value:+.3f} ({name} at {corner})")
+    if edges := point_sides(plan, result.pick):
+        lines.append(f"The pick lies on the grid's edge, {sides_text(edges)}, so a better point can lie "
+                     "outside the grid.")
+    else:
+        lines.append("The pick lies inside the grid, on no edge.")
     lines.append("")
 
     # spreads
@@ -277,7 +332,7 @@ def report(result: Pick) -> str:
     figured = max(len("figure"), *(len(row.figure) for row in plan.rows)) + 2
     lines.append(f"{'row':<{named}}{'figure':<{figured}}{'std dev':>14}")
     for row in plan.rows:
-        deviation = quantity(result.spreads[row.name], row.unit, ".4g")
+        deviation = quantity(result.spreads[row.name], margin_unit(row.unit), ".4g")
         lines.append(f"{row.name:<{named}}{row.figure:<{figured}}{deviation:>14}")
     lines.append("")
 
@@ -292,22 +347,17 @@ def report(result: Pick) -> str:
     return "\n".join(lines) + "\n"
 
 
-def plot(result: Pick, path: Path) -> None:
+def plot(result: Pick, path: Path) -> Figure:
     """The window over every corner with the design rows dashed, the pick and the centre."""
     source = result.window
     plan = result.study
-    figure = Figure(figsize=(7.5, 5.5), layout="constrained")
+    figure = Figure(figsize=(8.5, 5.5), layout="constrained")
     axes = figure.add_subplot()
     shade(axes, plan, source.score.min(axis=0), colors=[SHADE])
     dots(axes, plan, result.allowed, "tab:green")
     handles = [Line2D([], [], color=SHADE, linewidth=8, label="window"),
                Line2D([], [], color="tab:green", marker=".", linestyle="", label="pickable")]
-    for number, row in enumerate([*plan.rows, *plan.design]):
-        colour = COLOURS[number % len(COLOURS)]
-        style = "--" if row in plan.design else "-"
-        draw_contour(axes, plan, source.distances[row.name].min(axis=0), colors=[colour],
-                            linestyles=[style], linewidths=1.4)
-        handles.append(Line2D([], [], color=colour, linestyle=style, label=f"{row.name} {limit_text(row)}"))
+    isolines(axes, source, None, handles)
     broken = source.failed.any(axis=0)
     if broken.any():
         dots(axes, plan, broken, "tab:red", "x", 6)
@@ -333,14 +383,17 @@ def plot(result: Pick, path: Path) -> None:
         mask[index] = True
         dots(axes, plan, mask, colour, marker, 12)
         value = result.at(index)[0]
+        edge = ", on the grid's edge" if label == "pick" and point_sides(plan, index) else ""
         handles.append(Line2D([], [], color=colour, marker=marker, linestyle="",
-                              label=f"{label}, score {value:+.2f}"))
+                              label=f"{label}, score {value:+.2f}{edge}"))
+    nominal(axes, plan, handles)
 
     if result.pick is None:
         axes.set_title("every corner: no pick")
     else:
         axes.set_title(f"every corner: pick at {where_text(plan, result.pick)}")
     finish(figure, axes, plan, handles, path)
+    return figure
 
 
 def pick_file(result: Pick) -> str:

@@ -2,21 +2,32 @@
 
 import csv
 import math
+import re
 import warnings
+from collections.abc import Mapping
 from pathlib import Path
 
 import numpy as np
+from matplotlib import patheffects
 from matplotlib.figure import Figure
 from matplotlib.lines import Line2D
 
 from lauwin import limits
 from lauwin.study import RESISTORS, Study
-from lauwin.window import Failure, Window, draw_contour, segments
+from lauwin.window import Failure, Room, Side, Window, draw_contour, segments, sides
 
 COLOURS = ("tab:blue", "tab:orange", "tab:purple", "tab:brown", "tab:pink", "tab:olive", "tab:cyan",
            "tab:gray", "tab:red", "tab:green")
 SHADE = "#b9e3b0"
 LISTED = 20
+
+# Contour lines run with the larger distance on their left, so ticks at a negative angle stand on
+# the right, the side where the row fails. tests/test_window.py checks the direction on a known field.
+TICK_ANGLE = -90
+
+
+def ticks() -> list:
+    return [patheffects.withTickedStroke(angle=TICK_ANGLE, spacing=6, length=0.7)]
 
 
 def shade(axes, study: Study, score: np.ndarray, **style) -> None:
@@ -52,18 +63,34 @@ def quantity(value: float, unit: str, form: str = "g") -> str:
     return f"{value:{form}} {unit}" if unit else f"{value:{form}}"
 
 
+def margin_unit(unit: str) -> str:
+    """The unit of a difference of two figures: levels in dBm, dBW, dBV and the like differ in dB."""
+    return "dB" if re.fullmatch(r"dB[A-Za-z]+", unit) else unit
+
+
 def where_text(study: Study, index: tuple[int, int]) -> str:
     x, y = study.x, study.y
     return f"{x.label} {quantity(x.axis[index[0]], x.unit)}, {y.label} {quantity(y.axis[index[1]], y.unit)}"
 
 
-def margin_text(window: Window) -> str:
-    margin = window.margin()
-    if margin is None:
-        return "none, every point failed"
-    value, name, corner, best = margin
-    unit = window.rows[name].unit
-    return f"{quantity(value, unit, '+.4g')} ({name} at {corner}), at {where_text(window.study, best)}"
+def side_text(side: Side) -> str:
+    end = "lower" if side.end == 0 else "upper"
+    return f"{side.axis.label} at its {end} end ({quantity(side.value, side.axis.unit)})"
+
+
+def sides_text(found: list[Side]) -> str:
+    texts = [side_text(side) for side in found]
+    return texts[0] if len(texts) == 1 else f"{', '.join(texts[:-1])} and {texts[-1]}"
+
+
+def point_sides(study: Study, index: tuple[int, int]) -> list[Side]:
+    mask = np.zeros((len(study.x.values), len(study.y.values)), dtype=bool)
+    mask[index] = True
+    return sides(study, mask)
+
+
+def short_sides(found: list[Side]) -> str:
+    return ", ".join(f"{side.axis.label} {'lower' if side.end == 0 else 'upper'}" for side in found) or "-"
 
 
 def area_unit(study: Study) -> str:
@@ -78,7 +105,82 @@ def grid_text(study: Study, point: dict[str, float]) -> str:
     return f"{study.x.param} {point[study.x.param]:g}, {study.y.param} {point[study.y.param]:g}"
 
 
-def report(window: Window) -> str:
+# rows the window leaves to others
+
+def left_out(study: Study) -> list[tuple[limits.Row, str]]:
+    """Binding rows of the limits file that the study's window does not judge, each with the reason."""
+    found = []
+    for row in study.limits.rows:
+        if row.binding and row not in study.rows:
+            why = f"the study runs no {row.bench} bench" if row.bench not in study.benches \
+                else "not among the study's rows"
+            found.append((row, why))
+    return found
+
+
+def coverage(study: Study) -> list[str]:
+    lines = []
+    if missing := left_out(study):
+        lines.append("binding rows left out, so the window can hold points where they fail: "
+                     + ", ".join(f"{row.name} ({why})" for row, why in missing))
+    else:
+        lines.append("every binding row of the specification is in the window")
+    if sampled := [row.name for row in study.limits.rows if row.samples]:
+        lines.append(f"judged over mismatch samples by the Monte Carlo, not by the window: {', '.join(sampled)}")
+    return lines
+
+
+# margins
+
+def room_value(window: Window, room: Room) -> str:
+    return quantity(room.value, margin_unit(window.rows[room.row].unit), "+.4g")
+
+
+def ranked_text(window: Window, spreads: Mapping[str, float]) -> str:
+    room = window.ranked(spreads)
+    if room is None:
+        return "none, every point failed"
+    text = f"{room.value:+.3f} std devs ({room.row} at {room.corner}), at {where_text(window.study, room.at)}"
+    if found := point_sides(window.study, room.at):
+        text += f", on the grid's edge: {sides_text(found)}"
+    return text
+
+
+def room_lines(window: Window, spreads: Mapping[str, float] | None = None) -> list[str]:
+    """Each row's best margin in its own unit, and a ranking across rows only in standard deviations."""
+    study = window.study
+    region = "window" if window.points else "grid (the window is empty)"
+    lines = [f"best margin of each row over the {region}: the least over corners, at the point where "
+             "that is greatest, in the row's own unit"]
+    rooms = {row.name: window.room(row.name) for row in study.rows}
+    named = max(len("row"), *(len(name) for name in rooms)) + 2
+    places = [where_text(study, room.at) for room in rooms.values() if room]
+    place = max(len("at"), *(len(text) for text in places), 0) + 2
+    corner = max(len("corner"), *(len(room.corner) for room in rooms.values() if room), 0) + 2
+    head = f"{'row':<{named}}{'margin':>14}  {'corner':<{corner}}{'at':<{place}}{'grid edge':<20}"
+    if spreads:
+        head += f"{'std dev':>14}{'std devs':>10}"
+    lines.append(head.rstrip())
+    for row in study.rows:
+        room = rooms[row.name]
+        if room is None:
+            lines.append(f"{row.name:<{named}}{'none':>14}  every point failed")
+            continue
+        line = (f"{row.name:<{named}}{room_value(window, room):>14}  {room.corner:<{corner}}"
+                f"{where_text(study, room.at):<{place}}{short_sides(point_sides(study, room.at)):<20}")
+        if spreads:
+            spread = spreads[row.name]
+            line += f"{quantity(spread, margin_unit(row.unit), '.4g'):>14}{room.value / spread:>+10.3f}"
+        lines.append(line.rstrip())
+    if spreads:
+        lines.append(f"least margin over rows and corners: {ranked_text(window, spreads)}")
+    elif len(study.rows) > 1:
+        lines.append("Rows are not ranked against each other, because margins in different units do not "
+                     "compare. lauwin window --spreads ranks them in standard deviations of a Monte Carlo.")
+    return lines
+
+
+def report(window: Window, spreads: Mapping[str, float] | None = None) -> str:
     study = window.study
     x, y = study.x, study.y
     grid = len(x.values) * len(y.values)
@@ -94,23 +196,33 @@ def report(window: Window) -> str:
     lines += [
         f"benches {', '.join(study.benches)} at {', '.join(corners)}",
         f"rows: {', '.join(f'{row.name} {limit_text(row)}' for row in study.rows)}",
+        *coverage(study),
     ]
     if study.design:
         lines.append(f"design rows, not part of the window: "
                      f"{', '.join(f'{row.name} {limit_text(row)}' for row in study.design)}")
+    if spreads:
+        source = getattr(spreads, "source", "given")
+        lines.append(f"spreads: {source}, taken as constant over the grid")
     lines.append("")
 
-    # the window
+    # the window and its edges
     if window.points:
         lines.append(f"window: {window.points} of {grid} points, area {window.area:g} {area_unit(study)} "
                      f"(one {abs(x.step):g} by {abs(y.step):g} cell a point)")
+        if edges := window.edges:
+            those = "that side" if len(edges) == 1 else "those sides"
+            lines.append(f"edges: the window touches {sides_text(edges)}, so the grid has not found {those} of it")
+        else:
+            lines.append("edges: the window touches no side of the grid")
     else:
         lines.append(f"window: empty, no point of {grid} holds every row at every corner")
-    lines.append(f"worst-row margin: {margin_text(window)}")
     feasible = window.feasible.sum(axis=(1, 2))
     worst = window.worst_corner()
-    count = int(feasible[[corner.name for corner in study.corners].index(worst)])
+    count = int(feasible[corners.index(worst)])
     lines.append(f"worst corner: {worst}, {plural(count, 'feasible point')}")
+    lines.append("")
+    lines += room_lines(window, spreads)
     lines.append("")
 
     # shares
@@ -185,19 +297,66 @@ def cell(value: float) -> str:
     return f"{value:.6g}" if math.isfinite(value) else ""
 
 
+# plots
+
+def nominal(axes, study: Study, handles: list) -> None:
+    """Mark the block's own sizes from its parameter file, or say in the legend that they lie off the grid."""
+    x, y = study.x, study.y
+    source = study.param_path.name
+    if x.param not in study.nominal or y.param not in study.nominal:
+        handles.append(Line2D([], [], linestyle="", label=f"{source} sets no {x.param} or {y.param}"))
+        return
+    u, v = study.nominal[x.param] * x.scale, study.nominal[y.param] * y.scale
+    label = f"{source}: {x.label} {quantity(u, x.unit)}, {y.label} {quantity(v, y.unit)}"
+    slack = 1e-9 * (abs(x.step) + abs(y.step))
+    inside = (min(x.axis) - slack <= u <= max(x.axis) + slack) and (min(y.axis) - slack <= v <= max(y.axis) + slack)
+    style = {"marker": "D", "color": "black", "markerfacecolor": "white", "markersize": 7, "linestyle": ""}
+    if inside:
+        axes.plot([u], [v], zorder=5, clip_on=False, **style)
+    else:
+        label += ", off the grid"
+        style["color"] = "0.6"
+    handles.append(Line2D([], [], label=label, **style))
+
+
+def isolines(axes, window: Window, corner: int | None, handles: list, labels: bool = True) -> None:
+    """Each row's isoline, the design rows dashed, ticked on the side where the row fails."""
+    study = window.study
+    for number, row in enumerate([*study.rows, *study.design]):
+        distance = window.distances[row.name]
+        values = distance.min(axis=0) if corner is None else distance[corner]
+        colour = COLOURS[number % len(COLOURS)]
+        style = "--" if row in study.design else "-"
+        lines = draw_contour(axes, study, values, colors=[colour], linestyles=[style], linewidths=1.4)
+        label = f"{row.name} {limit_text(row)}"
+        if segments(lines):
+            lines.set(path_effects=ticks())
+            setters = window.setters(row.name) if corner is None else []
+            name = f"{row.name} ({', '.join(setters)})" if setters else row.name
+            if labels:
+                axes.clabel(lines, fmt=lambda _level, name=name: name, fontsize=8)
+            if setters:
+                label += f", set at {', '.join(setters)}"
+        else:
+            holds = (window.mask(row.name).all(axis=0) if corner is None else window.mask(row.name)[corner]).all()
+            label += ", holds everywhere" if holds else ", no line on the grid"
+        handles.append(Line2D([], [], color=colour, linestyle=style, path_effects=ticks(), label=label))
+
+
 def finish(figure, axes, study: Study, handles, path: Path) -> None:
     axes.set_xlabel(study.x.title)
     axes.set_ylabel(study.y.title)
     axes.set_xlim(study.x.axis[0], study.x.axis[-1])
     axes.set_ylim(study.y.axis[0], study.y.axis[-1])
+    handles.append(Line2D([], [], color="0.3", path_effects=ticks(), label="ticks on the failing side"))
     axes.legend(handles=handles, loc="upper left", bbox_to_anchor=(1.01, 1.0), fontsize=8, frameon=False)
     figure.savefig(path, dpi=120)
 
 
-def plot(window: Window, path: Path, corner: int | None = None) -> None:
+def plot(window: Window, path: Path, corner: int | None = None) -> Figure:
     """One corner's window, or with corner None the intersection over the corners."""
     study = window.study
-    figure = Figure(figsize=(7.5, 5.5), layout="constrained")
+    figure = Figure(figsize=(8.5, 5.5), layout="constrained")
     axes = figure.add_subplot()
     score = window.score.min(axis=0) if corner is None else window.score[corner]
     inside = window.window if corner is None else window.feasible[corner]
@@ -205,38 +364,24 @@ def plot(window: Window, path: Path, corner: int | None = None) -> None:
     # the feasible region
     shade(axes, study, score, colors=[SHADE])
     dots(axes, study, inside, "tab:green")
-
-    # isolines, the design rows dashed
     handles = [Line2D([], [], color=SHADE, linewidth=8, label="window")]
-    for number, name in enumerate([row.name for row in study.rows] + [row.name for row in study.design]):
-        row = window.rows[name]
-        dashed = row in study.design
-        distance = window.distances[name]
-        values = distance.min(axis=0) if corner is None else distance[corner]
-        colour = COLOURS[number % len(COLOURS)]
-        style = "--" if dashed else "-"
-        lines = draw_contour(axes, study, values, colors=[colour], linestyles=[style], linewidths=1.4)
-        label = f"{name} {limit_text(row)}"
-        if segments(lines):
-            axes.clabel(lines, fmt=lambda _level, name=name: name, fontsize=8)
-        else:
-            holds = (window.mask(name).all(axis=0) if corner is None else window.mask(name)[corner]).all()
-            label += ", holds everywhere" if holds else ", no line on the grid"
-        handles.append(Line2D([], [], color=colour, linestyle=style, label=label))
+    isolines(axes, window, corner, handles)
 
     # failed points
     broken = window.failed.any(axis=0) if corner is None else window.failed[corner]
     if broken.any():
         dots(axes, study, broken, "tab:red", "x", 6)
         handles.append(Line2D([], [], color="tab:red", marker="x", linestyle="", label="failed"))
+    nominal(axes, study, handles)
 
     where = "every corner" if corner is None else study.corners[corner].name
     count = int(inside.sum())
     axes.set_title(f"{where}: {count} of {plural(inside.size, 'point')}" if count else f"{where}: empty window")
     finish(figure, axes, study, handles, path)
+    return figure
 
 
-def write(window: Window, folder: str | Path) -> str:
+def write(window: Window, folder: str | Path, spreads: Mapping[str, float] | None = None) -> str:
     """Plots, the CSV and the report; returns the report."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -249,53 +394,77 @@ def write(window: Window, folder: str | Path) -> str:
         failures.write_text("".join(f"{failure_text(window.study, failure)}\n" for failure in window.failures))
     elif failures.exists():
         failures.unlink()
-    text = report(window)
+    text = report(window, spreads)
     (folder / "report.txt").write_text(text)
     return text
 
 
-def vary_table(name: str, values: list[float], settings: list[dict[str, float]], windows: list[Window]) -> str:
+# scenario moves
+
+def vary_table(name: str, values: list[float], settings: list[dict[str, float]], windows: list[Window],
+               spreads: Mapping[str, float] | None = None) -> str:
     study = windows[0].study
     unit = " (ohm)" if name in RESISTORS else ""
     label = f"{name}{unit}"
     extra = [key for key in settings[0] if key != name]
+    rows = [row.name for row in study.rows]
     widths = max(len(label), 10) + 2
+    area = f"area ({area_unit(study)})"
     head = f"{label:<{widths}}" + "".join(f"{key:>10}" for key in extra)
-    head += f"{'points':>8}{'area (' + area_unit(study) + ')':>18}  worst-row margin"
+    head += f"{'points':>8}{area:>18}" + "".join(f"{row:>14}" for row in rows)
+    head += f"  {'least margin (std devs)':<30}" if spreads else ""
+    head += "  grid edges"
     lines = [f"{name} varied, window area in axis units squared (one grid point = one "
-             f"{abs(study.x.step):g} by {abs(study.y.step):g} cell)", head]
+             f"{abs(study.x.step):g} by {abs(study.y.step):g} cell)",
+             "each row's best margin over the window in its own unit, the least over corners "
+             "(over the grid where the window is empty)",
+             head]
     for value, setting, window in zip(values, settings, windows):
         line = f"{value:<{widths}g}" + "".join(f"{setting[key]:>10g}" for key in extra)
-        line += f"{window.points:>8}{window.area:>18g}  {margin_text(window)}"
+        line += f"{window.points:>8}{window.area:>18g}"
+        for row in rows:
+            room = window.room(row)
+            line += f"{room_value(window, room) if room else 'none':>14}"
+        if spreads:
+            room = window.ranked(spreads)
+            ranked = f"{room.value:+.3f} ({room.row} at {room.corner})" if room else "none"
+            line += f"  {ranked:<30}"
+        line += f"  {short_sides(window.edges) if window.points else '-'}"
         if window.failures:
             line += f", {len(window.failures)} failed runs"
         lines.append(line)
+    if not spreads and len(rows) > 1:
+        lines.append("Rows are not ranked against each other without spreads (lauwin window --spreads).")
     return "\n".join(lines) + "\n"
 
 
-def plot_overlay(name: str, values: list[float], windows: list[Window], path: Path) -> None:
+def plot_overlay(name: str, values: list[float], windows: list[Window], path: Path) -> Figure:
     study = windows[0].study
-    figure = Figure(figsize=(7.5, 5.5), layout="constrained")
+    figure = Figure(figsize=(8.5, 5.5), layout="constrained")
     axes = figure.add_subplot()
     handles = []
     for number, (value, window) in enumerate(zip(values, windows)):
         colour = COLOURS[number % len(COLOURS)]
         score = window.score.min(axis=0)
         shade(axes, study, score, colors=[colour], alpha=0.15)
-        draw_contour(axes, study, score, colors=[colour], linewidths=1.6)
+        lines = draw_contour(axes, study, score, colors=[colour], linewidths=1.6)
+        if segments(lines):
+            lines.set(path_effects=ticks())
         dots(axes, study, window.window, colour)
         handles.append(Line2D([], [], color=colour, marker=".",
                               label=f"{name} = {value:g}: {plural(window.points, 'point')}"))
+    nominal(axes, study, handles)
     axes.set_title(f"window at every corner as {name} moves")
     finish(figure, axes, study, handles, path)
+    return figure
 
 
 def write_vary(name: str, values: list[float], settings: list[dict[str, float]], windows: list[Window],
-               folder: str | Path) -> str:
+               folder: str | Path, spreads: Mapping[str, float] | None = None) -> str:
     """The table and the overlay of a --vary run; returns the table."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    table = vary_table(name, values, settings, windows)
+    table = vary_table(name, values, settings, windows, spreads)
     (folder / f"vary_{name}.txt").write_text(table)
     plot_overlay(name, values, windows, folder / f"vary_{name}.png")
     return table

@@ -2,12 +2,14 @@
 
 The grid runs through the batch runner one bench and corner at a time, and every row of the
 limits file whose figure was measured gets a signed distance at each point. The window is where
-every row of the study holds at every corner. A failed point holds nowhere, and an empty window
-is reported with the share of the grid that each row keeps.
+every row of the study holds at every corner. A failed run voids its bench's rows at that point
+and keeps the point out of the window, and an empty window is reported with the share of the
+grid that each row keeps.
 """
 
 import math
 import warnings
+from collections.abc import Mapping
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -15,7 +17,7 @@ import numpy as np
 from matplotlib.figure import Figure
 
 from lauwin import limits, spice
-from lauwin.study import Study, StudyError, scenario_values
+from lauwin.study import Axis, Study, StudyError, scenario_values
 
 class WindowError(RuntimeError):
     pass
@@ -31,6 +33,47 @@ class Failure:
     at: tuple[int, int, int]
 
 
+class Spreads(dict):
+    """Standard deviation of each row's figure over a Monte Carlo, by row name, with where it came from."""
+
+    def __init__(self, values, source: str):
+        super().__init__(values)
+        self.source = source
+
+
+@dataclass(frozen=True)
+class Room:
+    """A margin at one grid point, in the row's own unit or in standard deviations, with the row and
+    the corner (or tied corners, comma-separated) that set it."""
+    value: float
+    row: str
+    corner: str
+    at: tuple[int, int]
+
+
+@dataclass(frozen=True)
+class Side:
+    """One end of one axis of the grid: end 0 is the axis's first value, -1 its last."""
+    axis: Axis
+    end: int
+
+    @property
+    def value(self) -> float:
+        return float(self.axis.axis[self.end])
+
+
+def sides(study: Study, mask: np.ndarray) -> list[Side]:
+    """The sides of the grid that a mask of grid points touches, x first, lower end first."""
+    found = []
+    mask = np.asarray(mask, dtype=bool)
+    for number, axis in enumerate((study.x, study.y)):
+        for end in (0, -1):
+            line = mask[end, :] if number == 0 else mask[:, end]
+            if line.any():
+                found.append(Side(axis, end))
+    return found
+
+
 @dataclass
 class Window:
     study: Study
@@ -44,27 +87,32 @@ class Window:
         # every row that can be judged from what was run, the study's design rows last
         measured = [row for row in self.study.limits.rows if row.figure in self.figures or row in self.study.rows]
         self.rows = {row.name: row for row in [*measured, *self.study.design]}
+        # A failed run voids the rows of its own bench there, and the point for the window.
+        voided: dict[str, np.ndarray] = {}
+        for failure in self.failures:
+            voided.setdefault(failure.bench, np.zeros(self.failed.shape, dtype=bool))[failure.at] = True
         self.distances = {}
         for name, row in self.rows.items():
             values = self.figures.get(row.figure)
             distance = np.full(self.failed.shape, np.nan)
             if values is not None:
+                void = voided.get(row.bench, np.zeros(self.failed.shape, dtype=bool))
                 for index in np.ndindex(values.shape):
-                    if math.isfinite(values[index]) and not self.failed[index]:
+                    if math.isfinite(values[index]) and not void[index]:
                         distance[index] = row.distance(float(values[index]))
             self.distances[name] = distance
 
     # masks
 
     def mask(self, name: str) -> np.ndarray:
-        """Where a row holds, by corner. A NaN distance (a failed point) is never >= 0."""
+        """Where a row holds, by corner. A NaN distance (a failed run of its bench) is never >= 0."""
         with np.errstate(invalid="ignore"):
             return self.distances[name] >= 0
 
     @property
     def feasible(self) -> np.ndarray:
         masks = [self.mask(row.name) for row in self.study.rows]
-        return np.logical_and.reduce(masks)
+        return np.logical_and.reduce(masks) & ~self.failed
 
     @property
     def window(self) -> np.ndarray:
@@ -72,10 +120,14 @@ class Window:
 
     @property
     def score(self) -> np.ndarray:
-        """The smallest distance over the study's rows, by corner, and minus infinity where a point failed."""
+        """The smallest distance over the study's rows, by corner, and minus infinity where a point failed.
+
+        Rows of different units are mixed here, so only the sign means anything: it is at least zero
+        exactly where every row holds.
+        """
         stack = np.stack([self.distances[row.name] for row in self.study.rows])
         least = stack.min(axis=0)
-        return np.where(np.isnan(least), -np.inf, least)
+        return np.where(np.isnan(least) | self.failed, -np.inf, least)
 
     def share(self, name: str) -> np.ndarray:
         """Share of the grid where a row holds, one value per corner."""
@@ -96,23 +148,81 @@ class Window:
         """Window area in axis units squared, each grid point standing for one cell of the grid."""
         return self.points * self.cell
 
-    def margin(self) -> tuple[float, str, str, tuple[int, int]] | None:
-        """The worst-row margin: the largest over the grid of the smallest distance over rows and corners.
+    @property
+    def region(self) -> np.ndarray:
+        """Where a row's best margin is looked for: the window, or the whole grid when the window is empty."""
+        return self.window if self.points else np.ones(self.window.shape, dtype=bool)
 
-        Returns the margin, the row and corner that set it, and the grid index of the best point,
-        or None when every point failed.
+    def room(self, name: str) -> Room | None:
+        """A row's best margin in its own unit over the region: the least over corners at the point where
+        that is greatest. None when every point failed."""
+        return self.best({name: self.distances[name]})
+
+    def ranked(self, spreads: Mapping[str, float]) -> Room | None:
+        """The least margin in standard deviations over the study's rows and corners, at the point of the
+        region where it is greatest. Rows of different units are compared only this way."""
+        scaled = {}
+        for row in self.study.rows:
+            spread = spreads.get(row.name)
+            if spread is None or not math.isfinite(spread) or spread <= 0:
+                raise WindowError(f"{row.name}: the spread {spread} gives no margin")
+            scaled[row.name] = self.distances[row.name] / spread
+        return self.best(scaled)
+
+    def best(self, margins: dict[str, np.ndarray]) -> Room | None:
+        """The greatest over the region of the least over rows and corners.
+
+        A NaN anywhere at a point (a failed run) leaves the point out. A margin that does not depend
+        on one axis ties along it, and the first point in grid order would then sit on the grid's
+        edge, so a tie goes to the point nearest the region's centroid in axis units.
         """
-        across = self.score.min(axis=0)
-        best = np.unravel_index(int(np.argmax(across)), across.shape)
-        if not math.isfinite(across[best]):
+        stack = np.stack(list(margins.values()))
+        least = stack.min(axis=(0, 1))
+        region = self.region
+        candidates = np.where(region & np.isfinite(least), least, -np.inf)
+        top = candidates.max()
+        if not math.isfinite(top):
             return None
-        worst = None
-        for index, corner in enumerate(self.study.corners):
-            for row in self.study.rows:
-                distance = self.distances[row.name][(index, *best)]
-                if worst is None or distance < worst[0]:
-                    worst = (float(distance), row.name, corner.name)
-        return (*worst, (int(best[0]), int(best[1])))
+        ties = np.argwhere(candidates == top)
+        x, y = self.study.x.axis, self.study.y.axis
+        columns, rows = np.nonzero(region)
+        reach = np.hypot(x[ties[:, 0]] - x[columns].mean(), y[ties[:, 1]] - y[rows].mean())
+        at = tuple(int(i) for i in ties[int(np.argmin(reach))])
+
+        # the row that sets it, the first on a tie, and every corner where that row is as close
+        here = stack[(slice(None), slice(None), *at)].T
+        corner, row = np.unravel_index(int(np.argmin(here)), here.shape)
+        value = here[corner, row]
+        corners = [self.study.corners[c].name for c in np.flatnonzero(here[:, row] == value)]
+        return Room(float(value), list(margins)[row], ", ".join(corners), at)
+
+    @property
+    def edges(self) -> list[Side]:
+        """The sides of the grid that the window touches."""
+        return sides(self.study, self.window)
+
+    def setters(self, name: str) -> list[str]:
+        """The corners that set a row's isoline over every corner, those next to more of it first.
+
+        The grid points next to the line are those whose least distance over corners holds while a
+        neighbour's fails. Every corner whose distance is the least there counts, so a tie names each.
+        """
+        distance = self.distances[name]
+        least = distance.min(axis=0)
+        valid = np.isfinite(least)
+        holds = valid & (np.where(valid, least, -1.0) >= 0)
+        near = np.zeros(least.shape, dtype=bool)
+        for axis in (0, 1):
+            ahead = [slice(None), slice(None)]
+            behind = [slice(None), slice(None)]
+            ahead[axis], behind[axis] = slice(1, None), slice(None, -1)
+            ahead, behind = tuple(ahead), tuple(behind)
+            crossing = (holds[ahead] != holds[behind]) & valid[ahead] & valid[behind]
+            near[ahead] |= crossing
+            near[behind] |= crossing
+        counts = [int((distance[c][near] == least[near]).sum()) for c in range(len(self.study.corners))]
+        order = sorted(range(len(counts)), key=lambda c: -counts[c])
+        return [self.study.corners[c].name for c in order if counts[c]]
 
     def worst_corner(self) -> str:
         """The corner with the fewest feasible points, the first of them on a tie."""
@@ -174,6 +284,7 @@ def run(study: Study, sweep=None, jobs: int | None = None, folder: str | Path = 
             raise WindowError("lauwin.spice has no sweep(), so the grid cannot be run")
     if not study.netlist.is_file():
         raise WindowError(f"no netlist {study.netlist} (make netlist renders it)")
+    study.check_netlist()
     folder = Path(folder)
     points = study.points()
     columns = len(study.y.values)

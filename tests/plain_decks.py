@@ -24,6 +24,21 @@ Coutn outn 0 50f
 Xlna in outp outn ibcg ibcs vdd 0 lna
 """
 
+# two tones of equal available power, 890 and 910 MHz, in series with the 50 ohm source
+TWO_TONES = """Vdd vdd 0 {vdd}
+Ibcg vdd ibcg {i_cg_bias}
+Ibcs vdd ibcs {i_cs_bias}
+Vlow src mid dc 0 sin(0 AMPLITUDE 890meg)
+Vhigh mid 0 dc 0 sin(0 AMPLITUDE 910meg)
+Rsrc src in 50
+Coutp outp 0 50f
+Coutn outn 0 50f
+Xlna in outp outn ibcg ibcs vdd 0 lna
+"""
+
+# IIP3 from one level, low enough that the products still rise 3 dB/dB
+TONE_DBM = -30
+
 # one control block a figure, each ending in 'NAME = value'
 CONTROL = {
     "idd_ma": """op
@@ -55,7 +70,45 @@ let ratio = onoise_spectrum^2 / onoise_rsrc^2
 let nf = 10 * log10(1 + (ratio - 1) * (TEMPERATURE + 273.15) / 290)
 echo "nf_db = $&nf"
 """,
+    "ibcg_headroom_v": """op
+let room = v(vdd) - v(ibcg)
+echo "ibcg_headroom_v = $&room"
+""",
+    "ibcs_headroom_v": """op
+let room = v(vdd) - v(ibcs)
+echo "ibcs_headroom_v = $&room"
+""",
 }
+
+
+def bin_amplitude(name: str, megahertz: int) -> str:
+    """A meas line for the amplitude of one 10 MHz bin of the spectrum, half a bin either side."""
+    return (f"let low = {megahertz / 10 - 0.5} * step\n"
+            f"let high = {megahertz / 10 + 0.5} * step\n"
+            f"meas sp {name} max amplitude from=$&low to=$&high\n")
+
+
+# 1024 samples 97.65625 ps apart span 100 ns, so every tone and product sits on a bin. ngspice
+# labels its bins 1 / (1023 * step) apart, so the meas lines go by bin number. The window must
+# stay rectangular: ngspice's Hanning is the symmetric one, which leaks a tone two bins over
+# at -71 dB, into the product bins.
+CONTROL["iip3_dbm"] = f"""tran 97.65625p 619.90234375n 520n 5p
+linearize v(outp) v(outn)
+let vout = v(outp) - v(outn)
+set specwindow=none
+fft vout
+let amplitude = mag(vout)
+let samples = 2 * (length(frequency) - 1)
+echo "samples = $&samples"
+let step = frequency[1]
+{bin_amplitude("im3_low", 870)}{bin_amplitude("tone_low", 890)}{bin_amplitude("tone_high", 910)}{bin_amplitude("im3_high", 930)}
+if im3_low ge im3_high
+  let iip3 = {TONE_DBM} + (db(tone_low) - db(im3_low)) / 2
+else
+  let iip3 = {TONE_DBM} + (db(tone_high) - db(im3_high)) / 2
+end
+echo "iip3_dbm = $&iip3"
+"""
 
 
 def header(corner) -> str:
@@ -89,7 +142,12 @@ def figure(name: str, corner, values: dict[str, float], folder: Path) -> float:
     netlist = typed_in((ROOT / "build/netlist/lna.spice").read_text(), sizes)
     params = typed_in((ROOT / "designs/lna/lna.param").read_text(), biases)
     control = CONTROL[name].replace("TEMPERATURE", f"{corner.temp}")
-    deck = "\n".join([f"Plain deck for {name}", header(corner), params, netlist, CIRCUIT,
+    circuit = CIRCUIT
+    if name == "iip3_dbm":
+        # available power A^2 / (8 * 50 ohm) of a tone whose EMF has amplitude A
+        amplitude = (8 * 50 * 1e-3 * 10 ** (TONE_DBM / 10)) ** 0.5
+        circuit = TWO_TONES.replace("AMPLITUDE", f"{amplitude:.10g}")
+    deck = "\n".join([f"Plain deck for {name}", header(corner), params, netlist, circuit,
                       ".control", control, ".endc", ".end", ""])
     (folder / "deck.sp").write_text(deck)
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
@@ -98,4 +156,8 @@ def figure(name: str, corner, values: dict[str, float], folder: Path) -> float:
     (folder / "deck.log").write_text(done.stdout + done.stderr)
     found = re.findall(rf"^{name} = (\S+)$", done.stdout, re.M)
     assert done.returncode == 0 and len(found) == 1, f"{folder / 'deck.log'}: no single {name}"
+    if name == "iip3_dbm":
+        # a padded record would put the tones between bins
+        samples = re.findall(r"^samples = (\S+)$", done.stdout, re.M)
+        assert samples == ["1024"], f"{folder / 'deck.log'}: the spectrum is of {samples} samples, not 1024"
     return float(found[0])

@@ -318,6 +318,66 @@ def test_failed_point_has_no_score():
     assert score.tolist() == [[1.0, -np.inf]]
 
 
+# the grid's edges and what the pick leaves out
+
+def test_pick_inside_the_grid_is_said(tmp_path):
+    text = margin.report(picked(case(tmp_path)))
+    assert "The pick lies inside the grid, on no edge." in text
+    # the window is the whole grid, so it touches every side
+    assert ("edges: the window touches W_CS at its lower end (100 um), W_CS at its upper end (200 um), "
+            "W_CG at its lower end (100 um) and W_CG at its upper end (200 um)") in text
+
+
+@pytest.mark.parametrize("rows", [ROWS, ROWS[::-1]])
+def test_pick_on_an_edge_is_named(tmp_path, rows):
+    # right never binds and low and high have tiny spreads, so left's margin x takes the pick to x = 1
+    sweep = Sweep(changed({("ac.w", None, None): -10.0}))
+    fake = MonteCarlo(lambda point: SPREADS | {"noise.v": 0.001, "noise.z": 0.001})
+    chosen = picked(case(tmp_path, rows), sweep, fake)
+    assert chosen.pick == (20, 1) and chosen.at(chosen.pick)[0] == pytest.approx(1.0)
+    text = margin.report(chosen)
+    assert ("The pick lies on the grid's edge, W_CS at its upper end (200 um), so a better point can lie "
+            "outside the grid.") in text
+    figure = margin.plot(chosen, tmp_path / "pick.png")
+    legend = [text.get_text() for text in figure.axes[0].get_legend().get_texts()]
+    assert "pick, score +1.00, on the grid's edge" in legend
+    assert "centre, score +0.50" in legend
+
+
+def test_pick_at_a_corner_of_the_grid_names_both_sides(tmp_path):
+    # with right and high out of the way the score is min(x, y) / 3, greatest at (1, 1)
+    sweep = Sweep(changed({("ac.w", None, None): -10.0, ("noise.z", None, None): -10.0}))
+    chosen = picked(case(tmp_path), sweep, MonteCarlo(lambda point: SPREADS | {"ac.u": 3.0}))
+    assert chosen.pick == (20, 20)
+    assert ("The pick lies on the grid's edge, W_CS at its upper end (200 um) and W_CG at its upper end "
+            "(200 um), so a better point can lie outside the grid.") in margin.report(chosen)
+
+
+def test_pick_report_names_rows_left_out(tmp_path):
+    text = margin.report(picked(case(tmp_path)))
+    assert ("binding rows left out, so the window can hold points where they fail: "
+            "band (not among the study's rows)") in text
+
+
+def test_pick_plot_marks_the_nominal_point(tmp_path):
+    chosen = picked(case(tmp_path))
+    figure = margin.plot(chosen, tmp_path / "pick.png")
+    legend = [text.get_text() for text in figure.axes[0].get_legend().get_texts()]
+    nominal = chosen.study.nominal
+    # lna.param's own widths lie past this small grid
+    assert f"lna.param: W_CS {5 * nominal['nf_cs']:g} um, W_CG {5 * nominal['nf_cg']:g} um, off the grid" in legend
+    assert "ticks on the failing side" in legend
+
+
+def test_spreads_of_a_level_in_dbm_print_in_db(tmp_path):
+    def edit(text):
+        return text.replace('name = "left"\nfigure = "ac.u"\nmin = 0\nunit = "fingers"',
+                            'name = "left"\nfigure = "ac.u"\nmin = 0\nunit = "dBm"')
+
+    text = margin.report(picked(case(tmp_path, limits_text=edit)))
+    assert re.search(r"^left\s+ac\.u\s+1 dB$", text, re.M)
+
+
 # spreads
 
 @pytest.mark.parametrize("edit, words", [

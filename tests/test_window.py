@@ -159,13 +159,23 @@ def test_just_past_each_limit(tmp_path, row, figure, value, holds):
 
 @pytest.mark.parametrize("rows", [["line_a", "band", "circle"], ["circle", "band", "line_a"]])
 @pytest.mark.parametrize("corners", [["near", "far"], ["far", "near"]])
-def test_worst_row_margin_in_both_orders(tmp_path, rows, corners):
+def test_each_row_margin_in_both_orders(tmp_path, rows, corners):
     result = window.run(with_rows(tmp_path, rows, corners), Fake(), folder=tmp_path)
-    least = np.minimum.reduce([U - 20.0, U + V - 30.0, 50.0 - U - V, 8 - 1.25 * np.hypot(U - 30, V - 14)])
-    value, row, corner, best = result.margin()
-    assert value == pytest.approx(least.max())
-    assert (row, corner) == ("circle", "far")
-    assert least[best] == least.max()
+    inside = near_mask() & near_mask(1.25)
+    for name, least in (("line_a", U - 20.0), ("band", np.minimum(U + V - 30.0, 50.0 - U - V)),
+                        ("circle", 8 - np.hypot(U - 30, V - 14))):
+        room = result.room(name)
+        assert room.row == name and room.value == pytest.approx(least[inside].max()), name
+        assert inside[room.at] and least[room.at] == least[inside].max(), name
+    # line_a holds best at nf_cs 36 from nf_cg 12 to 16, and the tie goes to the middle
+    assert result.room("line_a").at == (26, 10)
+    # line_a is the same at both corners, circle's least is at far except at its centre
+    assert result.room("line_a").corner == ", ".join(corners)
+    assert result.room("circle").corner == ", ".join(corners) and result.room("circle").at == (20, 10)
+    text = report.report(result)
+    assert "least margin" not in text and "Rows are not ranked against each other" in text
+    assert re.search(r"^line_a\s+\+16 fingers\s+" + ", ".join(corners) + r"\s+W_CS 180 um, W_CG 70 um\s+-$",
+                     text, re.M)
 
 
 @pytest.mark.parametrize("rows", [["line_a", "low"], ["low", "line_a"]])
@@ -174,14 +184,18 @@ def test_empty_window_gives_shares(tmp_path, rows):
     assert result.points == 0 and result.area == 0
     assert result.share("line_a") == pytest.approx([31 / 41, 31 / 41])
     assert result.share("low") == pytest.approx([6 / 41, 6 / 41])
-    # the best point is nf_cs 17, where line_a is 3 fingers short and low has 2 to spare
-    assert result.margin() == (-3.0, "line_a", "near", (7, 0))
+    # each row's best over the whole grid, at opposite ends of W_CS, and nothing ranked
+    line_a, low = result.room("line_a"), result.room("low")
+    assert (line_a.value, line_a.at) == (30.0, (40, 10)) and (low.value, low.at) == (5.0, (0, 10))
     text = report.report(result)
-    assert "window: empty" in text
+    assert "window: empty" in text and "edges:" not in text
+    assert "best margin of each row over the grid (the window is empty)" in text
+    assert re.search(r"^line_a\s+\+30 fingers\s+near, far\s+W_CS 250 um, W_CG 70 um\s+W_CS upper$", text, re.M)
+    assert re.search(r"^low\s+\+5\s+near, far\s+W_CS 50 um, W_CG 70 um\s+W_CS lower$", text, re.M)
     assert re.search(r"^line_a\s+75\.6\s+75\.6$", text, re.M)
     assert re.search(r"^low\s+14\.6\s+14\.6$", text, re.M)
     assert re.search(r"^tightest\s+low\s+low$", text, re.M)
-    assert "worst-row margin: -3 fingers (line_a at near), at W_CS 85 um, W_CG 20 um" in text
+    assert "least margin" not in text
 
 
 @pytest.mark.parametrize("corners", [["near", "far"], ["far", "near"]])
@@ -210,8 +224,13 @@ def test_failed_point_is_never_feasible(tmp_path, field):
     result = window.run(study.read(CASES / "study_field.toml"), fake, folder=tmp_path)
     assert field.window[20, 10] and not result.window[20, 10]
     assert not result.feasible[0, 20, 10] and result.feasible[1, 20, 10]
-    # noise ran there, but a failed point holds for no row
-    assert not any(result.mask(name)[0, 20, 10] for name in result.rows)
+    # the failed bench's rows hold nowhere there, while noise keeps its own figure and its verdict
+    for name, row in result.rows.items():
+        if row.bench == "ac":
+            assert not result.mask(name)[0, 20, 10], name
+        elif row.bench == "noise":
+            assert result.mask(name)[0, 20, 10] == field.mask(name)[0, 20, 10], name
+    assert result.score[0, 20, 10] == -np.inf
     assert (result.window ^ field.window).sum() == 1
     [failure] = result.failures
     assert (failure.bench, failure.corner, failure.at) == ("ac", "near", (0, 20, 10))
@@ -247,9 +266,10 @@ def test_missing_or_broken_figure_fails_the_point(tmp_path, figures, words):
 def test_every_point_failed(tmp_path):
     failing = {("noise", corner, u, v) for corner in ("near", "far") for u in range(10, 51) for v in range(4, 25)}
     result = window.run(study.read(CASES / "study_field.toml"), Fake(failing=failing), folder=tmp_path)
-    assert result.margin() is None and result.points == 0
+    assert result.room("circle") is None and result.points == 0
+    assert result.ranked({"line_a": 1.0, "band": 1.0, "circle": 1.0}) is None
     text = report.write(result, tmp_path / "out")
-    assert "worst-row margin: none, every point failed" in text
+    assert re.search(r"^circle\s+none\s+every point failed$", text, re.M)
     # the report lists twenty, the file every one
     assert "failed runs: 1722" in text and "and 1702 more, all of them in failures.txt" in text
     assert len(re.findall(r"^  noise at ", text, re.M)) == 20
@@ -324,7 +344,7 @@ def test_progress_counts_every_run(tmp_path):
     window.run(study.read(CASES / "study_field.toml"), Fake(), folder=tmp_path,
                progress=Progress(stream=stream))
     lines = stream.getvalue().splitlines()
-    assert lines[-1] == "window: 3444/3444 points"
+    assert lines[-1].startswith("window: 3444/3444 points, ")
     assert 10 <= len(lines) <= 11
 
 
@@ -401,12 +421,85 @@ def test_vary_table_on_a_known_area(tmp_path, command):
                                      'benches = ["ac", "noise"]\nrows = ["line_a"]'))
     assert code == 0
     lines = out.splitlines()
-    assert "area in axis units squared" in lines[0] and "area (um x um)" in lines[1]
-    assert re.fullmatch(r"2\s+735\s+18375\s+\+34 fingers \(line_a at near\), at W_CS 250 um, W_CG 20 um", lines[2])
-    assert re.fullmatch(r"4\s+651\s+16275\s+\+30 fingers \(line_a at near\), at W_CS 250 um, W_CG 20 um", lines[3])
+    assert "area in axis units squared" in lines[0] and "own unit" in lines[1]
+    assert "area (um x um)" in lines[2] and "line_a" in lines[2]
+    assert re.fullmatch(r"2\s+735\s+18375\s+\+34 fingers\s+W_CS upper, W_CG lower, W_CG upper", lines[3])
+    assert re.fullmatch(r"4\s+651\s+16275\s+\+30 fingers\s+W_CS upper, W_CG lower, W_CG upper", lines[4])
     assert (folder / "vary_cc_n.txt").read_text() in out
     assert (folder / "vary_cc_n.png").read_bytes()[:4] == b"\x89PNG"
     assert (folder / "cc_n=2/report.txt").is_file() and (folder / "cc_n=4/window_all.png").is_file()
+
+
+def samples_file(path, spreads, count=40, edit=None):
+    """A samples CSV as lauwin mc writes it, each figure at 1 plus its spread times fixed standard values."""
+    values = np.linspace(-1.0, 1.0, count)
+    values = (values - values.mean()) / values.std(ddof=1)
+    names = list(spreads)
+    lines = [",".join(["seed", *names])]
+    for index in range(count):
+        lines.append(",".join([str(index + 1), *(f"{1 + spreads[name] * values[index]:.12g}" for name in names)]))
+    text = "\n".join(lines) + "\n"
+    path.write_text(edit(text) if edit else text)
+    return path
+
+
+SAMPLED = {"ac.gain_db": 0.5, "op.idd_ma": 0.05, "twotone.iip3_dbm": 1.0}
+
+
+def test_command_ranks_by_the_spreads_file(tmp_path, command):
+    command.fake.fields.update(UNITS)
+    spreads = samples_file(tmp_path / "samples_tt_mismatch.csv", SAMPLED)
+    code, out, err, folder = command("--spreads", str(spreads), study_path=CASES / "units_study.toml")
+    assert code == 0, err
+    assert f"spreads: {spreads}, 40 samples, standard deviation with n - 1" in out
+    assert re.search(r"^least margin over rows and corners: \+1\.800 std devs \(gain at near\), "
+                     r"at W_CS 220 um, W_CG 70 um$", out, re.M)
+    assert re.search(r"^idd\s+\+1 mA\s+far\s+W_CS 175 um, W_CG 70 um\s+-\s+0\.05 mA\s+\+20\.000$", out, re.M)
+
+
+def test_command_without_spreads_ranks_nothing(command):
+    command.fake.fields.update(UNITS)
+    code, out, err, folder = command(study_path=CASES / "units_study.toml")
+    assert code == 0, err
+    assert "least margin" not in out and "Rows are not ranked against each other" in out
+
+
+def test_vary_table_with_spreads(tmp_path, command):
+    command.fake.fields.update(UNITS)
+    spreads = samples_file(tmp_path / "samples.csv", SAMPLED)
+    code, out, err, folder = command("--vary", "cc_n=2,4", "--spreads", str(spreads),
+                                     study_path=CASES / "units_study.toml")
+    assert code == 0, err
+    lines = out.splitlines()
+    assert re.fullmatch(r"R?cc_n\s+points\s+area \(um x um\)\s+gain\s+idd\s+iip3\s+least margin \(std devs\)\s+"
+                        r"grid edges", lines[2])
+    assert re.fullmatch(r"2\s+231\s+5775\s+\+1 dB\s+\+1 mA\s+\+7\.9 dB\s+\+1\.800 \(gain at near\)\s+"
+                        r"W_CG lower, W_CG upper", lines[3])
+    assert "spreads:" in (folder / "cc_n=2/report.txt").read_text()
+
+
+@pytest.mark.parametrize("edit, words", [
+    (None, "No such file"),
+    (lambda text: "", "empty, no header line"),
+    (lambda text: text.replace("seed,", "run,", 1), "line 1 must be seed and the figures"),
+    (lambda text: text.replace("op.idd_ma", "ac.gain_db", 1), "line 1 names ac.gain_db twice"),
+    (lambda text: text.splitlines()[0] + "\n", "no samples"),
+    (lambda text: re.sub(r"(?m)^3,([^,]*),[^,]*,", r"3,\1,x1,", text), "line 4: op.idd_ma = 'x1' is not a number"),
+    (lambda text: re.sub(r"(?m)^5,.*$", "5,1", text), "line 6 has 2 fields, the header 4"),
+    (lambda text: text.replace("op.idd_ma", "op.other", 1), "idd: the Monte Carlo gave no op.idd_ma"),
+    (lambda text: "\n".join(text.splitlines()[:2]) + "\n", "1 samples give no spread"),
+    (lambda text: re.sub(r"(?m)^(\d+),([^,]*),([^,]*),", r"\1,\2,1,", text), "idd .*a spread of zero"),
+    (lambda text: re.sub(r"(?m)^7,([^,]*),[^,]*,", r"7,\1,nan,", text), "idd .*sample 7 is not a number"),
+], ids=["missing", "empty", "no seed column", "figure twice", "no samples", "garbled value", "short line",
+        "missing figure", "one sample", "zero spread", "nan sample"])
+def test_bad_spreads_file_fails_before_running(tmp_path, command, edit, words):
+    path = tmp_path / "samples.csv"
+    if edit is not None:
+        samples_file(path, SAMPLED, edit=edit)
+    code, out, err, folder = command("--spreads", str(path), study_path=CASES / "units_study.toml")
+    assert code == 1 and re.search(words, err), err
+    assert err.startswith(f"lauwin: --spreads {path}")
+    assert not folder.exists() and not command.fake.calls
 
 
 def test_vary_resistor_sets_its_length(tmp_path, command):
@@ -417,6 +510,223 @@ def test_vary_resistor_sets_its_length(tmp_path, command):
     assert lengths == [res_high_po_length(width, 300), res_high_po_length(width, 450)]
     assert "R_CG (ohm)" in out and "rcg_l" in out
     assert re.search(rf"^300\s+{res_high_po_length(width, 300):g}\s", out, re.M)
+
+
+# rows in unlike units
+
+def gain(u, v, corner, point):
+    return {"gain_db": (11.0 if corner == "far" else 10.5) + u / 10}
+
+
+def supply(u, v, corner, point):
+    return {"idd_ma": (1.5 if corner == "far" else 1.0) + u / 10}
+
+
+def twotone(u, v, corner, point):
+    return {"iip3_dbm": (0.5 if corner == "far" else 1.0) + v / 10}
+
+
+UNITS = {"ac": gain, "op": supply, "twotone": twotone}
+
+
+def units_study(tmp_path, rows=None, corners=None):
+    text = (CASES / "units_study.toml").read_text()
+    text = re.sub(r'^(limits|schematic|netlist) = "(?!/)', rf'\1 = "{CASES}/', text, flags=re.M)
+    extra = ""
+    if rows:
+        extra += f"\nrows = {rows!r}".replace("'", '"')
+    if corners:
+        extra += f"\ncorners = {corners!r}".replace("'", '"')
+    text = text.replace('benches = ["ac", "op", "twotone"]', 'benches = ["ac", "op", "twotone"]' + extra)
+    path = tmp_path / "units.toml"
+    path.write_text(text)
+    return study.read(path)
+
+
+def units_window(tmp_path, rows=None, corners=None):
+    return window.run(units_study(tmp_path, rows, corners), Fake(UNITS), folder=tmp_path)
+
+
+@pytest.mark.parametrize("unit, difference", [
+    ("dBm", "dB"), ("dBW", "dB"), ("dBV", "dB"), ("dBc", "dB"), ("dB", "dB"), ("mA", "mA"), ("GHz", "GHz"),
+    ("deg", "deg"), ("", ""), ("dbm", "dbm"),
+])
+def test_margin_unit(unit, difference):
+    assert report.margin_unit(unit) == difference
+
+
+@pytest.mark.parametrize("rows", [["gain", "idd", "iip3"], ["iip3", "idd", "gain"]])
+@pytest.mark.parametrize("corners", [["near", "far"], ["far", "near"]])
+def test_unlike_units_are_not_ranked_without_spreads(tmp_path, rows, corners):
+    result = units_window(tmp_path, rows, corners)
+    assert np.array_equal(result.window, (U >= 35) & (U <= 45))
+
+    # gain is best at nf_cs 45 and idd at 35, each in its own unit and at its own corner
+    assert result.room("gain") == window.Room(pytest.approx(1.0), "gain", "near", (35, 10))
+    assert result.room("idd") == window.Room(pytest.approx(1.0), "idd", "far", (25, 10))
+    assert result.room("iip3") == window.Room(pytest.approx(7.9), "iip3", "far", (30, 20))
+    text = report.report(result)
+    assert re.search(r"^gain\s+\+1 dB\s+near\s+W_CS 225 um, W_CG 70 um\s+-$", text, re.M)
+    assert re.search(r"^idd\s+\+1 mA\s+far\s+W_CS 175 um, W_CG 70 um\s+-$", text, re.M)
+    assert re.search(r"^iip3\s+\+7\.9 dB\s+far\s+W_CS 200 um, W_CG 120 um\s+W_CG upper$", text, re.M)
+    assert "dBm" not in text.split("best margin of each row")[1].split("share of the grid")[0]
+    assert "least margin" not in text and "worst" not in text.replace("worst corner", "")
+    assert "Rows are not ranked against each other" in text
+
+
+@pytest.mark.parametrize("rows", [["gain", "idd", "iip3"], ["iip3", "idd", "gain"]])
+@pytest.mark.parametrize("spreads, value, row, corner, at", [
+    # gain/0.5 = u/5 - 7 and idd/0.05 = 90 - 2u cross at u = 44.1: gain sets it at 44
+    ({"gain": 0.5, "idd": 0.05, "iip3": 1.0}, 1.8, "gain", "near", (34, 10)),
+    # gain/0.01 = 10u - 350 and idd/1 = 4.5 - u/10 cross at u = 35.1: idd sets it at 36
+    ({"gain": 0.01, "idd": 1.0, "iip3": 1.0}, 0.9, "idd", "far", (26, 10)),
+])
+def test_spreads_rank_rows_in_standard_deviations(tmp_path, rows, spreads, value, row, corner, at):
+    result = units_window(tmp_path, rows)
+    found = result.ranked(spreads)
+    assert (found.value, found.row, found.corner, found.at) == (pytest.approx(value), row, corner, at)
+    text = report.report(result, window.Spreads(spreads, "test spreads"))
+    assert "spreads: test spreads, taken as constant over the grid" in text
+    assert re.search(rf"^least margin over rows and corners: \+{value:.3f} std devs \({row} at {corner}\), "
+                     rf"at W_CS {5 * (at[0] + 10)} um, W_CG 70 um$", text, re.M)
+    assert "Rows are not ranked" not in text
+
+
+@pytest.mark.parametrize("spreads", [{"gain": 0.5, "idd": 0.05}, {"gain": 0.5, "idd": 0.0, "iip3": 1.0},
+                                     {"gain": 0.5, "idd": float("nan"), "iip3": 1.0}])
+def test_missing_or_bad_spread_fails(tmp_path, spreads):
+    with pytest.raises(window.WindowError, match="gives no margin"):
+        units_window(tmp_path).ranked(spreads)
+
+
+# binding rows the window leaves out
+
+def test_default_rows_and_left_out_rows(tmp_path):
+    result = units_window(tmp_path)
+    assert [row.name for row in result.study.rows] == ["gain", "idd", "iip3"]
+    text = report.report(result)
+    assert ("binding rows left out, so the window can hold points where they fail: "
+            "nf (the study runs no noise bench)") in text
+    assert "judged over mismatch samples by the Monte Carlo, not by the window: gain_mismatch" in text
+
+
+def test_rows_left_out_by_the_study_are_named(tmp_path):
+    text = report.report(units_window(tmp_path, ["iip3", "gain"]))
+    assert ("binding rows left out, so the window can hold points where they fail: "
+            "idd (not among the study's rows), nf (the study runs no noise bench)") in text
+
+
+def test_no_binding_row_left_out(tmp_path):
+    # current moved onto the ac bench, which the study runs
+    limits_text = (CASES / "field_limits.toml").read_text()
+    assert 'figure = "op.i"' in limits_text
+    (tmp_path / "limits.toml").write_text(limits_text.replace('figure = "op.i"', 'figure = "ac.b"'))
+    plan = study.read(edited(tmp_path, r"^limits = .*$", f'limits = "{tmp_path}/limits.toml"'))
+    text = report.report(window.run(plan, Fake(), folder=tmp_path))
+    assert "every binding row of the specification is in the window" in text
+    assert "left out" not in text
+
+
+# the grid's edges
+
+@pytest.mark.parametrize("centre, words", [
+    ((30, 14), []),
+    ((50, 14), ["W_CS at its upper end (250 um)"]),
+    ((10, 24), ["W_CS at its lower end (50 um)", "W_CG at its upper end (120 um)"]),
+    ((50, 4), ["W_CS at its upper end (250 um)", "W_CG at its lower end (20 um)"]),
+])
+def test_window_names_the_sides_it_touches(tmp_path, centre, words):
+    def disc(u, v, corner, point):
+        return {"r": math.hypot(u - centre[0], v - centre[1])}
+
+    result = window.run(with_rows(tmp_path, ["circle"]), Fake({"noise": disc}), folder=tmp_path)
+    assert [report.side_text(side) for side in result.edges] == words
+    text = report.report(result)
+    if not words:
+        assert "edges: the window touches no side of the grid" in text
+    elif len(words) == 1:
+        assert f"edges: the window touches {words[0]}, so the grid has not found that side of it" in text
+    else:
+        assert f"edges: the window touches {words[0]} and {words[1]}, so the grid has not found those sides" in text
+
+
+def test_empty_window_has_no_edges(tmp_path):
+    result = window.run(with_rows(tmp_path, ["line_a", "low"]), Fake(), folder=tmp_path)
+    assert result.edges == [] and "edges:" not in report.report(result)
+
+
+# plots
+
+@pytest.mark.parametrize("corners", [["near", "far"], ["far", "near"]])
+def test_all_corner_label_names_the_binding_corner(tmp_path, corners):
+    # circle is tighter at far everywhere but its centre, line_a is the same at both corners
+    result = window.run(with_rows(tmp_path, ["line_a", "circle"], corners), Fake(), folder=tmp_path)
+    assert result.setters("circle") == ["far"]
+    assert result.setters("line_a") == corners
+    figure = report.plot(result, tmp_path / "all.png")
+    labels = {text.get_text() for text in figure.axes[0].texts}
+    assert "circle (far)" in labels and f"line_a ({', '.join(corners)})" in labels
+    legend = [text.get_text() for text in figure.axes[0].get_legend().get_texts()]
+    assert "circle <= 8 fingers, set at far" in legend
+    # a corner's own plot names no corner
+    figure = report.plot(result, tmp_path / "one.png", 0)
+    assert {text.get_text() for text in figure.axes[0].texts} >= {"circle", "line_a"}
+
+
+def test_corners_that_each_set_part_of_a_line_are_both_named(tmp_path):
+    # far's circle is tighter on the right half only, so both corners set part of the ring
+    def lopsided(u, v, corner, point):
+        stretch = 1.25 if corner == "far" and u > 30 else 1.0
+        return {"r": stretch * math.hypot(u - 30, v - 14)}
+
+    result = window.run(with_rows(tmp_path, ["circle"]), Fake({"noise": lopsided}), folder=tmp_path)
+    assert set(result.setters("circle")) == {"near", "far"}
+
+
+def test_isolines_run_with_the_holding_side_on_their_left(field):
+    # the ticks stand at a negative angle, on the right of the line, so they mark the failing side
+    assert report.TICK_ANGLE < 0
+    for name, corner, holds in (("line_a", 0, lambda x, y: x >= 100),
+                                ("circle", 1, lambda x, y: 1.25 * math.hypot(x / 5 - 30, y / 5 - 14) <= 8),
+                                ("band", 0, lambda x, y: 30 <= (x + y) / 5 <= 50)):
+        for line in field.isolines(name, corner):
+            for start, end in zip(line[:-1], line[1:]):
+                if np.allclose(start, end):
+                    continue
+                direction = (end - start) / np.linalg.norm(end - start)
+                middle = (start + end) / 2
+                left = middle + 0.5 * np.array([-direction[1], direction[0]])
+                right = middle - 0.5 * np.array([-direction[1], direction[0]])
+                assert holds(*left) and not holds(*right), f"{name} at {middle}"
+
+
+def test_plot_marks_the_nominal_point(tmp_path, field):
+    nominal = field.study.nominal
+    figure = report.plot(field, tmp_path / "all.png")
+    legend = [text.get_text() for text in figure.axes[0].get_legend().get_texts()]
+    u, v = nominal["nf_cs"] * 5, nominal["nf_cg"] * 5
+    assert f"lna.param: W_CS {u:g} um, W_CG {v:g} um" in legend
+    marks = [line for line in figure.axes[0].lines if line.get_marker() == "D"]
+    assert [(list(line.get_xdata()), list(line.get_ydata())) for line in marks] == [([u], [v])]
+
+
+def test_nominal_point_off_the_grid_is_said(tmp_path):
+    nominal = study.read(CASES / "study_field.toml").nominal
+    assert nominal["nf_cs"] > 30, "the nominal W_CS must lie past the shortened grid"
+    plan = study.read(edited(tmp_path, r"^from = 10\nto = 50\nsteps = 41", "from = 10\nto = 30\nsteps = 21"))
+    result = window.run(plan, Fake(), folder=tmp_path)
+    figure = report.plot(result, tmp_path / "all.png")
+    legend = [text.get_text() for text in figure.axes[0].get_legend().get_texts()]
+    assert any(text.startswith("lna.param: W_CS") and text.endswith(", off the grid") for text in legend)
+    assert not [line for line in figure.axes[0].lines if line.get_marker() == "D"]
+
+
+def test_plots_are_drawn(tmp_path, field):
+    folder = tmp_path / "out"
+    report.write(field, folder)
+    report.write_vary("cc_n", [4], [{"cc_n": 4}], [field], folder)
+    for name in ("window_all.png", "window_near.png", "vary_cc_n.png"):
+        assert (folder / name).read_bytes()[:4] == b"\x89PNG"
 
 
 # the real runner

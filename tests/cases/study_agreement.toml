@@ -1,10 +1,10 @@
-# A 7 by 7 window of the LNA at tt and ss_hot, small enough for the agreement test
-limits = "../../signoff/lna.limits.toml"
+# A 7 by 7 window of the LNA at tt and ss_hot, small enough for the agreement test, formed
+# from every binding row of the specification and the bias-pin headroom of signoff/lna.toml
+limits = "../../signoff/lna.toml"
 schematic = "../../designs/lna/lna.sch"
 netlist = "../../build/netlist/lna.spice"
-benches = ["op", "ac", "sparam", "noise"]
+benches = ["op", "ac", "sparam", "noise", "twotone"]
 corners = ["tt", "ss_hot"]
-rows = ["s11", "gain", "nf", "f3db", "idd"]
 
 [x]
 param = "nf_cs"
