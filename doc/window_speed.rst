@@ -87,4 +87,4 @@ ff_cold  -0.36              210 um, 40 um        0.82 dBm
 ff_hot   1.18               420 um, 90 um        1.18 dBm
 =======  =================  ===================  ======================
 
-Note that 14 twotone points at ff_hot failed, all at W_CS 120 to 160 um and W_CG 115 to 135 um, outside the window. The product at 930 MHz there rises 3.50 to 3.84 dB/dB from -30 to -25 dBm, past the extractor's 3.5, so these points have no IIP3 (the ff_hot figure above is over the other 947). A failed point holds for no row, so every row's share at ff_hot reads 98.5 % in that report.
+Note that 14 twotone points at ff_hot failed, all at W_CS 120 to 160 um and W_CG 115 to 135 um, outside the window. The product at 930 MHz there rises 3.50 to 3.84 dB/dB from -30 to -25 dBm, past the extractor's 3.5, so these points have no IIP3 (the ff_hot figure above is over the other 947). That report counted a failed point against every row, so every row's share at ff_hot read 98.5 %. Since commit f2f5fe6 a failed run voids only the rows of its own testbench, so only IIP3 loses those points, and they stay out of the window. The slope check is the extractor's and is kept, so a window with these widths at ff_hot shows them as failed runs, not as an IIP3 figure.
