@@ -115,11 +115,163 @@ On ``x``, 9.6 ohm between the ``Cin`` bottom plates and the ``Mcg`` sources sits
 
 The bandwidth and the phase error are set by the ``Mcs`` gate path. 43 ohm from the ``Cc`` top plate to the 48 gates drives about 0.8 pF of gate and Miller capacitance, a pole near 5 GHz in the CS path alone. A star model of the gate net gives the same figures, so this does not rest on Magic lumping each finger's poly to one terminal.
 
-The layout closure will tie the pair's ring to ``vss`` at several points across ``Mcs``, widen the ``vss`` track, tap ``x`` at both ends of the ``Cin`` strip and feed the ``Mcs`` gate bar with a wider stack. Shorting ``vss`` alone brings the gain imbalance back to 2.6 dB, so ``W_CS`` or ``ibcs`` must be retuned with it.
+The layout has since been redrawn for these three nets (see Layout and Wire resistance below), which brought the NF penalty from about 2 dB to about 0.6 dB at these sizes. Shorting ``vss`` alone brings the gain imbalance back to 2.6 dB, so ``W_CS`` or ``ibcs`` must be retuned with it.
 
 Layout
 ------
 
-``make layout`` draws ``build/gds/lna.gds`` with ``lauwin/layout/lna.py`` from the project's own primitives (``mos``, ``poly_resistor``, ``mim_capacitor`` and ``guard_ring``). ``Mcg`` and ``Mcs`` stand side by side in one p-tap ring, and each replica has a ring of its own. The load and bias resistors lie turned on their sides above and below the transistor row, and the MIM capacitors fill the lower part of the block, ``Cin`` as a 5 by 5 array with ``Cc`` and ``Cb`` in a column beside it. Each capacitor is mirrored so that its met3 bottom-plate strip faces the routing.
+``make layout`` draws ``build/gds/lna.gds`` with ``lauwin/layout/lna.py`` from the project's own primitives (``mos``, ``poly_resistor``, ``mim_capacitor`` and ``guard_ring``). ``Mcg`` and ``Mcs`` stand side by side in one p-tap ring. Each replica stands beside the device that it mirrors, ``Mbg`` left of ``Mcg`` and ``Mbs`` right of ``Mcs``, in the same orientation and in a ring of its own, so that a gradient across the row moves a device and its mirror alike. The load resistors and ``Rg`` lie turned on their sides above the transistor row, ``Rb`` and ``Rbr`` below it, and the MIM capacitors fill the lower part of the block, ``Cin`` as a 5 by 5 array with ``Cc`` and ``Cb`` in a column beside it. Each capacitor is mirrored so that its met3 bottom-plate strip faces the transistor row.
 
-The routing is deliberately simple. Every net has one horizontal met3 track, and every pin reaches its track through a via stack and a straight met4 run, so two nets only ever cross between met3 and met4. The generator tags each metal shape with its net and refuses to write a layout in which two nets touch or come closer than the wide-metal spacing. Ports are labelled on their met3 tracks, and ``in`` on the top plate of ``Cin``.
+All four transistors have their gate fingers contacted at both ends (``mos(..., both_ends=True)``). A met1 frame joins the gate bars above and below the diffusion, the sources reach a met2 bar over the lower half of the channel and the drains one over the upper half.
+
+Most nets have one horizontal met3 track, and every pin reaches its track through a via stack and a straight met4 run, so two nets only cross between met3 and met4. The nets whose resistance adds noise get wide metal of their own instead.
+
+=========  ==========================================================================================
+Net        Wiring
+=========  ==========================================================================================
+``x``      a met4 sheet as wide as ``Mcg`` from its source bar straight down onto the ``Cin`` strip,
+           a second one from the ``Rb`` head, and a met3 bridge between the bottom plates of ``Cin``
+           and ``Cc``
+``g``      via1 along the whole ``Mcs`` gate bar, a met2 sheet up to an 8 um met3 track, and an 8 um
+           met4 strap down to the ``Cc`` top plate
+``vss``    a met3 sheet over the ``Mcs`` source bar that holds the ``vss`` pin, ties the pair's ring
+           under the whole of ``Mcs`` and runs on down to a 3 um track
+``ibcg``   the ``Mcg`` gate bar fed like that of ``Mcs``, a 5 um track and a 5 um met4 strap from
+           the ``Cb`` top plate
+=========  ==========================================================================================
+
+The generator tags each metal shape with its net and refuses to write a layout in which two nets touch or come closer than the wide-metal spacing. Ports are labelled on met3, ``vss`` over the ``Mcs`` sources and the others on their tracks, and ``in`` on the top plate of ``Cin``. The ``vdd`` and ``vss`` stacks each hold at least 21 via and 13 via2 and via3 cuts, and their met4 runs are 1.6 um wide, because the current-density check below gives every stack of a supply net the whole supply current.
+
+A guard ring is a rule of this project and not of the kit, so ``make rules`` checks it with the project's own KLayout deck ``rules/lna.lydrc``. The deck finds the input pair by connectivity rather than by cell name or position. It joins diffusion, poly (less the resistor bodies), li1 and the metals through their cuts, names the nets from the port labels, and takes as the pair every diffusion whose source or drain reaches ``outp`` or ``outn``. The replicas drain to ``ibcg`` and ``ibcs``, so they are never taken for the pair, and a re-placed or flattened block is checked the same way. Each pair diffusion must lie in a hole of one merged p-tap polygon (tap under psdm, outside n-well), so a ring with a gap of a single 5 nm grid step fails, and the tap of that ring must be on the net labelled ``vss``. The deck prints one line for each violation (a device in no closed ring, the pair split over two rings, a ring not tied to ``vss``), writes markers to ``build/rules/lna.lyrdb`` and exits with 1. A missing or unreadable layout, a missing label or a pair that can't be found stops it with an error. The replicas' rings are not checked.
+
+Wire resistance
+---------------
+
+``python -m lauwin.layout.penalty nets NETLIST`` reads an extracted netlist (``build/extracted/lna.spice`` from ``signoff extract signoff/lna.toml``, or the ``netlists/lna.spice`` of a run) and gives the resistance of the budgeted paths. It takes every wire resistor of one net, joins the nodes of each end (the ``Cin`` bottom-plate terminals, say, and the ``Mcg`` source terminals), and solves the net's Laplacian for the resistance between the two joined sets. It also gives the largest resistance to any single node of the far set. The devices are found by their terminals (``Mcg`` is the nfet between ``outp`` and ``x``), and a net without resistors, a node no resistor reaches, a far node with no resistive path or an unreadable line stops it. It exits with 1 when a path is over its budget. ``--short-above 20`` shorts every piece of 20 ohm or more first. No metal piece of this block comes near that value, so what is left is the wiring without the transistors' own contacts and gate poly.
+
+Magic puts the gate terminal of each finger halfway along it, so a finger's own poly shows as about 480 ohm with contacts at both ends (about 950 ohm with one, as in the first cut), and each source terminal sits 34 ohm from its strap. Those pieces belong to the device, and the layout cannot change them with 5 um fingers. The table gives each path as extracted, and without the device pieces, from the netlists of the runs below (sources of the working tree on top of commit abdd708). The first cut is the generator of abdd708 at the same sizes.
+
+=====================================  =======  ==========  ============  ==========  ============
+Path                                   Budget   First cut   Now, 48/16    Wiring      Now, 84/35
+=====================================  =======  ==========  ============  ==========  ============
+``x``: ``Cin`` to the ``Mcg`` sources  1        9.58        2.67          0.33        1.21
+``x``: ``Cin`` to ``Rb``               1        15.3        6.37          6.37        6.36
+``x``: ``Cin`` to ``Cc``               1        14.3        0.023         0.023       0.023
+``g``: ``Cc`` to the ``Mcs`` gates     5        43.1        12.27         0.55        8.05
+``vss``: ``Mcs`` sources to the pin    1        9.87        0.83          0.013       0.57
+``ibcg``: ``Cb`` to the ``Mcg`` gates  5        88.5        35.2          3.14        17.9
+=====================================  =======  ==========  ============  ==========  ============
+
+All figures are in ohms. "Now, 48/16" is ``lna.param`` (``nf_cs`` 48, ``nf_cg`` 16), "Wiring" the same netlist with ``--short-above 20``, and "Now, 84/35" the pick of ``doc/margin.rst`` in a copy of ``lna.param``. The wiring meets every budget but one. The ``Rb`` figure is the resistor's own head, which Magic joins to the plate through pieces of 10 and 17 ohm, and it adds 1.6 % to a 400 ohm resistor that nothing else depends on so closely. With the device pieces counted, ``vss`` holds its budget, while ``x`` misses by 1.67 ohm at 48/16 and by 0.21 ohm at the pick, ``g`` by 7.3 and 3.0 ohm, and ``ibcg`` by 30 and 12.9 ohm. These follow the finger counts. ``g`` would need about 120 fingers in ``Mcs`` to come under 5 ohm.
+
+Extraction penalty
+------------------
+
+The penalty is the extracted figure less the schematic one on the same sources. The extracted figures come from ``signoff run`` with ``--only lock,drc,lvs,pex,spec`` on a scratch copy of ``signoff/lna.toml`` that leaves out the twotone bench and points at the layout and netlist of each size. The schematic ones come from ``signoff sim signoff/lna.toml BENCH --corner C --schematic --samples 0`` for ``op``, ``ac``, ``sparam`` and ``noise``. ``python -m lauwin.layout.penalty table VALUES.csv SIM.log`` pairs the two, where ``VALUES.csv`` is the run's ``spec/values.csv`` and ``SIM.log`` the printout of the sim runs. Each cell reads extracted / schematic / difference.
+
+At the sizes of ``lna.param``:
+
+=======  =======================  ========================  ========================  ==========================  ========================
+Corner   NF dB                    Gain dB                   f3db GHz                  S11 dB                      idd mA
+=======  =======================  ========================  ========================  ==========================  ========================
+tt       4.74 / 4.14 / +0.60      20.08 / 20.55 / -0.48     3.09 / 4.07 / -0.98       -11.42 / -13.11 / +1.69     3.48 / 3.48 / -0.00
+ss_cold  4.01 / 3.47 / +0.54      21.55 / 22.00 / -0.45     2.69 / 3.44 / -0.76       -12.01 / -13.87 / +1.86     3.23 / 3.22 / +0.01
+ss_hot   6.09 / 5.48 / +0.60      20.14 / 20.59 / -0.45     2.35 / 2.90 / -0.56       -10.66 / -11.80 / +1.14     3.21 / 3.20 / +0.01
+ff_cold  3.75 / 3.14 / +0.61      21.13 / 21.70 / -0.56     4.00 / 5.79 / -1.78       -13.18 / -14.49 / +1.31     3.97 / 3.98 / -0.01
+ff_hot   5.69 / 5.03 / +0.66      18.07 / 18.55 / -0.48     3.69 / 5.06 / -1.37       -10.55 / -11.99 / +1.44     3.92 / 3.94 / -0.02
+=======  =======================  ========================  ========================  ==========================  ========================
+
+At the pick (``nf_cs`` 84, ``nf_cg`` 35, the other sizes and the loads of ``lna.param``):
+
+=======  =======================  ========================  ========================  ==========================  ========================
+Corner   NF dB                    Gain dB                   f3db GHz                  S11 dB                      idd mA
+=======  =======================  ========================  ========================  ==========================  ========================
+tt       4.05 / 3.56 / +0.48      20.57 / 21.10 / -0.53     2.54 / 3.25 / -0.71       -10.60 / -11.61 / +1.01     4.45 / 4.47 / -0.02
+ss_cold  3.36 / 2.93 / +0.43      22.17 / 22.69 / -0.52     2.19 / 2.71 / -0.52       -10.71 / -11.38 / +0.67     4.12 / 4.12 / +0.00
+ss_hot   5.27 / 4.76 / +0.52      20.76 / 21.30 / -0.54     1.87 / 2.22 / -0.35       -10.38 / -11.44 / +1.05     4.19 / 4.19 / -0.00
+ff_cold  3.09 / 2.64 / +0.45      21.16 / 21.79 / -0.64     3.34 / 4.73 / -1.38       -11.22 / -11.72 / +0.50     4.98 / 5.02 / -0.04
+ff_hot   4.99 / 4.45 / +0.54      18.30 / 18.75 / -0.45     3.06 / 4.09 / -1.03       -10.31 / -11.62 / +1.31     4.96 / 5.00 / -0.04
+=======  =======================  ========================  ========================  ==========================  ========================
+
+The first cut lost 2.05 dB of NF at tt and 2.2 dB at ff_hot. The redraw brings that to 0.54 to 0.66 dB at the first cut's sizes and 0.43 to 0.54 dB at the pick, short of the 0.3 dB aim at every corner. The gain penalty is 0.45 to 0.56 dB and 0.45 to 0.64 dB, so the 0.5 dB aim holds at only some corners. With these penalties NF still misses the 5 dB row at ss_hot (6.09 dB at the first cut's sizes, 5.27 dB at the pick) and ff_hot at the first cut's sizes (5.69 dB).
+
+To name what is left, ``python -m lauwin.layout.penalty short build/signoff/NAME/spec OUT -j 3`` copies the ``op``, ``ac`` and ``noise`` decks of a run at tt and ss_hot, sets the wire resistors of one net at a time to 1 milliohm, and reruns them with one ngspice thread each. "none" reproduces the run, and "all" shorts every net's wire resistors.
+
+=======  ========  =========  =========  ==========  =========  =========  =========  ==========  =========
+Corner   Shorted   NF dB      Gain dB    f3db GHz    idd mA     NF dB      Gain dB    f3db GHz    idd mA
+                   48/16      48/16      48/16       48/16      84/35      84/35      84/35       84/35
+=======  ========  =========  =========  ==========  =========  =========  =========  ==========  =========
+tt       none      4.740      20.076     3.085       3.480      4.046      20.566     2.538       4.452
+tt       ``g``     4.355      20.120     3.259       3.480      3.756      20.611     2.647       4.452
+tt       ``x``     4.729      20.244     3.110       3.499      4.042      20.673     2.553       4.470
+tt       ``vss``   4.707      20.194     3.141       3.481      4.012      20.675     2.607       4.450
+tt       ``ibcg``  4.692      20.075     3.159       3.479      4.011      20.578     2.613       4.451
+tt       ``outn``  4.729      20.082     3.099       3.492      4.035      20.591     2.546       4.476
+tt       ``outp``  4.753      20.059     3.092       3.480      4.060      20.553     2.546       4.453
+tt       ``vdd``   4.743      20.041     3.103       3.486      4.049      20.545     2.550       4.465
+tt       all       4.268      20.325     3.482       3.484      3.690      20.801     2.853       4.468
+ss_hot   none      6.083      20.134     2.350       3.211      5.270      20.756     1.871       4.186
+ss_hot   ``g``     5.758      20.188     2.445       3.211      5.003      20.819     1.932       4.186
+ss_hot   ``x``     6.065      20.296     2.366       3.227      5.263      20.856     1.880       4.201
+ss_hot   ``vss``   6.052      20.233     2.385       3.207      5.237      20.869     1.914       4.179
+ss_hot   ``ibcg``  6.017      20.138     2.391       3.211      5.229      20.773     1.909       4.185
+ss_hot   ``outn``  6.072      20.134     2.361       3.218      5.259      20.777     1.877       4.202
+ss_hot   ``outp``  6.096      20.116     2.353       3.211      5.284      20.741     1.875       4.186
+ss_hot   ``vdd``   6.085      20.101     2.362       3.215      5.273      20.738     1.879       4.194
+ss_hot   all       5.649      20.349     2.580       3.205      4.931      20.996     2.048       4.186
+=======  ========  =========  =========  ==========  =========  =========  =========  ==========  =========
+
+Two things are left. The ``Mcs`` gate poly is most of the NF penalty: shorting ``g`` takes 0.39 dB off at tt at the first cut's sizes and 0.29 dB at the pick, and 0.55 of the 12.3 ohm of ``g`` is wiring. The rest is capacitance and the extracted device geometry. With every wire resistor shorted, NF is still 0.13 dB over the schematic at tt (4.27 against 4.14 dB) and gain 0.23 dB under it, and f3db keeps only 3.48 of 4.07 GHz. ``x`` and ``vss`` each cost 0.1 to 0.17 dB of gain, mostly through the source contacts of the devices. The 5 um fingers set the gate part, so the window study has to carry this penalty, and a wider ``Mcs`` lowers it.
+
+The generator stays clean over the range of the study. ``signoff run --only lock,drc,lvs,pex`` passed on copies of ``lna.param`` at the four corners below, with ``nf_bg`` and ``nf_bs`` at an eighth of the device (at least 1), ``Rbr`` at the replica ratio, and ``Rcg``, ``Rcs`` and ``Rb`` all at the value shown (5.73 um wide at 150 ohm, where the narrower ones fall under the least length). The current-density check passed at each corner on the currents that ``python -m lauwin.layout.density --simulate`` gave for its netlist.
+
+=======  ======  ==============  ==========  ========  ===============  ========  ======  ======  ========
+nf_cs    nf_cg   Resistors ohm   DRC         LVS       Current density  Area um2  x ohm   g ohm   vss ohm
+=======  ======  ==============  ==========  ========  ===============  ========  ======  ======  ========
+24       8       700             pass        pass      pass             45282     5.71    22.59   1.57
+120      50      150             pass        pass      pass             46043     0.90    6.50    0.50
+24       50      700             pass        pass      pass             45729     0.90    22.48   1.57
+120      8       150             pass        pass      pass             45592     5.72    6.61    0.50
+=======  ======  ==============  ==========  ========  ===============  ========  ======  ======  ========
+
+The resistances are those to the ``Mcg`` sources and the ``Mcs`` gates and sources, device pieces included. At the synthetic limit of the plan (6 mA of ``idd``, taken as 4.7 mA in ``Mcs`` and 1.5 mA in ``Mcg``), the check finds only the met2 source and drain bars of ``Mcs`` over, at 1.07 times, because it judges each bar by its 2.35 um width against the whole device current.
+
+Current density
+---------------
+
+Every wire and via stack is sized for 1.5 times the largest DC current that it carries over the five corners, at the limits that the kit's technology LEF (``sky130_fd_sc_hd__nom.tlef``) gives for a junction temperature of 90 C. The LEF rates neither li1 nor licon, so both are used unrated.
+
+==============  ===================
+Layer           Limit at 90 C
+==============  ===================
+mcon            0.36 mA per cut
+via             0.29 mA per cut
+via2, via3      0.48 mA per cut
+met1, met2      2.8 mA per um
+met3, met4      6.8 mA per um
+==============  ===================
+
+``make check`` simulates the currents before it checks anything. The testbench ``designs/lna/benches/currents.sp`` is the op bench with 0 V sources in the block's ``vdd`` and ``vss`` pins, and it prints the supply current, both pin currents and the drain current of each transistor (``@m...[id]``, which includes the finger count). ``python -m lauwin.layout.density --simulate`` runs it on ``build/netlist/lna.spice`` at the five corners of ``signoff/lna.limits.toml``, refuses a corner where the pin currents and the device currents break Kirchhoff's current law, and writes the largest value over the corners to ``build/check/currents.toml`` with the netlist's path and the date. At the sizes of ``lna.param`` (commit abdd708) it gives:
+
+=====================  =========  =======
+Net                    Current    Corner
+=====================  =========  =======
+``vdd``, ``vss``       3.98 mA    ff_cold
+``outn``               2.59 mA    ff_cold
+``outp``, ``x``        1.07 mA    ff_hot
+``ibcs``               0.215 mA   all
+``ibcg``, ``sbg``      0.125 mA   all
+``g``, ``in``          no DC
+=====================  =========  =======
+
+``vdd`` and ``vss`` both take ``idd``. On ``vdd`` that errs high by the two bias currents (0.34 mA), which the testbenches draw from ``vdd`` outside the block.
+
+The check, ``python -m lauwin.layout.density build/gds/lna.gds build/check/currents.toml``, finds the nets in the GDS itself. It merges li1 to met4, joins them through mcon, via, via2 and via3 (a via3 over capm is a MIM top-plate contact and is left out), and names each net from its port label. ``x``, ``g`` and ``sbg`` have no label, so they are named from the transistors: ``x`` is the side of the ``Mcg`` channel that is not ``outp``, ``sbg`` the side of the ``Mbg`` channel that is not ``ibcg``, and ``g`` the ``Mcs`` gate. Metal on no named net, one net with two names, or one name on two nets stops the check.
+
+Outside the transistors, every wire drawn in the top cell is judged at its narrowest place, which a KLayout width check finds on the merged metal of its net, against 1.5 times the net's current. A via stack is the set of cuts of one layer that join the same two metal shapes. Stacks drawn in the top cell are judged against the net's current, and the contacts inside a resistor or a guard ring against the smallest current of the nets that the device touches. A top-cell box that is covered by cuts from end to end (no gap over 0.4 um between cut rows, and at most 0.4 um of metal past the outer cuts) is a via pad or a tie strip, so it is judged by its cuts and not by its width. Current along such a strip is shared with the metal that its cuts join. Inside each transistor, every source and drain strap with its mcon and via cuts is judged against its fingers' share of the device current (I/nf at the two ends, 2 I/nf between two fingers), and the bars and buses that gather the straps against the whole device current. The check prints each net's worst wire and worst stack with the ratio to its limit, then one line for every excess, and exits non-zero on any.
+
+On the first cut (the generator at abdd708) it found 50 excesses, all on ``vdd``, ``vss``, ``outn``, ``outp`` and ``x``. The 0.8 um met3 tracks and met4 drops of ``vdd`` and ``vss`` need 0.879 um (1.10 times over), every 2 by 2 via stack of ``vdd`` and ``vss`` needs 21 via cuts (5.15 times) and 13 via2 or via3 cuts (3.11 times), those of ``outn`` 14 and 9, and the ``outp`` and ``x`` via stacks 6 (1.38 times). The transistor straps use at most 0.28 of their limit.
+
+On the redrawn block (``make check`` on the generator redrawn for the wiring budgets, uncommitted on top of abdd708) every one of the 354 wires, stacks and straps holds. The closest are the ``vdd`` via3 stacks on the load resistors (20 cuts where 13 are needed, 0.62 of the limit), the ``Mcs`` source and drain bars in met2 (2.35 um where 1.39 um is needed, 0.59) and the 1.6 um met4 drops of ``vdd`` and ``vss`` (0.55).
+
+The check has known limits. A width check cannot tell which way the current flows, so a wide strap that carries current across its long side is judged by its short side, which errs safe. The guard rings' own met1 and the resistor heads' met1 are not judged as wires, on the assumption that their current enters and leaves through straps and stacks that lie over them, which a change to the ring ties must keep true. A tie strip is not judged for current along its length, on the assumption that the metal above or below carries its share. Every stack in the top cell takes its net's whole current, even where only one branch passes through it.

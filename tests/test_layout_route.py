@@ -3,7 +3,7 @@ import pytest
 
 from lauwin.layout import layers
 from lauwin.layout.part import Part, Pin, shape
-from lauwin.layout.route import SPACE, Board, snap
+from lauwin.layout.route import SPACE, Board, snap, spread
 
 
 def board():
@@ -91,3 +91,27 @@ def test_stack_encloses_every_cut():
         for metal in (below, above):
             plate = db.Region(top.begin_shapes_rec(test.layout.layer(*metal)))
             assert (cuts - plate.sized(-50)).is_empty()
+
+
+def test_array_fills_the_box_and_encloses_every_cut():
+    test = board()
+    least = test.array("a", db.DBox(0, 0, 3, 1), layers.MET1, layers.MET3)
+    top = test.top
+    vias = db.Region(top.begin_shapes_rec(test.layout.layer(*layers.VIA)))
+    assert vias.count() == 9 * 3 and least == 7 * 2
+    for cut in (layers.VIA, layers.VIA2):
+        cuts = db.Region(top.begin_shapes_rec(test.layout.layer(*cut)))
+        inside = db.Region(db.Box(0, 0, 3000, 1000)).sized(-85)
+        assert (cuts - inside).is_empty()
+    assert test.check() == []
+
+
+def test_array_refuses_a_box_too_small_for_one_cut():
+    with pytest.raises(ValueError, match="holds no"):
+        board().array("a", db.DBox(0, 0, 3, 0.3), layers.MET2, layers.MET3)
+
+
+@pytest.mark.parametrize("start, stop", [(0.0, 1.0), (0.1, 2.37), (0.003, 0.5)])
+def test_spread_stays_inside_its_span(start, stop):
+    edges = spread(start, stop, 0.2, 0.2)
+    assert edges and edges[0] >= start - 1e-9 and edges[-1] + 0.2 <= stop + 1e-9

@@ -39,15 +39,23 @@ COLLECTOR = 1000
 PIN = 800
 METAL_GAP = 200
 
+# With the gate contacted at both ends, source and drain share the channel in met2: sources
+# below the split, drains above it. A met1 frame joins the two gate bars at the ends.
+SPLIT = 300
+SIDE = 400
+
 
 def mos(layout: db.Layout, name: str, finger_width: float, length: float = 0.15, fingers: int = 1,
-        dummies: bool = False) -> Part:
+        dummies: bool = False, both_ends: bool = False) -> Part:
     """An nfet_01v8 of `fingers` gates of `finger_width` by `length` um, with pins d, g and s.
 
     The lower left corner of the diffusion is the origin. Source straps run down to a met1 bus
     below the device, drain straps reach a met2 bar over the channel through via1, and the
     gate fingers are joined in poly above the diffusion and contacted up to a met1 bar. The
     body is the p substrate, so a guard ring around the device must tie it.
+
+    With `both_ends` the fingers are contacted below the diffusion as well, the sources reach a
+    met2 bar over the lower half of the channel and the drains one over the upper half.
     """
     if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
         raise ValueError(f"fingers must be a whole number of at least 1, not {fingers!r}")
@@ -55,6 +63,8 @@ def mos(layout: db.Layout, name: str, finger_width: float, length: float = 0.15,
         raise ValueError(f"finger width {finger_width} um is under the kit's {MIN_WIDTH / 1000} um")
     if length * 1000 < MIN_LENGTH - 1e-6:
         raise ValueError(f"length {length} um is under the kit's {MIN_LENGTH / 1000} um")
+    if both_ends and dummies:
+        raise ValueError("dummies tie to the source bus, which a device contacted at both ends has not")
     width, gate = nm(finger_width, "finger width"), nm(length, "length")
 
     # columns, fingers and dummies along x
@@ -99,6 +109,21 @@ def mos(layout: db.Layout, name: str, finger_width: float, length: float = 0.15,
     drain_box = (left, drain_bottom, right, drain_top)
     gate_box = (left, gate_bottom, right, max(gate_bottom + PIN, gate_cut + CUT + MET1_OVER_MCON))
     source_box = (left, source_top - COLLECTOR, right, source_top)
+    source_vias = drain_vias = vias
+    if both_ends:
+        middle = (strap_bottom + strap_top) // 2 // GRID * GRID
+        source_box = (left, min(0, strap_bottom), right, middle - SPLIT // 2)
+        drain_box = (left, middle + SPLIT // 2, right, max(width, strap_top))
+        source_vias = [y for y in vias if y + VIA + MET2_OVER_VIA <= source_box[3] and y - MET2_OVER_VIA >= source_box[1]]
+        drain_vias = [y for y in vias if y - MET2_OVER_VIA >= drain_box[1] and y + VIA + MET2_OVER_VIA <= drain_box[3]]
+        if min(source_box[3] - source_box[1], drain_box[3] - drain_box[1]) < PIN or not source_vias or not drain_vias:
+            raise ValueError(f"finger width {finger_width} um is too narrow to split the channel between source and drain")
+        low_top = min(strap_bottom, source_box[1]) - METAL_GAP
+        low_cut = min(-POLY_CONTACT_TO_DIFF - CUT, li_bottom - LI_SPACE - LI_OVER_CONTACT - CUT,
+                      low_top - MET1_OVER_MCON - CUT)
+        low_row = (low_cut - POLY_OVER_CONTACT, low_cut + CUT + POLY_OVER_CONTACT)
+        low_box = (left - METAL_GAP - SIDE, min(low_top - PIN, low_cut - MET1_OVER_MCON), right + METAL_GAP + SIDE, low_top)
+        gate_box = (low_box[0], gate_box[1], low_box[2], gate_box[3])
 
     cell = layout.create_cell(name)
 
@@ -121,19 +146,25 @@ def mos(layout: db.Layout, name: str, finger_width: float, length: float = 0.15,
         for y in mcons:
             contact(layers.MCON, x, y)
 
-    # gate fingers and contact row
+    # gate fingers and contact rows
     for x in gates:
-        draw(layers.POLY, x, -POLY_ENDCAP, x + gate, row_bottom)
-    draw(layers.POLY, bar_left, row_bottom, bar_right, row_top)
-    draw(layers.LI, bar_left, row_bottom, bar_right, row_top)
-    row = cuts(bar_left + POLY_OVER_CONTACT, bar_right - POLY_OVER_CONTACT, CUT, LICON_SPACE)
-    for x in row:
-        contact(layers.LICON, x, gate_cut)
-    draw(layers.NPC, row[0] - NPC_OVER_CONTACT, gate_cut - NPC_OVER_CONTACT,
-         row[-1] + CUT + NPC_OVER_CONTACT, gate_cut + CUT + NPC_OVER_CONTACT)
-    for x in cuts(bar_left, bar_right, CUT, MCON_SPACE):
-        contact(layers.MCON, x, gate_cut)
+        draw(layers.POLY, x, low_row[0] if both_ends else -POLY_ENDCAP, x + gate, row_bottom)
+    rows = [(gate_cut, row_bottom, row_top)] + ([(low_cut, *low_row)] if both_ends else [])
+    for cut_y, bottom, top in rows:
+        draw(layers.POLY, bar_left, bottom, bar_right, top)
+        draw(layers.LI, bar_left, bottom, bar_right, top)
+        row = cuts(bar_left + POLY_OVER_CONTACT, bar_right - POLY_OVER_CONTACT, CUT, LICON_SPACE)
+        for x in row:
+            contact(layers.LICON, x, cut_y)
+        draw(layers.NPC, row[0] - NPC_OVER_CONTACT, cut_y - NPC_OVER_CONTACT,
+             row[-1] + CUT + NPC_OVER_CONTACT, cut_y + CUT + NPC_OVER_CONTACT)
+        for x in cuts(bar_left, bar_right, CUT, MCON_SPACE):
+            contact(layers.MCON, x, cut_y)
     draw(layers.MET1, *gate_box)
+    if both_ends:
+        draw(layers.MET1, *low_box)
+        for x in (low_box[0], low_box[2] - SIDE):
+            draw(layers.MET1, x, low_box[1], x + SIDE, gate_box[3])
 
     # dummies on field, tied down to the source bus
     for end, pad_left in zip(ends, pads):
@@ -145,20 +176,30 @@ def mos(layout: db.Layout, name: str, finger_width: float, length: float = 0.15,
         contact(layers.LICON, x, tie)
         contact(layers.MCON, x, tie)
 
-    # source straps and bus
-    draw(layers.MET1, *source_box)
-    for x in straps[0::2]:
-        draw(layers.MET1, x, source_top - COLLECTOR, x + STRAP, strap_top)
+    # source straps and bus, or bar in the split channel
+    if both_ends:
+        for x in straps[0::2]:
+            draw(layers.MET1, x, strap_bottom, x + STRAP, strap_top)
+            for y in source_vias:
+                draw(layers.VIA, x + MET1_OVER_VIA, y, x + MET1_OVER_VIA + VIA, y + VIA)
+        draw(layers.MET2, *source_box)
+    else:
+        draw(layers.MET1, *source_box)
+        for x in straps[0::2]:
+            draw(layers.MET1, x, source_top - COLLECTOR, x + STRAP, strap_top)
 
     # drain straps and bar
     for x in straps[1::2]:
         draw(layers.MET1, x, strap_bottom, x + STRAP, strap_top)
-        for y in vias:
+        for y in drain_vias:
             draw(layers.VIA, x + MET1_OVER_VIA, y, x + MET1_OVER_VIA + VIA, y + VIA)
     draw(layers.MET2, *drain_box)
 
-    return Part(cell, [Pin("d", layers.MET2, um(*drain_box)), Pin("g", layers.MET1, um(*gate_box)),
-                       Pin("s", layers.MET1, um(*source_box))])
+    pins = [Pin("d", layers.MET2, um(*drain_box)), Pin("g", layers.MET1, um(*gate_box)),
+            Pin("s", layers.MET2 if both_ends else layers.MET1, um(*source_box))]
+    if both_ends:
+        pins.append(Pin("g", layers.MET1, um(*low_box)))
+    return Part(cell, pins)
 
 
 if __name__ == "__main__":

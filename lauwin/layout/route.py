@@ -100,6 +100,29 @@ class Board:
             half_x, half_y = (snap(value / 2 + GRID / 2) for value in sizes[level])
             self.draw(net, level, db.DBox(at.x - half_x, at.y - half_y, at.x + half_x, at.y + half_y))
 
+    def array(self, net: str, box: db.DBox, bottom: tuple[int, int], top: tuple[int, int]) -> int:
+        """As many cuts as `box` holds on every level from `bottom` up to `top`, with the box on every metal.
+
+        Returns the least cut count of a level, and refuses a box too small for one cut.
+        """
+        levels = STACK[STACK.index(bottom):STACK.index(top) + 1]
+        least = None
+        for lower, upper in zip(levels, levels[1:]):
+            cut, size, space, below, above = CUTS[(lower, upper)]
+            margin = max(below, above) + GRID
+            xs = spread(box.left + margin, box.right - margin, size, space)
+            ys = spread(box.bottom + margin, box.top - margin, size, space)
+            if not xs or not ys:
+                raise ValueError(f"{net}: box {box} holds no {cut} cut")
+            for x in xs:
+                for y in ys:
+                    self.top.shapes(self.layout.layer(*cut)).insert(db.DBox(x, y, x + size, y + size))
+            least = len(xs) * len(ys) if least is None else min(least, len(xs) * len(ys))
+        for level in levels:
+            if level in SPACE:
+                self.draw(net, level, box)
+        return least
+
     def label(self, net: str, layer: tuple[int, int], box: db.DBox) -> None:
         self.top.shapes(self.layout.layer(*layers.PIN_OF[layer])).insert(box)
         text = db.DText(net, db.DTrans(box.center().x, box.center().y))
@@ -159,6 +182,20 @@ class Board:
                             box = pairs.bbox().to_dtype(self.layout.dbu)
                             faults.append(f"{first} and {second} closer than {SPACE[layer]} um on {layer} at {box}")
         return faults
+
+
+def spread(start: float, stop: float, size: float, space: float) -> list[float]:
+    """Lower edges of as many cuts as fit in [start, stop], centred and on the grid."""
+    count = int((stop - start + space) / (size + space) + 1e-9)
+    if count < 1:
+        return []
+    span = count * size + (count - 1) * space
+    first = snap(start + (stop - start - span) / 2)
+    if first < start - 1e-9:
+        first = snap(first + GRID)
+        if first + span > stop + 1e-9:
+            count -= 1
+    return [snap(first + index * (size + space)) for index in range(count)]
 
 
 def pin_center(box: db.DBox) -> db.DPoint:
