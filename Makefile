@@ -6,7 +6,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
-.PHONY: setup netlist layout check window mc signoff test bench-window clean
+.PHONY: setup netlist layout check rules window mc signoff test bench-window clean
 
 setup: $(VENV)/.done
 
@@ -36,8 +36,19 @@ build/gds/lna.gds: designs/lna/lna.param $(wildcard lauwin/layout/*.py) | setup
 	$(PYTHON) -m lauwin.layout.lna designs/lna/lna.param $@
 
 # signoff's LVS passes a res_high_po head without licon, so the cuts are counted here
-check: layout
+check: layout build/check/currents.toml
 	$(PYTHON) -m lauwin.layout.heads build/gds/lna.gds
+	$(PYTHON) -m lauwin.layout.density build/gds/lna.gds build/check/currents.toml
+
+# branch currents at the five corners, the input of the current-density check
+build/check/currents.toml: build/netlist/lna.spice designs/lna/benches/currents.sp signoff/lna.limits.toml lauwin/layout/density.py | setup
+	mkdir -p build/check
+	$(PYTHON) -m lauwin.layout.density --simulate build/netlist/lna.spice signoff/lna.limits.toml $@
+
+# the project's own rule deck: the input pair inside one closed p-tap ring tied to vss
+rules: layout
+	mkdir -p build/rules
+	klayout -b -r rules/lna.lydrc -rd input=build/gds/lna.gds -rd report=build/rules/lna.lyrdb
 
 # full window studies run outside CI; JOBS sets the worker count
 JOBS ?= $(shell nproc)

@@ -124,8 +124,8 @@ A later change to the plan added current-density sizing of wires and via stacks,
      - One current for every wire of a net cannot be met inside the devices (0.75 mA asked of a 0.26 um drain strap, 17 cuts of a head that holds 5).
      - medium
      - Each segment is sized for the largest current it carries over the corners, times 1.5. Inside a device that is a strap's share of the finger current, outside it the branch or supply current. li1 and licon are stated as unrated.
-     - The current-density check of the layout closure. Until then the pending row ``lauwin:layout:current-density`` gives each net's shortfall. Note that an inner strap serves the two fingers beside it, so its share is 2 I / nf.
-     - no
+     - ``make check`` runs ``python -m lauwin.layout.density`` on the built block with the branch currents of ``designs/lna/benches/currents.sp`` at the five corners, judging each strap inside a device at I / nf at the two ends and 2 I / nf inside, and every wire and stack outside at its net's whole current. ``tests/test_layout_density.py`` has a case just past each layer's and cut's limit and the built block.
+     - yes
    * - 13
      - The 90 C ratings were applied to the 125 C corners.
      - medium
