@@ -149,7 +149,7 @@ Wire resistance
 
 ``python -m lauwin.layout.penalty nets NETLIST`` reads an extracted netlist (``build/extracted/lna.spice`` from ``signoff extract signoff/lna.toml``, or the ``netlists/lna.spice`` of a run) and gives the resistance of the budgeted paths. It takes every wire resistor of one net, joins the nodes of each end (the ``Cin`` bottom-plate terminals, say, and the ``Mcg`` source terminals), and solves the net's Laplacian for the resistance between the two joined sets. It also gives the largest resistance to any single node of the far set. The devices are found by their terminals (``Mcg`` is the nfet between ``outp`` and ``x``), and a net without resistors, a node no resistor reaches, a far node with no resistive path or an unreadable line stops it. It exits with 1 when a path is over its budget. ``--short-above 20`` shorts every piece of 20 ohm or more first. No metal piece of this block comes near that value, so what is left is the wiring without the transistors' own contacts and gate poly.
 
-Magic puts the gate terminal of each finger halfway along it, so a finger's own poly shows as about 480 ohm with contacts at both ends (about 950 ohm with one, as in the first cut), and each source terminal sits 34 ohm from its strap. Those pieces belong to the device, and the layout cannot change them with 5 um fingers. The table gives each path as extracted, and without the device pieces, from the netlists of the runs below (sources of the working tree on top of commit abdd708). The first cut is the generator of abdd708 at the same sizes.
+Magic puts the gate terminal of each finger halfway along it, so a finger's own poly shows as about 480 ohm with contacts at both ends (about 950 ohm with one, as in the first cut), and each source terminal sits 34 ohm from its strap. Those pieces belong to the device, and the layout cannot change them with 5 um fingers. The table gives each path as extracted, and without the device pieces, from the netlists of the runs below (the sources of commit 814236f, which added the redrawn generator). The first cut is the generator of abdd708 at the same sizes.
 
 =====================================  =======  ==========  ============  ==========  ============
 Path                                   Budget   First cut   Now, 48/16    Wiring      Now, 84/35
@@ -272,6 +272,6 @@ Outside the transistors, every wire drawn in the top cell is judged at its narro
 
 On the first cut (the generator at abdd708) it found 50 excesses, all on ``vdd``, ``vss``, ``outn``, ``outp`` and ``x``. The 0.8 um met3 tracks and met4 drops of ``vdd`` and ``vss`` need 0.879 um (1.10 times over), every 2 by 2 via stack of ``vdd`` and ``vss`` needs 21 via cuts (5.15 times) and 13 via2 or via3 cuts (3.11 times), those of ``outn`` 14 and 9, and the ``outp`` and ``x`` via stacks 6 (1.38 times). The transistor straps use at most 0.28 of their limit.
 
-On the redrawn block (``make check`` on the generator redrawn for the wiring budgets, uncommitted on top of abdd708) every one of the 354 wires, stacks and straps holds. The closest are the ``vdd`` via3 stacks on the load resistors (20 cuts where 13 are needed, 0.62 of the limit), the ``Mcs`` source and drain bars in met2 (2.35 um where 1.39 um is needed, 0.59) and the 1.6 um met4 drops of ``vdd`` and ``vss`` (0.55).
+On the redrawn block (``make check`` on the generator of commit 814236f, redrawn for the wiring budgets) every one of the 354 wires, stacks and straps holds. The closest are the ``vdd`` via3 stacks on the load resistors (20 cuts where 13 are needed, 0.62 of the limit), the ``Mcs`` source and drain bars in met2 (2.35 um where 1.39 um is needed, 0.59) and the 1.6 um met4 drops of ``vdd`` and ``vss`` (0.55).
 
 The check has known limits. A width check cannot tell which way the current flows, so a wide strap that carries current across its long side is judged by its short side, which errs safe. The guard rings' own met1 and the resistor heads' met1 are not judged as wires, on the assumption that their current enters and leaves through straps and stacks that lie over them, which a change to the ring ties must keep true. A tie strip is not judged for current along its length, on the assumption that the metal above or below carries its share. Every stack in the top cell takes its net's whole current, even where only one branch passes through it.
