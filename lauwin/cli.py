@@ -5,7 +5,7 @@ import sys
 import tempfile
 from pathlib import Path
 
-from lauwin import margin, model, montecarlo, report, spice, study, window
+from lauwin import crossings, margin, model, montecarlo, moves, report, spice, study, window
 from lauwin.progress import Progress, Relay
 
 
@@ -146,6 +146,33 @@ def run_mc(args) -> int:
     return 0
 
 
+def run_crossings(args) -> int:
+    if args.jobs is not None and args.jobs < 1:
+        raise study.StudyError(f"-j {args.jobs}: at least one job")
+    plan = study.read(args.study)
+    try:
+        if args.point is not None:
+            point = montecarlo.parse_point(plan, args.point)
+        elif args.pick is not None:
+            point = montecarlo.read_pick(plan, args.pick)
+        else:
+            point = montecarlo.nominal_point(plan)
+        plan.check_netlist()
+        plan.claim(args.out)
+        runs = crossings.run(plan, point, jobs=args.jobs or 1, folder=args.out,
+                             progress=Progress("crossings", noun="runs"))
+    except (montecarlo.MonteCarloError, crossings.CrossingError) as error:
+        print(f"lauwin: {error}", file=sys.stderr)
+        return 1
+    command = "lauwin crossings " + " ".join(str(part) for part in args.argv)
+    print(crossings.write(runs, args.out, command), end="")
+    print(f"table and CSV in {args.out}")
+    if runs.errors:
+        print(f"lauwin: {len(runs.errors)} runs failed; the table lists them with their logs", file=sys.stderr)
+        return 1
+    return 0
+
+
 def run_pick(args) -> int:
     if args.jobs is not None and args.jobs < 1:
         raise study.StudyError(f"-j {args.jobs}: at least one job")
@@ -178,8 +205,31 @@ def run_pick(args) -> int:
     return 0
 
 
+def run_moves(args) -> int:
+    if args.jobs is not None and args.jobs < 1:
+        raise study.StudyError(f"-j {args.jobs}: at least one job")
+    try:
+        plan = moves.read(args.moves)
+        plan.study.check_netlist()
+        plan.study.claim(args.out)
+        progress = Progress()
+        result = moves.run(plan, counted_sweep(progress), jobs=args.jobs, folder=args.out, progress=progress)
+    except (moves.MovesError, margin.MarginError) as error:
+        print(f"lauwin: {error}", file=sys.stderr)
+        return 1
+    print(moves.write(result, args.out, f"lauwin moves {args.moves}"), end="")
+    print(f"moves.txt, moves.csv, final.toml and each window's report in {args.out}")
+    failed = sum(len(step.window.failures) for step in result.steps)
+    if failed:
+        runs = "run" if failed == 1 else "runs"
+        print(f"lauwin: {failed} {runs} failed; each window's report lists them with their logs", file=sys.stderr)
+        return 1
+    return 0
+
+
 # what a rerun of each command finds stored in its --out folder
-STORED = {"window": "points", "pick": "points and samples", "mc": "samples"}
+STORED = {"window": "points", "pick": "points and samples", "mc": "samples", "crossings": "runs",
+          "moves": "points"}
 
 
 def main(argv=None) -> int:
@@ -219,7 +269,21 @@ def main(argv=None) -> int:
     pick_parser.add_argument("-j", dest="jobs", type=int, help="ngspice processes at once (default: the number of cores)")
     pick_parser.add_argument("--out", type=Path, default=Path("build/window"), help="output folder")
 
+    crossings_parser = commands.add_parser("crossings", help="every bench once at each corner and crossing")
+    crossings_parser.add_argument("study", type=Path, help="study file that names a crossings file")
+    chosen = crossings_parser.add_mutually_exclusive_group()
+    chosen.add_argument("--point", metavar="NAME=VALUE,...", help="parameters that differ from lna.param")
+    chosen.add_argument("--pick", type=Path, help="a pick.toml written by lauwin pick")
+    crossings_parser.add_argument("-j", dest="jobs", type=int, help="ngspice processes at once (default 1)")
+    crossings_parser.add_argument("--out", type=Path, default=Path("build/crossings"), help="output folder")
+
+    moves_parser = commands.add_parser("moves", help="scenario moves one variable at a time, kept when the score grows")
+    moves_parser.add_argument("moves", type=Path, help="moves file, such as designs/lna/moves.toml")
+    moves_parser.add_argument("-j", dest="jobs", type=int, help="ngspice processes at once (default: the number of cores)")
+    moves_parser.add_argument("--out", type=Path, default=Path("build/moves"), help="output folder")
+
     args = parser.parse_args(argv)
+    args.argv = list(sys.argv[2:] if argv is None else argv[1:])
     try:
         if args.command == "window":
             return run_window(args)
@@ -227,6 +291,10 @@ def main(argv=None) -> int:
             return run_pick(args)
         if args.command == "mc":
             return run_mc(args)
+        if args.command == "crossings":
+            return run_crossings(args)
+        if args.command == "moves":
+            return run_moves(args)
         return run_model(args)
     except (model.ModelError, spice.SpiceError, study.StudyError, window.WindowError) as error:
         print(f"lauwin: {error}", file=sys.stderr)

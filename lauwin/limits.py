@@ -34,6 +34,8 @@ class Corner:
     temp: float
     res: str | None = None
     cap: str | None = None
+    # both pin currents times this (a crossing of lauwin's own; sign-off corners leave it at 1)
+    bias: float = 1.0
 
 
 @dataclass(frozen=True)

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from lauwin import limits, params, tomlfile
+from lauwin import crossings as crossing_file, limits, params, tomlfile
 from lauwin.resistor import res_high_po_length
 
 # Widths are finger counts of one kit device repeated, so they stay whole. The bias
@@ -32,7 +32,7 @@ SCALED = (*CURRENTS, *RESISTORS)
 # written into an output folder, naming the study whose results it holds
 STAMP = "lauwin.stamp"
 
-KEYS = ("limits", "schematic", "netlist", "benches", "corners", "rows", "x", "y", "scenario", "design")
+KEYS = ("limits", "schematic", "netlist", "benches", "corners", "crossings", "rows", "x", "y", "scenario", "design")
 REQUIRED = ("limits", "schematic", "netlist", "benches", "x", "y")
 AXIS_KEYS = ("param", "label", "unit", "scale", "from", "to", "steps")
 DESIGN_KEYS = ("name", "figure", "min", "max", "unit")
@@ -88,6 +88,7 @@ class Study:
     design: tuple[limits.Row, ...] = ()
     scenario: dict[str, float] = field(default_factory=dict)
     ohms: dict[str, float] = field(default_factory=dict)
+    crossings: tuple[limits.Corner, ...] = ()
 
     def bench(self, name: str) -> Path:
         return self.schematic.parent / "benches" / f"{name}.sp"
@@ -102,6 +103,12 @@ class Study:
                 point[self.y.param] = settle(self.y.param, y)
                 points.append(point)
         return points
+
+    def at_corner(self, point: dict[str, float], corner: limits.Corner) -> dict[str, float]:
+        """A point as it runs at a corner: a bias crossing scales both pin currents."""
+        if corner.bias == 1:
+            return point
+        return point | {name: corner.bias * point.get(name, self.nominal[name]) for name in CURRENTS}
 
     def with_scenario(self, values: dict[str, float]) -> "Study":
         return replace(self, scenario=self.scenario | values)
@@ -446,13 +453,23 @@ def read(path: str | Path) -> Study:
         deck = schematic.parent / "benches" / f"{bench}.sp"
         if not deck.is_file():
             raise StudyError(f"{where}: no bench {bench!r} ({deck} does not exist)")
-    corners = spec.corners
+    # corners: the specification's, then the kept crossings
+    crossed = ()
+    if "crossings" in data:
+        crossings_path = (here / text(data, "crossings", where)).resolve()
+        try:
+            crossed = crossing_file.read(crossings_path)
+        except crossing_file.CrossingError as error:
+            raise StudyError(f"{where}: crossings: {error}") from None
+        if twice := [corner.name for corner, _ in crossed if corner.name in {c.name for c in spec.corners}]:
+            raise StudyError(f"{where}: crossing {', '.join(twice)} of {crossings_path} is a corner of {limits_path} too")
+    corners = spec.corners + tuple(corner for corner, kept in crossed if kept)
     if "corners" in data:
-        known = {corner.name: corner for corner in spec.corners}
+        known = {corner.name: corner for corner in (*spec.corners, *(corner for corner, _ in crossed))}
         chosen = names(data["corners"], "corners", where)
         if unknown := [name for name in chosen if name not in known]:
-            raise StudyError(f"{where}: no corner {', '.join(unknown)} in {limits_path} "
-                             f"(have {', '.join(known)})")
+            raise StudyError(f"{where}: no corner {', '.join(unknown)} in {limits_path}"
+                             f"{' or its crossings' if crossed else ''} (have {', '.join(known)})")
         corners = tuple(known[name] for name in chosen)
 
     # the grid
@@ -475,4 +492,4 @@ def read(path: str | Path) -> Study:
     design = read_design(data.get("design", []), benches, {row.name for row in spec.rows}, where)
 
     return Study(path, limits_path, spec, schematic, netlist, param_path, nominal, benches, corners,
-                 x, y, rows, design, scenario, ohms)
+                 x, y, rows, design, scenario, ohms, tuple(corner for corner, _ in crossed))

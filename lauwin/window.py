@@ -303,12 +303,13 @@ def run(study: Study, sweep=None, jobs: int | None = None, folder: str | Path = 
                 def forward(count, _total, base=done):
                     progress(base + count, total)
             runs = folder / "runs" / f"{bench}-{corner.name}"
-            outcomes = sweep(study.netlist, study.bench(bench), corner, points, runs, jobs=jobs, seed=seed,
+            placed = [study.at_corner(point, corner) for point in points]
+            outcomes = sweep(study.netlist, study.bench(bench), corner, placed, runs, jobs=jobs, seed=seed,
                              progress=forward)
             if len(outcomes) != len(points):
                 raise WindowError(f"{bench} at {corner.name}: the sweep returned {len(outcomes)} outcomes "
                                   f"for {len(points)} points")
-            for index, (point, outcome) in enumerate(zip(points, outcomes)):
+            for index, (point, outcome) in enumerate(zip(placed, outcomes)):
                 if not matches(outcome, point, corner.name, bench):
                     raise WindowError(f"{bench} at {corner.name}: outcome {index} is for {outcome.bench} at "
                                       f"{outcome.corner}, {outcome.values}, not for {point}")
