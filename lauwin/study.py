@@ -22,6 +22,10 @@ CURRENTS = ("i_cg_bias", "i_cs_bias")
 # scenario resistors given in ohms, and the parameters that carry them
 RESISTORS = {"R_CG": ("rcg_w", "rcg_l"), "R_CS": ("rcs_w", "rcs_l"), "R_B": ("rb_w", "rb_l")}
 
+# A current axis reads the branch current at tt, N times the pin current with N the replica ratio
+BRANCH = {"i_cg_bias": ("nf_cg", "nf_bg"), "i_cs_bias": ("nf_cs", "nf_bs")}
+PER_AMPERE = {"A": 1.0, "mA": 1e3, "uA": 1e6}
+
 # Rbr is the replica of Rb in the source of Mbg, which is Mcg scaled down by N = nf_cg / nf_bg.
 REPLICA = ("rbr_w", "rbr_l")
 
@@ -372,6 +376,22 @@ def read_axis(table, key: str, where: str) -> Axis:
     return Axis(name, text(table, "label", where), text(table, "unit", where), scale, start, stop, steps)
 
 
+def check_branch_axis(axis: Axis, values: dict[str, float], axes: tuple[str, str], where: str) -> None:
+    """A current axis must read its branch current at tt: scale = N times the unit's count per ampere."""
+    where = f"{where}: axis {axis.param}"
+    width, replica = BRANCH[axis.param]
+    if width in axes:
+        raise StudyError(f"{where}: {width} is swept on the other axis, so the replica ratio and the branch "
+                         "current change over the grid; sweep the current at a fixed width")
+    if axis.unit not in PER_AMPERE:
+        raise StudyError(f"{where}: unit {axis.unit!r} is not a current (one of {', '.join(PER_AMPERE)})")
+    ratio = values[width] / values[replica]
+    wanted = ratio * PER_AMPERE[axis.unit]
+    if not math.isclose(axis.scale, wanted, rel_tol=1e-9):
+        raise StudyError(f"{where}: scale = {axis.scale:g}, but the branch current at tt is N = {width} / {replica} "
+                         f"= {ratio:g} times the pin current, so an axis in {axis.unit} takes scale = {wanted:g}")
+
+
 def read_design(tables, benches: tuple[str, ...], taken: set[str], where: str) -> tuple[limits.Row, ...]:
     if not isinstance(tables, list) or not all(isinstance(table, dict) for table in tables):
         raise StudyError(f"{where}: design must be [[design]] tables")
@@ -486,6 +506,9 @@ def read(path: str | Path) -> Study:
              for name, value in table.items() if name not in RESISTORS}
     ohms = {name: number(value, f"{at}: {name}", scaled=True) for name, value in table.items() if name in RESISTORS}
     scenario = resolve(nominal, given, ohms, at)
+    for axis in (x, y):
+        if axis.param in CURRENTS:
+            check_branch_axis(axis, nominal | scenario, (x.param, y.param), where)
 
     # rows
     rows = read_rows(data.get("rows"), spec.rows, benches, where)

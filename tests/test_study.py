@@ -217,7 +217,7 @@ def test_replica_ratio_comes_from_the_scenario(tmp_path):
     current = 'param = "i_cg_bias"\nlabel = "I_CG"\nunit = "mA"\nscale = 8000\nfrom = 1e-4\nto = 1.5e-4\nsteps = 3'
     axis = r'param = "nf_cg"\n(.*\n){3}from = 4\nto = 24\nsteps = 21'
     for extra, ratio in (("nf_bg = 4", 4), ("nf_cg = 24", 12), ("nf_cg = 24\nnf_bg = 4", 6)):
-        path = edited(tmp_path, axis, current)
+        path = edited(tmp_path, axis, current.replace("scale = 8000", f"scale = {ratio * 1000}"))
         path.write_text(path.read_text().replace("cc_n = 4", f"{extra}\nR_B = 400"))
         plan = study.read(path)
         found, tolerance = ratio_tolerance(plan, plan.scenario["rb_l"], plan.scenario["rbr_l"])
@@ -339,3 +339,47 @@ def test_stale_netlist_stops_window_and_monte_carlo_before_any_run(design, tmp_p
         montecarlo.samples(plan, montecarlo.nominal_point(plan), 4, folder=tmp_path / "mc", corner="near",
                            sweep=sweep)
     assert not calls and not (tmp_path / "window").exists() and not (tmp_path / "mc").exists()
+
+
+# a current axis reads the branch current at tt
+
+CURRENT_AXIS = 'param = "i_cg_bias"\nlabel = "I_CG"\nunit = "mA"\nscale = 8000\nfrom = 1e-4\nto = 1.5e-4\nsteps = 3'
+WIDTH_AXIS = r'param = "nf_cg"\n(.*\n){3}from = 4\nto = 24\nsteps = 21'
+
+
+@pytest.mark.parametrize("scale, unit, holds", [
+    (8000, "mA", True), (8e6, "uA", True), (8, "A", True),
+    (7999.9, "mA", False), (8000.1, "mA", False), (1000, "mA", False), (8000, "uA", False),
+])
+def test_current_axis_scale_is_the_replica_ratio(tmp_path, scale, unit, holds):
+    # lna.param has nf_cg = 16 and nf_bg = 2, so N = 8
+    path = edited(tmp_path, WIDTH_AXIS, CURRENT_AXIS.replace("scale = 8000", f"scale = {scale}")
+                  .replace('unit = "mA"', f'unit = "{unit}"'))
+    if holds:
+        assert study.read(path).y.scale == scale
+    else:
+        with pytest.raises(study.StudyError, match="N = nf_cg / nf_bg = 8 times the pin current"):
+            study.read(path)
+
+
+def test_current_axis_follows_a_scenario_replica_ratio(tmp_path):
+    path = edited(tmp_path, WIDTH_AXIS, CURRENT_AXIS.replace("scale = 8000", "scale = 12000"))
+    path.write_text(path.read_text().replace("cc_n = 4", "nf_cg = 24"))
+    assert study.read(path).y.scale == 12000
+    path.write_text(path.read_text().replace("nf_cg = 24", "nf_cg = 20"))
+    with pytest.raises(study.StudyError, match="= 10 times the pin current, so an axis in mA takes scale = 10000"):
+        study.read(path)
+
+
+def test_current_axis_refuses_its_width_on_the_other_axis(tmp_path):
+    path = edited(tmp_path, r'param = "nf_cs"\n(.*\n){3}from = 10\nto = 50\nsteps = 41',
+                  CURRENT_AXIS.replace("i_cg_bias", "i_cs_bias").replace("I_CG", "I_CS").replace("scale = 8000", "scale = 3000"))
+    path.write_text(path.read_text().replace('param = "nf_cg"', 'param = "nf_cs"'))
+    with pytest.raises(study.StudyError, match="nf_cs is swept on the other axis"):
+        study.read(path)
+
+
+def test_current_axis_refuses_a_unit_that_is_not_a_current(tmp_path):
+    path = edited(tmp_path, WIDTH_AXIS, CURRENT_AXIS.replace('unit = "mA"', 'unit = "mV"'))
+    with pytest.raises(study.StudyError, match="unit 'mV' is not a current"):
+        study.read(path)
