@@ -481,8 +481,18 @@ def read(path: str | Path) -> Study:
             crossed = crossing_file.read(crossings_path)
         except crossing_file.CrossingError as error:
             raise StudyError(f"{where}: crossings: {error}") from None
-        if twice := [corner.name for corner, _ in crossed if corner.name in {c.name for c in spec.corners}]:
-            raise StudyError(f"{where}: crossing {', '.join(twice)} of {crossings_path} is a corner of {limits_path} too")
+        # a kept crossing that has become a corner of the sign-off configuration is run as that corner
+        signed = {corner.name: corner for corner in spec.corners}
+        for corner, kept in crossed:
+            if corner.name not in signed:
+                continue
+            if corner != signed[corner.name]:
+                raise StudyError(f"{where}: crossing {corner.name} of {crossings_path} is a corner of {limits_path} "
+                                 f"with other conditions ({corner} against {signed[corner.name]})")
+            if not kept:
+                raise StudyError(f"{where}: crossing {corner.name} of {crossings_path} is a corner of {limits_path}, "
+                                 f"which every study holds, so it must be kept = true")
+        crossed = tuple((corner, kept) for corner, kept in crossed if corner.name not in signed)
     corners = spec.corners + tuple(corner for corner, kept in crossed if kept)
     if "corners" in data:
         known = {corner.name: corner for corner in (*spec.corners, *(corner for corner, _ in crossed))}

@@ -11,6 +11,8 @@ from lauwin.measure import ac
 
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = limits.read(ROOT / "signoff/lna.limits.toml")
+# the sign-off configuration's corners: the specification's and the crossings that it took in
+CONFIG = limits.read(ROOT / "signoff/lna.toml")
 NETLIST = ROOT / "build/netlist/lna.spice"
 CROSSINGS = ROOT / "designs/lna/crossings.toml"
 CELLS = ".include cells.spice"
@@ -95,7 +97,8 @@ def crossing_decks(tmp_path_factory) -> dict[str, str | Exception]:
     (root / ".venv").symlink_to(ROOT / ".venv")
 
     config = root / "signoff/lna.toml"
-    tables = [table for table in CROSSING_TABLES if table["name"] in PLAIN]
+    signed = {corner.name for corner in CONFIG.corners}
+    tables = [table for table in CROSSING_TABLES if table["name"] in PLAIN and table["name"] not in signed]
     config.write_text(config.read_text() + "".join(corner_table(table) for table in tables))
     done = subprocess.run(["signoff", "validate", "signoff/lna.toml"], cwd=root, capture_output=True, text=True, timeout=120)
     assert done.returncode == 0, f"signoff validate refused the crossings:\n{done.stdout}{done.stderr}"
@@ -124,9 +127,9 @@ def test_corner_header_matches_signoff(tmp_path, corner):
 
 
 @pytest.mark.ngspice
-@pytest.mark.parametrize("corner", [corner.name for corner in LIMITS.corners])
+@pytest.mark.parametrize("corner", [corner.name for corner in CONFIG.corners])
 def test_header_lines_match_signoff(corner):
-    check_header(signoff_op_deck(ROOT, corner), spice.corner_header(LIMITS.corner(corner)), corner)
+    check_header(signoff_op_deck(ROOT, corner), spice.corner_header(CONFIG.corner(corner)), corner)
 
 
 @pytest.mark.ngspice

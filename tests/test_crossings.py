@@ -106,9 +106,39 @@ def test_a_study_may_name_a_crossing_that_is_not_kept(tmp_path):
     assert [corner.name for corner in plan.corners] == ["near_bias_low", "near"]
 
 
-def test_a_crossing_named_as_a_corner_of_the_specification_fails(tmp_path):
+def test_a_crossing_named_as_a_corner_of_the_specification_with_other_conditions_fails(tmp_path):
     text = (CASES / "crossings_field.toml").read_text().replace('name = "far_low"', 'name = "far"')
-    with pytest.raises(study.StudyError, match="is a corner of"):
+    with pytest.raises(study.StudyError, match="is a corner of .* with other conditions"):
+        study.read(field_study(tmp_path, crossings_text=text))
+
+
+FAR = """
+[[corner]]
+name = "far"
+process = "ss"
+vdd = 1.71
+temp = 125
+res = "high"
+cap = "high"
+kept = {kept}
+"""
+
+
+def test_a_kept_crossing_that_is_a_corner_of_the_configuration_runs_once_as_that_corner(tmp_path):
+    text = (CASES / "crossings_field.toml").read_text() + FAR.format(kept="true")
+    plan = study.read(field_study(tmp_path, crossings_text=text))
+    assert [corner.name for corner in plan.corners] == ["near", "far", "far_low"]
+    assert [corner.name for corner in plan.crossings] == ["far_low", "near_bias_low"]
+    fake = Fake()
+    runs = crossings.run(plan, point_at(plan, 20, 10), folder=tmp_path / "out", sweep=fake)
+    assert [corner.name for corner in runs.corners] == ["near", "far", "far_low", "near_bias_low"]
+    assert sorted(corner for _, corner, _ in fake.calls).count("far") == len(plan.benches)
+    assert re.search(r"^far +spec ", crossings.table(runs, "test"), re.M)
+
+
+def test_a_crossing_that_is_a_corner_of_the_configuration_but_not_kept_fails(tmp_path):
+    text = (CASES / "crossings_field.toml").read_text() + FAR.format(kept="false")
+    with pytest.raises(study.StudyError, match="must be kept = true"):
         study.read(field_study(tmp_path, crossings_text=text))
 
 

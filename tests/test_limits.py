@@ -102,7 +102,10 @@ def test_strict_files_fail(tmp_path, text, words):
 def test_configuration_adds_its_own_rows():
     spec = limits.read(ROOT / "signoff/lna.toml")
     locked = limits.read(ROOT / "signoff/lna.limits.toml")
-    assert spec.corners == locked.corners
+    # the configuration adds the crossings where a row missed (designs/lna/crossings.toml)
+    assert spec.corners[:len(locked.corners)] == locked.corners
+    assert [corner.name for corner in spec.corners[len(locked.corners):]] == ["ss_low_hot_lv", "ss_low_hot_hv",
+                                                                             "ff_low_hot_lv"]
     assert spec.rows[:len(locked.rows)] == locked.rows
     headroom = {row.name: row for row in spec.rows[len(locked.rows):]}
     assert sorted(headroom) == ["ibcg_headroom", "ibcs_headroom"]
