@@ -32,7 +32,7 @@ A study is a small TOML file next to the schematic. Paths are relative to it.
    min = 0.1
    unit = "V"
 
-``[y]`` is written like ``[x]``. A main variable is a finger count (``nf_cs``, ``nf_cg``, which stay whole numbers, with ``scale`` the finger width in um) or a bias current (``i_cs_bias``, ``i_cg_bias``). For the current axes we use ``scale = 8000``, the replica ratio in mA per ampere, so the axis reads the branch current that an ideal mirror would give. ``limits`` is the locked limits file or a signoff configuration such as ``signoff/lna.toml``, whose ``include`` is followed and whose own ``[[spec]]`` rows join the specification's. ``corners`` picks corners of it (default all) and ``[scenario]`` sets parameters of ``lna.param``, or resistors in ohms, at every point (below). ``rows`` names the rows that form the window. It defaults to every binding row (neither a stretch row nor one judged over mismatch samples) whose testbench the study runs, and an empty set is refused, because the AND of no rows would shade the whole grid. A binding row that the study leaves out, by ``rows`` or because it runs no testbench for it, is named in the report, because the window can then hold points where that row fails. The rows judged over mismatch samples (``nf_mismatch``, ``gain_mismatch``) belong to the Monte Carlo, and the report says so. Design rows of the study's own are drawn dashed and never enter the window. The LNA's study draws V_DS - V_DSAT of ``Mcg`` and ``Mcs`` (at least 100 mV) that way. Its window rows are the eight binding rows of ``signoff/lna.toml``: S11, gain, NF, IIP3, f3db, idd and the two bias-pin headroom rows. Every error in a study file is reported before anything runs.
+``[y]`` is written like ``[x]``. A main variable is a finger count (``nf_cs``, ``nf_cg``, which stay whole numbers, with ``scale`` the finger width in um) or a bias current (``i_cs_bias``, ``i_cg_bias``). A current axis reads the branch current at tt as the replica ratio gives it: ``scale`` is N times the unit's count per ampere (N × 1000 for mA, N × 10^6 for uA), with N = ``nf_cg / nf_bg`` for ``i_cg_bias`` and ``nf_cs / nf_bs`` for ``i_cs_bias``, taken from the scenario or from ``lna.param`` (8 in both branches of ``lna.param``, so ``scale = 8000`` in mA). The study refuses any other scale, a unit that is not a current, and a current axis whose branch width the other axis sweeps, because N and the branch current would then change along the grid. The label is the ideal mirror's current. The drawn branch does not follow it exactly: ``Rbr`` stays at the replica ratio of ``lna.param`` when a scenario widens ``Mcg``, and ``Mcs`` sits at another V_DS than its replica. ``limits`` is the locked limits file or a signoff configuration such as ``signoff/lna.toml``, whose ``include`` is followed and whose own ``[[spec]]`` rows join the specification's. ``corners`` picks corners of it (default all) and ``[scenario]`` sets parameters of ``lna.param``, or resistors in ohms, at every point (below). ``rows`` names the rows that form the window. It defaults to every binding row (neither a stretch row nor one judged over mismatch samples) whose testbench the study runs, and an empty set is refused, because the AND of no rows would shade the whole grid. A binding row that the study leaves out, by ``rows`` or because it runs no testbench for it, is named in the report, because the window can then hold points where that row fails. The rows judged over mismatch samples (``nf_mismatch``, ``gain_mismatch``) belong to the Monte Carlo, and the report says so. Design rows of the study's own are drawn dashed and never enter the window. The LNA's study draws V_DS - V_DSAT of ``Mcg`` and ``Mcs`` (at least 100 mV) that way. Its window rows are the eight binding rows of ``signoff/lna.toml``: S11, gain, NF, IIP3, f3db, idd and the two bias-pin headroom rows. Every error in a study file is reported before anything runs.
 
 ``make window`` runs ``designs/lna/study.toml`` with as many workers as cores (``JOBS=N`` sets them) and writes one PNG per corner, one for the intersection, ``window.csv`` and ``report.txt`` to ``build/window/``, or to the folder that ``--out`` names. A full window leaves about 1 GB of run folders under ``build/window/runs``. ``signoff run`` copies ``build/`` for every fault it plants, so remove those folders before a local sign-off.
 

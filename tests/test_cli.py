@@ -354,6 +354,16 @@ def test_ctrl_c_on_a_terminal_ends_the_progress_line(tmp_path, lauwin, monkeypat
 
 
 def test_ctrl_c_stops_the_monte_carlo_without_running_the_rest(tmp_path, lauwin):
+    # Python keeps SIGINT ignored when it starts with it ignored, as under a background job of a shell
+    # without job control, so the test puts back the handler that an interactive start would have
+    previous = signal.signal(signal.SIGINT, signal.default_int_handler)
+    try:
+        check_ctrl_c_stops_the_monte_carlo(tmp_path, lauwin)
+    finally:
+        signal.signal(signal.SIGINT, previous)
+
+
+def check_ctrl_c_stops_the_monte_carlo(tmp_path, lauwin):
     lauwin.fake.interrupt, lauwin.fake.signal, lauwin.fake.delay = 3, True, 0.02
     code, text, error = lauwin("mc", CASES / "mc_study.toml", "--samples", "40", "-j", "1",
                                "--out", tmp_path / "out")
