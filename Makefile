@@ -56,13 +56,17 @@ window: netlist
 	$(VENV)/bin/lauwin window designs/lna/study.toml -j $(JOBS)
 
 # Monte Carlo at the pick when lauwin pick has written one, else at the sizes in lna.param.
-# MC=process adds the kit's process variation to the mismatch.
+# MC=process adds the kit's process variation to the mismatch. MC_STUDY, MC_PICK and MC_OUT run
+# another study at another point, such as the design study's candidate (doc/study.rst).
 MC_SAMPLES ?= 200
+MC_STUDY ?= designs/lna/study.toml
+MC_PICK ?= $(wildcard build/window/pick.toml)
+MC_OUT ?= build/mc
 mc: netlist
 	@case "$(MC)" in ""|process) ;; *) echo "MC=$(MC): leave MC unset, or set MC=process" >&2; exit 1;; esac
-	$(VENV)/bin/lauwin mc designs/lna/study.toml --samples $(MC_SAMPLES) -j $(JOBS) \
+	$(VENV)/bin/lauwin mc $(MC_STUDY) --samples $(MC_SAMPLES) -j $(JOBS) --out $(MC_OUT) \
 		$(if $(filter process,$(MC)),--process) \
-		$(if $(wildcard build/window/pick.toml),--pick build/window/pick.toml)
+		$(if $(MC_PICK),--pick $(MC_PICK))
 
 signoff: netlist layout
 	signoff run signoff/lna.toml
