@@ -195,6 +195,18 @@ ff_hot   4.99 / 4.45 / +0.54      18.30 / 18.75 / -0.45     3.06 / 4.09 / -1.03 
 
 The first cut lost 2.05 dB of NF at tt and 2.2 dB at ff_hot. The redraw brings that to 0.54 to 0.66 dB at the first cut's sizes and 0.43 to 0.54 dB at the pick, short of the 0.3 dB aim at every corner. The gain penalty is 0.45 to 0.56 dB and 0.45 to 0.64 dB, so the 0.5 dB aim holds at only some corners. With these penalties NF still misses the 5 dB row at ss_hot (6.09 dB at the first cut's sizes, 5.27 dB at the pick) and ff_hot at the first cut's sizes (5.69 dB).
 
+Since the design study (``doc/study.rst``), ``signoff/lna.toml`` holds three crossings as corners, where NF missed on the schematic: ``ss_low_hot_lv`` and ``ss_low_hot_hv`` (ss with low passives at 125 C, 1.71 and 1.89 V) and ``ff_low_hot_lv`` (ff with low passives at 125 C and 1.71 V). The ``signoff run signoff/lna.toml`` of ``.ci/run`` on a clean clone of commit 18cf21e (the first cut's sizes) gives there:
+
+=============  ======  ========  =======  =========  ========  ======  ============
+Corner         S11 dB  Gain dB   NF dB    IIP3 dBm   f3db GHz  idd mA  Imbalance dB
+=============  ======  ========  =======  =========  ========  ======  ============
+ss_low_hot_lv  -11.38  18.54     6.45     6.46       2.96      3.34    1.96
+ss_low_hot_hv  -11.43  18.75     6.37     6.32       2.98      3.46    2.20
+ff_low_hot_lv  -10.27  17.56     5.81     1.59       3.71      3.69    1.58
+=============  ======  ========  =======  =========  ========  ======  ============
+
+NF misses at all three, worst at ``ss_low_hot_lv``, which is now the corner that sets the NF row.
+
 To name what is left, ``python -m lauwin.layout.penalty short build/signoff/NAME/spec OUT -j 3`` copies the ``op``, ``ac`` and ``noise`` decks of a run at tt and ss_hot, sets the wire resistors of one net at a time to 1 milliohm, and reruns them with one ngspice thread each. "none" reproduces the run, and "all" shorts every net's wire resistors.
 
 =======  ========  =========  =========  ==========  =========  =========  =========  ==========  =========
