@@ -21,7 +21,7 @@ Findings of the first review
      - high
      - The bias currents enter at ``ibcg`` and ``ibcs``. Every testbench draws them from ``vdd``, so they count in ``idd_ma``.
      - ``signoff run signoff/lna.toml`` rows ``idd`` and ``nf`` at every corner, and the crossing study at plus and minus 10 % bias.
-     - ``idd`` and ``nf`` yes (``nf`` is missed, see ``signoff/pending``), the crossing study no
+     - ``idd`` and ``nf`` yes (``nf`` is missed, see ``signoff/pending``); the crossing study yes on the schematic (``doc/study.rst``: ``tt_bias_low`` and ``tt_bias_high`` hold every row at every point where the crossings ran)
    * - 2
      - The current-axis window fed ideal currents to the replicas while sign-off ran the block's own bias.
      - high
