@@ -20,7 +20,7 @@ The layout adds to both rows. At the first window's pick the extraction with wir
 Crossings
 ---------
 
-``lauwin crossings STUDY --point ... -j N --out DIR`` runs every bench of the study once on the schematic at the specification's corners and at every crossing of ``designs/lna/crossings.toml``. The crossings are the plan's (``../shared/architecture.md``, Verification): ss with low passives and ff with high passives, each at -40 and 125 C and at 1.71 and 1.89 V, ff with low passives at 125 C and 1.71 V, ss with high passives at -40 C and 1.89 V, and tt with both pin currents 10 % low and 10 % high. Their headers come from ``lauwin.spice.corner_header``, the builder of the sign-off headers. ``tests/test_corners.py`` first checks that it reproduces, line for line, the header that ``signoff sim`` writes at each corner of ``signoff/lna.toml``. It then adds the crossings without a bias factor to a scratch copy of the configuration, has ``signoff validate`` accept them and compares their headers the same way. The bias crossings have the tt header, and ``tests/test_crossings.py`` checks one against a deck with its pin currents edited by hand.
+``lauwin crossings STUDY --point ... -j N --out DIR`` runs every bench of the study once on the schematic at the specification's corners and at every crossing of ``designs/lna/crossings.toml``. The crossings are those of the plan, "lauwin architecture", in its Verification section: ss with low passives and ff with high passives, each at -40 and 125 C and at 1.71 and 1.89 V, ff with low passives at 125 C and 1.71 V, ss with high passives at -40 C and 1.89 V, and tt with both pin currents 10 % low and 10 % high. Their headers come from ``lauwin.spice.corner_header``, the builder of the sign-off headers. ``tests/test_corners.py`` first checks that it reproduces, line for line, the header that ``signoff sim`` writes at each corner of ``signoff/lna.toml``. It then adds the crossings without a bias factor to a scratch copy of the configuration, has ``signoff validate`` accept them and compares their headers the same way. The bias crossings have the tt header, and ``tests/test_crossings.py`` checks one against a plain op deck whose own ``.param`` lines set both pin currents to 0.9 times their values.
 
 The table gives NF and S11 at the three points where the crossings ran: the first cut (``lna.param``, W_CS 240 um, W_CG 80 um), the first window's pick (W_CS 420 um, W_CG 175 um, ``doc/window.rst``) and the start of this study (W_CS 450 um, W_CG 175 um, the best point of the start's window below). NF and S11 are in dB, and ``!`` marks a miss. No other row misses at any of them. The full tables, every row at every corner, are ``doc/study/crossings_first_cut.txt``, ``crossings_first_pick.txt`` and ``crossings_start.txt``.
 

@@ -122,17 +122,21 @@ def run_window(args) -> int:
     return 0
 
 
+def chosen_point(plan, args) -> dict[str, float]:
+    """The point that --point or --pick names, or else the block's own sizes with the study's scenario."""
+    if args.point is not None:
+        return montecarlo.parse_point(plan, args.point)
+    if args.pick is not None:
+        return montecarlo.read_pick(plan, args.pick)
+    return montecarlo.nominal_point(plan)
+
+
 def run_mc(args) -> int:
     if args.jobs is not None and args.jobs < 1:
         raise study.StudyError(f"-j {args.jobs}: at least one job")
     plan = study.read(args.study)
     try:
-        if args.point is not None:
-            point = montecarlo.parse_point(plan, args.point)
-        elif args.pick is not None:
-            point = montecarlo.read_pick(plan, args.pick)
-        else:
-            point = montecarlo.nominal_point(plan)
+        point = chosen_point(plan, args)
         montecarlo.count_checked(args.samples)
         plan.check_netlist()
         plan.claim(args.out)
@@ -151,12 +155,7 @@ def run_crossings(args) -> int:
         raise study.StudyError(f"-j {args.jobs}: at least one job")
     plan = study.read(args.study)
     try:
-        if args.point is not None:
-            point = montecarlo.parse_point(plan, args.point)
-        elif args.pick is not None:
-            point = montecarlo.read_pick(plan, args.pick)
-        else:
-            point = montecarlo.nominal_point(plan)
+        point = chosen_point(plan, args)
         plan.check_netlist()
         plan.claim(args.out)
         runs = crossings.run(plan, point, jobs=args.jobs or 1, folder=args.out,

@@ -231,7 +231,7 @@ def test_csv_holds_every_corner(tmp_path):
     assert lines[4].split(",")[6] == "0.9"
 
 
-# a second path for the bias crossing: the op bench with both currents edited by hand
+# a second path for the bias crossing: a plain op deck whose own .param lines set both pin currents
 
 @pytest.mark.ngspice
 def test_bias_crossing_agrees_with_an_edited_deck(tmp_path):
