@@ -50,7 +50,7 @@ Commands: ``lauwin crossings designs/lna/study.toml -j 4 --out build/crossings/f
 
 Five crossings miss a row, and each is now kept (``kept = true`` in ``crossings.toml``), so it is a corner of every study that names that file:
 
-- ``ss_low_hot_lv``, ``ss_low_hot_hv`` and ``ff_low_hot_lv`` miss NF. They are ``[[corner]]`` tables of ``signoff/lna.toml`` as well (``signoff validate signoff/lna.toml`` accepts them), so sign-off holds every row there after extraction. Their NF misses fall under the pending row ``lna:spec:nf``. A kept crossing that is a sign-off corner runs once, as that corner.
+- ``ss_low_hot_lv``, ``ss_low_hot_hv`` and ``ff_low_hot_lv`` miss NF. They are ``[[corner]]`` tables of ``signoff/lna.toml`` as well (``signoff validate signoff/lna.toml`` accepts them), so sign-off holds every row there after extraction. Their NF misses fall under the pending row ``lna:spec:nf``. A kept crossing that is a sign-off corner runs once, as that corner. Eight corners cost CI time: ``.ci/run`` on a clean clone of commit 41da750, pinned to two cores with an empty HOME, took 45 min 58 s, of which ``signoff run signoff/lna.toml`` took 38 min 42 s (its spec check 2254 s), against the plan's budget of 25 min for a sign-off run at five corners. That leaves 14 minutes of the hour for the oscillator, whose sign-off the plan budgets at 10 minutes before its tests and build, so the budget is thin.
 - ``ff_high_hot_lv`` and ``ff_high_hot_hv`` miss S11. S11 has no pending row, and the first cut's layout, which CI signs off, misses S11 at ``ff_high_hot_lv`` on the schematic already, so a sign-off corner there would fail CI on a row that no pending row may cover. Both stay listed under ``lauwin:study:crossings`` with their figures, until the block is redrawn at a pick that holds them.
 
 ``ff_high_hot_hv`` passed at the first cut and at the first pick and missed only at the start's point. It was kept after the first pass of moves had begun, so that pass ran without it and the second pass holds it. At every point where the crossings ran it reads 0.4 to 0.6 dB better than ``ff_high_hot_lv``, which therefore sets the S11 margin.
@@ -112,7 +112,18 @@ Step  Variable   Old       New      Points  S11 (dB)   NF (dB)    idd (mA)   Sco
 
 The window first holds points at step 02, where R_CS falls to 270 ohm with the CS pin current at 250 uA: a lower load at more current keeps g_mCS R_CS for the cancellation while the Miller gain of ``Mcs`` and its width fall, which is what S11 needs. The pass kept i_cs_bias 250 uA, R_CS 270 ohm, R_CG 380 ohm and ``nf_bs`` 5 (``doc/study/moves_second_final.toml``), and ended at +2.225 standard deviations. Fewer ``Mbs`` fingers raise the CS replica ratio from 70 / 6 to 70 / 5 at the best point's width, so the same pin current gives about 20 % more CS current. That buys NF with the supply current, whose margin falls to 0.35 mA at ``ff_cold``. Gain holds by 3.9 dB or more, IIP3 by 6.0 dB or more, f3db by 0.88 GHz or more and both headroom rows by 0.21 V or more in every step.
 
-The second pass kept four moves, so by the paper's rule the moves have not converged: a third pass from the kept scenario may still raise the score. It was not run, for the time of this session. Its first candidates are the steps the table shows as near misses: ``cc_n`` 3 (+0.278) and i_cs_bias 290 uA (+0.462) from the new scenario, R_B, which moves S11 and NF against each other, and ``nf_bs`` 4 with the supply-current margin that is left.
+The second pass kept four moves, so by the paper's rule the moves had not converged. A short third pass ran from the candidate's scenario with the three near misses of the second pass: ``lauwin moves designs/lna/moves_third.toml -j 4 --out build/moves_third`` on the sources of commit 5c7a4c5 (``doc/study/moves_third.txt``, ``.csv`` and ``moves_third_final.toml``). Margins are over the window.
+
+====  =========  ========  =======  ======  =========  =========  =========  ==================================  ========
+Step  Variable   Old       New      Points  S11 (dB)   NF (dB)    idd (mA)   Score (std devs), row and corner    Kept
+====  =========  ========  =======  ======  =========  =========  =========  ==================================  ========
+00    start      \-        \-       8       +0.278     +0.167     +0.346     +2.225, nf at ss_low_hot_lv         start
+01    i_cs_bias  250 uA    270 uA   6       +0.273     +0.079     +0.186     +2.760, idd at ff_cold              kept
+02    cc_n       4         3        3       +0.364     +0.011     +0.138     +0.590, nf at ss_low_hot_lv         no
+03    R_B        397 ohm   380 ohm  6       +0.421     +0.050     +0.180     +2.368, idd at ff_cold              no
+====  =========  ========  =======  ======  =========  =========  =========  ==================================  ========
+
+Its start reproduces the candidate's score, +2.225. It kept i_cs_bias 270 uA, which raises the score to +2.760 with the supply current at ``ff_cold`` now the tightest row (0.19 mA at best over the window). The window shrinks to 6 points, and NF's best margin over it falls from 0.167 to 0.079 dB, because the supply row takes the widest points. So the score grows while the NF margin does not, and the supply current now binds. The pass was cut at three moves for the time of this session, so the moves have still not converged. The candidate below stays the second pass's final scenario, the one whose crossings and Monte Carlo were run.
 
 The candidate's window touches the W_CG upper end (250 um), so the grid has not found that side of it. Above W_CG 150 um the NF and S11 isolines run almost parallel to the W_CG axis in every window of this page (the plots below). In the candidate's window at W_CS 350 um (its ``window.csv``), NF at ``ss_low_hot_lv`` falls by less than 0.01 dB a step above W_CG 175 um and rises again from 225 to 250 um (4.959 to 4.962 dB), while S11 at ``ff_high_hot_lv`` is best at W_CG 175 um (-10.28 dB) and worsens to -10.18 dB at 250 um. A wider W_CG axis therefore closes that side with NF and S11 together, and it was not run. The other three sides are closed by NF (``ss_low_hot_lv``) at small W_CS and by S11 (``ff_high_hot_lv``) at large W_CS and at small W_CG.
 
@@ -248,7 +259,7 @@ That is far less than the 0.9 dB that the probe of the earlier session reached. 
 
 The study cannot reach more NF margin than the layout closure measured as its penalty plus three Monte Carlo spreads. With the penalty of 0.43 to 0.54 dB at the first window's pick (``doc/lna.rst``) and the candidate's NF spread of 0.015 dB, the schematic needs about 0.54 + 3 x 0.015 = 0.59 dB of NF at its worst corner, and it has 0.041 dB. S11 is in the same state: the extraction cost 0.50 to 1.31 dB of S11 at that pick, so the schematic needs about 1.31 + 3 x 0.032 = 1.41 dB, and it has 0.24 dB at ``ff_high_hot_lv``. After extraction the candidate would miss both rows at the crossings' corners, NF at ``ss_low_hot_lv`` near 5.5 dB if the pick's penalty holds there. That is an estimate from the penalty table, not an extracted run.
 
-The moves have not converged, so a third pass may add some margin, but the second pass shows its scale: the three kept moves that opened and widened the window raised NF's best margin over it from 0.026 dB (step 02) to 0.167 dB (step 10), hundredths to a tenth of a dB a move against the 0.55 dB that is missing. The next issue decides between:
+The moves have not converged, so more passes may add some margin, but the second and third passes show its scale: the three kept moves that opened and widened the window raised NF's best margin over it from 0.026 dB (step 02) to 0.167 dB (step 10), hundredths to a tenth of a dB a move against the 0.55 dB that is missing, and the third pass's kept move traded NF margin for score once the supply row bound. The next issue decides between:
 
 - more current within the supply row: idd keeps 0.31 mA at ``ff_cold``, about 20 uA more CS pin current at the candidate's replica ratio of 14;
 - another floorplan, to bring the layout's NF and S11 penalties down (the ``Mcs`` gate path and the capacitance at ``x``);

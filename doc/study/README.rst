@@ -56,4 +56,7 @@ File                                     Made by
 ``crossings_candidate.csv``              the same run
 ``mc_candidate.txt``                     ``make mc MC_SAMPLES=40 JOBS=2 MC_STUDY=designs/lna/study_candidate.toml MC_PICK=designs/lna/candidate.toml MC_OUT=build/mc_candidate`` (``table_tt_mismatch.txt``)
 ``mc_candidate_samples.csv``             the same run (``samples_tt_mismatch.csv``)
+``moves_third.txt``                      ``lauwin moves designs/lna/moves_third.toml -j 4 --out build/moves_third`` (``moves.txt``)
+``moves_third.csv``                      the same run (``moves.csv``)
+``moves_third_final.toml``               the same run (``final.toml``)
 =======================================  ===================================================================================================================================================================
