@@ -92,7 +92,7 @@ Gain holds by 4.4 dB or more, IIP3 by 6.1 dB or more, f3db by 1.7 GHz or more, i
 Second pass
 ~~~~~~~~~~~
 
-``lauwin moves designs/lna/moves_second.toml -j 7 --out build/moves_second`` on the sources of commit 18cf21e. Its study, ``designs/lna/study_moves_second.toml``, is ``study_moves.toml`` with the first pass's ``final.toml`` as its scenario, and it holds ``ff_high_hot_hv`` as well. Its start reads -1.466 standard deviations, the first pass's final score, so ``ff_high_hot_hv`` does not bind there. It moves the CS branch (more pin current into a lower load), R_B and R_CG in smaller steps than the first pass, ``Cc`` and the CS replica ratio. The table is ``doc/study/moves_second.txt`` (and ``.csv``). A margin is over the window where the window holds a point and over the grid where it is empty, and each is the least over corners.
+``lauwin moves designs/lna/moves_second.toml -j 7 --out build/moves_second`` on the sources of commit 3d81c5b. Its study, ``designs/lna/study_moves_second.toml``, is ``study_moves.toml`` with the first pass's ``final.toml`` as its scenario, and it holds ``ff_high_hot_hv`` as well. Its start reads -1.466 standard deviations, the first pass's final score, so ``ff_high_hot_hv`` does not bind there. It moves the CS branch (more pin current into a lower load), R_B and R_CG in smaller steps than the first pass, ``Cc`` and the CS replica ratio. The table is ``doc/study/moves_second.txt`` (and ``.csv``). A margin is over the window where the window holds a point and over the grid where it is empty, and each is the least over corners.
 
 ====  =========  ========  =======  ======  =========  =========  =========  ==================================  ========
 Step  Variable   Old       New      Points  S11 (dB)   NF (dB)    idd (mA)   Score (std devs), row and corner    Kept
@@ -160,11 +160,11 @@ Over I_CS and I_CG
 
 The widths stay at the best point of each scenario's width window, and the axes sweep the two pin currents. Each axis is labelled with the branch current at tt that the replica ratio gives, N times the pin current, with N = nf_cs / nf_bs and nf_cg / nf_bg at those widths (15 and 17.5 at the start, 13.3 and 20 at the intermediate scenario, 14 and 22.5 at the candidate). The diamond marks the pin currents of ``lna.param`` at those widths, not the scenario's own, where a scenario moved a current.
 
-The start at W_CS 450 um, W_CG 175 um (``lauwin window designs/lna/study_current_start.toml -j 3 --out build/current_start --spreads doc/study/spreads_start.csv``, ``doc/study/window_i_start.png``):
+The start at W_CS 450 um, W_CG 175 um (``lauwin window designs/lna/study_current_start.toml -j 3 --out build/current_start --spreads doc/study/spreads_start.csv`` on the sources of commit 3d81c5b, ``doc/study/window_i_start.png``):
 
 .. image:: study/window_i_start.png
 
-The intermediate scenario at W_CS 400 um, W_CG 200 um (``lauwin window designs/lna/study_current_first.toml -j 3 --out build/current_first --spreads doc/study/spreads_start.csv``, ``doc/study/window_i_intermediate.png``). Its best point, at the scenario's own currents (2.87 and 2.2 mA), scores -1.466 standard deviations, the score of the same point in the width window, as it should:
+The intermediate scenario at W_CS 400 um, W_CG 200 um (``lauwin window designs/lna/study_current_first.toml -j 3 --out build/current_first --spreads doc/study/spreads_start.csv`` on the sources of commit 18cf21e, ``doc/study/window_i_intermediate.png``). Its best point, at the scenario's own currents (2.87 and 2.2 mA), scores -1.466 standard deviations, the score of the same point in the width window, as it should:
 
 .. image:: study/window_i_intermediate.png
 
