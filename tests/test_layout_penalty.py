@@ -4,7 +4,10 @@ import pytest
 
 from lauwin.layout import penalty
 
-CASES = Path(__file__).resolve().parent / "cases"
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests/cases"
+CONFIG = ROOT / "signoff/lna.toml"
+EIGHT = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot", "ss_low_hot_lv", "ss_low_hot_hv", "ff_low_hot_lv"]
 
 
 @pytest.fixture(scope="module")
@@ -29,9 +32,11 @@ def test_bridge_either_way(network, first, second):
     assert joined == pytest.approx(155 / 74) and worst == pytest.approx(155 / 74)
 
 
-def test_joined_set_and_worst_node(network):
+# the far node of 40 ohm sorts last on j and first on k
+@pytest.mark.parametrize("net", ["j", "k"])
+def test_joined_set_and_worst_node(network, net):
     resistors, _ = network
-    joined, worst = penalty.resistance(resistors, "j", {"j__a"}, {"j__b", "j__c"})
+    joined, worst = penalty.resistance(resistors, net, {f"{net}__a"}, {f"{net}__b", f"{net}__c"})
     assert joined == pytest.approx(8.0)
     assert worst == pytest.approx(40.0)
 
@@ -85,20 +90,60 @@ def test_missing_netlist_fails(tmp_path):
         penalty.read(tmp_path / "lna.spice")
 
 
+def verdicts(printed: str) -> dict[str, str]:
+    """The verdict of each path in the table of the nets command, by path."""
+    found = {}
+    for line in printed.splitlines()[1:-1]:
+        fields = line.split(None, 5)
+        found[fields[5]] = fields[4]
+    return found
+
+
 def test_lna_nets_just_inside_their_budgets(capsys):
     rows = penalty.lna_nets(CASES / "penalty_lna.spice")
     assert [(net, round(joined, 3)) for net, _, joined, _, _ in rows] == [
         ("x", 0.99), ("x", 0.5), ("x", 0.1), ("g", 4.99), ("vss", 0.99), ("ibcg", 4.99)]
     assert penalty.main(["nets", str(CASES / "penalty_lna.spice")]) == 0
+    printed = capsys.readouterr().out
+    assert set(verdicts(printed).values()) == {"within"} and len(verdicts(printed)) == 6
+    assert printed.splitlines()[-1] == "0 of 6 paths over their budgets"
 
 
-@pytest.mark.parametrize("element, value", [("Rx1", "1.01"), ("Rg1", "5.01"), ("Rv1", "1.01"), ("Rb1", "5.01")])
-def test_lna_net_just_past_its_budget_fails(tmp_path, capsys, element, value):
+@pytest.mark.parametrize("element, value, path", [
+    ("Rx1", "1.01", "Cin bottom plates to the Mcg sources"),
+    ("Rg1", "5.01", "Cc top plates to the Mcs gates"),
+    ("Rv1", "1.01", "Mcs sources to the vss pin"),
+    ("Rb1", "5.01", "Cb top plates to the Mcg gates"),
+])
+def test_lna_net_just_past_its_budget_fails(tmp_path, capsys, element, value, path):
     lines = (CASES / "penalty_lna.spice").read_text().splitlines()
     netlist = tmp_path / "lna.spice"
     netlist.write_text("\n".join(" ".join(line.split()[:3] + [value]) if line.startswith(element + " ") else line
                                  for line in lines) + "\n")
     assert penalty.main(["nets", str(netlist)]) == 1
+    printed = capsys.readouterr().out
+    assert [where for where, verdict in verdicts(printed).items() if verdict == "over"] == [path]
+    assert printed.splitlines()[-1] == "1 of 6 paths over their budgets"
+
+
+def test_schematic_netlist_fails_with_the_command_that_extracts(capsys):
+    assert penalty.main(["nets", str(CASES / "penalty_schematic.spice")]) == 1
+    captured = capsys.readouterr()
+    assert "the netlist has no wire resistors" in captured.err
+    assert "signoff extract signoff/lna.toml" in captured.err
+    assert "continuation" not in captured.err and captured.out == ""
+
+
+def test_continuation_lines_are_joined():
+    resistors, devices = penalty.read(CASES / "penalty_continued.spice")
+    assert [(device.name, device.nodes, device.model, device.line) for device in devices] == [
+        ("X0", ["in__1", "x__cin"], "sky130_fd_pr__cap_mim_m3_1", 3)]
+    assert resistors["x"] == [("x__cin", "x__source", 0.5, 6)]
+
+
+def test_continuation_with_no_line_before_it_fails():
+    with pytest.raises(penalty.NetlistError, match=":1: a continuation line with no line before it"):
+        penalty.read(CASES / "penalty_leading_plus.spice")
 
 
 def test_netlist_without_the_lna_devices_fails(tmp_path, capsys):
@@ -109,27 +154,123 @@ def test_netlist_without_the_lna_devices_fails(tmp_path, capsys):
 
 
 def test_penalty_table_from_run_and_sim(tmp_path):
-    extracted = penalty.run_figures(CASES / "penalty_extracted.csv")
-    schematic = penalty.sim_figures(CASES / "penalty_schematic.txt")
+    extracted = penalty.run_figures(CASES / "penalty_extracted.csv", EIGHT)
+    schematic = penalty.sim_figures(CASES / "penalty_schematic.txt", EIGHT)
     assert extracted[("nf", "tt")] == 4.5 and ("nf_mismatch", "tt sample 1") not in extracted
     assert schematic[("nf", "tt")] == 4.1 and schematic[("idd", "tt")] == 3.4
-    with pytest.raises(penalty.NetlistError, match="at ss_cold is missing"):
-        penalty.penalty_table(extracted, schematic)
-    everywhere = {(row, corner): value for (row, _), value in extracted.items() for corner in penalty.CORNERS}
-    below = {(row, corner): value for (row, _), value in schematic.items() for corner in penalty.CORNERS}
-    table = penalty.penalty_table(everywhere, below)
-    assert table[0][:3] == ["tt", "4.50 / 4.10 / +0.40", "20.00 / 20.50 / -0.50"]
+    with pytest.raises(penalty.NetlistError, match="corner ss_cold, .*ff_low_hot_lv of the configuration is in neither"):
+        penalty.penalty_table(extracted, schematic, EIGHT)
+    table = penalty.penalty_table(extracted, schematic, ["tt"])
+    assert table == [["tt", "4.50 / 4.10 / +0.40", "20.00 / 20.50 / -0.50", "3.00 / 4.00 / -1.00",
+                      "-11.50 / -13.00 / +1.50", "3.50 / 3.40 / +0.10"]]
+
+
+def test_eight_corners_of_the_configuration(capsys):
+    assert [corner.name for corner in penalty.configured_corners(CONFIG)] == EIGHT
+    code = penalty.main(["table", str(CASES / "penalty_eight_values.csv"), str(CASES / "penalty_eight_sim.txt"),
+                         "--config", str(CONFIG)])
+    assert code == 0
+    rows = [line.split("  ") for line in capsys.readouterr().out.splitlines()[2:]]
+    assert [row[0] for row in rows] == EIGHT
+    for index, row in enumerate(rows):
+        nf, gain, f3db, s11, idd = (value + index / 10 for value in (4.0, 20.0 - 2 * index / 10, 3.0, -12.0, 3.0))
+        assert row[1:] == [f"{nf:.2f} / {nf - 0.5:.2f} / +0.50", f"{gain:.2f} / {gain + 0.25:.2f} / -0.25",
+                           f"{f3db:.2f} / {f3db + 1:.2f} / -1.00", f"{s11:.2f} / {s11 - 1:.2f} / +1.00",
+                           f"{idd:.2f} / {idd - 0.01:.2f} / +0.01"]
+
+
+def without(source: Path, folder: Path, corner: str) -> Path:
+    """A copy of a case file with every line of one corner left out."""
+    copy = folder / source.name
+    copy.write_text("".join(line for line in source.read_text().splitlines(keepends=True)
+                            if f",{corner}," not in line and f" {corner}:" not in line))
+    return copy
+
+
+@pytest.mark.parametrize("corner", ["ss_low_hot_hv", "tt"])
+def test_values_corner_missing_from_sim_log_fails(tmp_path, capsys, corner):
+    log = without(CASES / "penalty_eight_sim.txt", tmp_path, corner)
+    assert penalty.main(["table", str(CASES / "penalty_eight_values.csv"), str(log), "--config", str(CONFIG)]) == 1
+    assert f"corner {corner} is in the values file but not in the sim log" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("corner", ["ff_low_hot_lv", "ss_cold"])
+def test_sim_log_corner_missing_from_values_fails(tmp_path, capsys, corner):
+    values = without(CASES / "penalty_eight_values.csv", tmp_path, corner)
+    assert penalty.main(["table", str(values), str(CASES / "penalty_eight_sim.txt"), "--config", str(CONFIG)]) == 1
+    assert f"corner {corner} is in the sim log but not in the values file" in capsys.readouterr().err
+
+
+def test_corner_in_neither_fails(tmp_path, capsys):
+    values = without(CASES / "penalty_eight_values.csv", tmp_path, "ss_low_hot_lv")
+    log = without(CASES / "penalty_eight_sim.txt", tmp_path, "ss_low_hot_lv")
+    assert penalty.main(["table", str(values), str(log), "--config", str(CONFIG)]) == 1
+    assert "corner ss_low_hot_lv of the configuration is in neither" in capsys.readouterr().err
+
+
+def test_one_figure_missing_fails(tmp_path):
+    log = tmp_path / "sim.log"
+    log.write_text((CASES / "penalty_eight_sim.txt").read_text().replace("sparam ff_hot: s11_db=-12.60\n", ""))
+    with pytest.raises(penalty.NetlistError, match="s11 at ff_hot is missing from the sim log"):
+        penalty.penalty_table(penalty.run_figures(CASES / "penalty_eight_values.csv", EIGHT),
+                              penalty.sim_figures(log, EIGHT), EIGHT)
+
+
+def test_corner_outside_the_configuration_fails(tmp_path):
+    log = tmp_path / "sim.log"
+    log.write_text("noise tt: nf_db=4.1\nnoise ss_nowhere: nf_db=4.2\n")
+    with pytest.raises(penalty.NetlistError, match=":2: 'ss_nowhere' is not a corner of the configuration"):
+        penalty.sim_figures(log, EIGHT)
+    values = tmp_path / "values.csv"
+    values.write_text("row,where,value,unit,netlist\nnf,tt,4.5,dB,layout\nnf,ss_nowhere,4.6,dB,layout\n")
+    with pytest.raises(penalty.NetlistError, match=":3: 'ss_nowhere' is not a corner of the configuration"):
+        penalty.run_figures(values, EIGHT)
+
+
+def test_sample_in_sim_log_fails(tmp_path):
+    log = tmp_path / "sim.log"
+    log.write_text("noise tt sample 1: nf_db=4.1\n")
+    with pytest.raises(penalty.NetlistError, match="'tt sample 1' is not a corner"):
+        penalty.sim_figures(log, EIGHT)
+
+
+def test_schematic_row_in_values_fails(tmp_path):
+    values = tmp_path / "values.csv"
+    values.write_text("row,where,value,unit,netlist\nnf,tt,4.1,dB,schematic\n")
+    with pytest.raises(penalty.NetlistError, match=":2: nf at tt was simulated on the schematic netlist"):
+        penalty.run_figures(values, EIGHT)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("row,where,value\nnf,tt,4.5\n", ":1: expected the header"),
+    ("row,where,value,unit,netlist\nnf,tt,4.5\n", ":2: expected row,where,value,unit,netlist"),
+    ("row,where,value,unit,netlist\nnf,tt,four,dB,layout\n", ":2: value 'four' is not a number"),
+    ("row,where,value,unit,netlist\nnf,tt,4.5,dB,layout\nnf,tt,4.6,dB,layout\n", ":3: nf at tt is listed twice"),
+    ("", ":1: expected the header"),
+])
+def test_garbled_values_fail(tmp_path, text, message):
+    values = tmp_path / "values.csv"
+    values.write_text(text)
+    with pytest.raises(penalty.NetlistError, match=message):
+        penalty.run_figures(values, EIGHT)
+
+
+def test_missing_config_fails(tmp_path, capsys):
+    code = penalty.main(["table", str(CASES / "penalty_eight_values.csv"), str(CASES / "penalty_eight_sim.txt"),
+                         "--config", str(tmp_path / "lna.toml")])
+    assert code == 1
+    assert "lna.toml" in capsys.readouterr().err
 
 
 def test_figure_printed_twice_fails(tmp_path):
     log = tmp_path / "sim.log"
     log.write_text("noise tt: nf_db=4.1\nnoise tt: nf_db=4.2\n")
     with pytest.raises(penalty.NetlistError, match="printed twice"):
-        penalty.sim_figures(log)
+        penalty.sim_figures(log, EIGHT)
 
 
 def test_garbled_figure_fails(tmp_path):
     log = tmp_path / "sim.log"
     log.write_text("noise tt: nf_db=four\n")
     with pytest.raises(penalty.NetlistError, match=":1: figure 'nf_db=four'"):
-        penalty.sim_figures(log)
+        penalty.sim_figures(log, EIGHT)

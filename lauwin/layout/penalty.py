@@ -2,13 +2,20 @@
 
 import argparse
 import re
+import shutil
+import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
+from .. import limits
+from ..limits import Corner
 from ..params import number as parse_value
+from ..spice import ERROR as SPICE_ERROR
+from ..spice import environment, prepare
 
 
 class NetlistError(ValueError):
@@ -27,6 +34,23 @@ def net_of(node: str) -> str:
     return node.split("__", 1)[0]
 
 
+def statements(text: str, where: str) -> list[tuple[int, str]]:
+    """Lines of a netlist with their continuations joined, each with the number of its first line."""
+    joined: list[tuple[int, str]] = []
+    for number, raw in enumerate(text.splitlines(), 1):
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not joined:
+                raise NetlistError(f"{where}:{number}: a continuation line with no line before it")
+            first, previous = joined[-1]
+            joined[-1] = (first, previous + " " + line[1:].strip())
+            continue
+        joined.append((number, line))
+    return joined
+
+
 def read(path: str | Path) -> tuple[dict[str, list[tuple[str, str, float, int]]], list[Element]]:
     """Resistors by net, and the subcircuit instances, of a flat extracted netlist."""
     path = Path(path)
@@ -34,13 +58,7 @@ def read(path: str | Path) -> tuple[dict[str, list[tuple[str, str, float, int]]]
         raise NetlistError(f"{path}: no such netlist; run signoff extract first")
     resistors: dict[str, list[tuple[str, str, float, int]]] = {}
     devices = []
-    lines = path.read_text().splitlines()
-    for number, raw in enumerate(lines, 1):
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            raise NetlistError(f"{path}:{number}: continuation lines are not read; join them")
+    for number, line in statements(path.read_text(), str(path)):
         fields = line.split()
         kind = fields[0][0].upper()
         if kind == "R":
@@ -155,6 +173,9 @@ def lna_nets(path: str | Path, short_above: float | None = None) -> list[tuple[s
     own contacts and gate poly.
     """
     resistors, devices = read(path)
+    if not resistors:
+        raise NetlistError(f"{path}: the netlist has no wire resistors, so it is not an extracted one; "
+                           "signoff extract signoff/lna.toml writes one to build/extracted/lna.spice")
     if short_above is not None:
         resistors = {net: [(a, b, value * 1e-9 if value >= short_above else value, line) for a, b, value, line in pieces]
                      for net, pieces in resistors.items()}
@@ -192,13 +213,20 @@ def gates(devices: list[Element], channel: set[str]) -> set[str]:
 
 
 # figures as signoff sim prints them ("noise tt: nf_db=4.1389") and as signoff run lists them
-FIGURE = re.compile(r"^(op|ac|sparam|noise) (tt|ss_cold|ss_hot|ff_cold|ff_hot): (.+)$")
-CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
+FIGURE = re.compile(r"^(op|ac|sparam|noise) ([^:]+): (.+)$")
 COLUMNS = [("nf", "nf_db", "NF dB"), ("gain", "gain_db", "Gain dB"), ("f3db", "f3db_ghz", "f3db GHz"),
            ("s11", "s11_db", "S11 dB"), ("idd", "idd_ma", "idd mA")]
 
 
-def sim_figures(path: str | Path) -> dict[tuple[str, str], float]:
+def configured_corners(config: str | Path) -> list[Corner]:
+    """The corners of a signoff configuration, with those of the limits file that it includes."""
+    try:
+        return list(limits.read(config).corners)
+    except limits.LimitsError as error:
+        raise NetlistError(str(error)) from None
+
+
+def sim_figures(path: str | Path, corners: list[str]) -> dict[tuple[str, str], float]:
     """Figures by (row, corner) from the printout of signoff sim runs, each printed once."""
     path = Path(path)
     if not path.is_file():
@@ -209,52 +237,82 @@ def sim_figures(path: str | Path) -> dict[tuple[str, str], float]:
         match = FIGURE.match(line.strip())
         if not match:
             continue
+        corner = match.group(2)
+        if corner not in corners:
+            raise NetlistError(f"{path}:{number}: {corner!r} is not a corner of the configuration "
+                               f"({', '.join(corners)}); run signoff sim with --corner and --samples 0")
         for pair in match.group(3).split(","):
             name, _, value = pair.strip().partition("=")
             if name not in rows:
                 continue
-            key = (rows[name], match.group(2))
+            key = (rows[name], corner)
             try:
                 found_value = float(value)
             except ValueError:
                 raise NetlistError(f"{path}:{number}: figure {pair.strip()!r} is not a number") from None
             if key in found:
-                raise NetlistError(f"{path}:{number}: {name} at {key[1]} is printed twice")
+                raise NetlistError(f"{path}:{number}: {name} at {corner} is printed twice")
             found[key] = found_value
     return found
 
 
-def run_figures(path: str | Path) -> dict[tuple[str, str], float]:
-    """Figures by (row, corner) from the values.csv of a signoff run, corners only."""
+def run_figures(path: str | Path, corners: list[str]) -> dict[tuple[str, str], float]:
+    """Figures by (row, corner) from the values.csv of a signoff run, at the corners themselves.
+
+    A sample or another point of a corner ("tt sample 3") is left out.
+    """
     path = Path(path)
     if not path.is_file():
         raise NetlistError(f"{path}: no such file")
     lines = path.read_text().splitlines()
-    if not lines or lines[0].split(",")[:3] != ["row", "where", "value"]:
+    if not lines or lines[0].split(",") != ["row", "where", "value", "unit", "netlist"]:
         raise NetlistError(f"{path}:1: expected the header row,where,value,unit,netlist")
+    wanted = {row for row, _, _ in COLUMNS}
     found: dict[tuple[str, str], float] = {}
     for number, line in enumerate(lines[1:], 2):
         fields = line.split(",")
-        if len(fields) < 3:
-            raise NetlistError(f"{path}:{number}: expected row,where,value: {line}")
-        if fields[1] not in CORNERS:
+        if len(fields) != 5:
+            raise NetlistError(f"{path}:{number}: expected row,where,value,unit,netlist: {line}")
+        row, where, value, _, netlist = fields
+        if row not in wanted:
             continue
+        corner = where.split(" ", 1)[0]
+        if corner not in corners:
+            raise NetlistError(f"{path}:{number}: {corner!r} is not a corner of the configuration ({', '.join(corners)})")
+        if where != corner:
+            continue
+
+        # a row that the run took from the schematic would give no penalty at all
+        if netlist != "layout":
+            raise NetlistError(f"{path}:{number}: {row} at {corner} was simulated on the {netlist} netlist, not the layout")
         try:
-            found[(fields[0], fields[1])] = float(fields[2])
+            figure = float(value)
         except ValueError:
-            raise NetlistError(f"{path}:{number}: value {fields[2]!r} is not a number") from None
+            raise NetlistError(f"{path}:{number}: value {value!r} is not a number") from None
+        if (row, corner) in found:
+            raise NetlistError(f"{path}:{number}: {row} at {corner} is listed twice")
+        found[(row, corner)] = figure
     return found
 
 
-def penalty_table(extracted: dict, schematic: dict) -> list[list[str]]:
+def penalty_table(extracted: dict, schematic: dict, corners: list[str]) -> list[list[str]]:
     """Rows of extracted, schematic and their difference for every corner and column."""
+    in_values = {corner for _, corner in extracted}
+    in_log = {corner for _, corner in schematic}
+    if only := sorted(in_values - in_log):
+        raise NetlistError(f"corner {', '.join(only)} is in the values file but not in the sim log")
+    if only := sorted(in_log - in_values):
+        raise NetlistError(f"corner {', '.join(only)} is in the sim log but not in the values file")
+    if absent := [corner for corner in corners if corner not in in_values]:
+        raise NetlistError(f"corner {', '.join(absent)} of the configuration is in neither the values file nor the sim log")
+
     table = []
-    for corner in CORNERS:
+    for corner in corners:
         cells = [corner]
         for row, _, _ in COLUMNS:
-            for source in (extracted, schematic):
+            for source, where in ((extracted, "values file"), (schematic, "sim log")):
                 if (row, corner) not in source:
-                    raise NetlistError(f"{row} at {corner} is missing")
+                    raise NetlistError(f"{row} at {corner} is missing from the {where}")
             after, before = extracted[(row, corner)], schematic[(row, corner)]
             cells.append(f"{after:.2f} / {before:.2f} / {after - before:+.2f}")
         table.append(cells)
@@ -266,57 +324,89 @@ def penalty_table(extracted: dict, schematic: dict) -> list[list[str]]:
 SHORT_BENCHES = ("op", "ac", "noise")
 SHORT_FIGURES = [("noise", "nf_db", "NF dB"), ("ac", "gain_db", "Gain dB"), ("ac", "f3db_ghz", "f3db GHz"),
                  ("op", "idd_ma", "idd mA")]
-TEMPS = {"tt": 27, "ss_cold": -40, "ss_hot": 125, "ff_cold": -40, "ff_hot": 125}
+MEASURED = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 
 
-def shorted(text: str, nets: set[str]) -> str:
-    """The extracted cells with every wire resistor of `nets` at 1 milliohm."""
-    lines = []
-    for line in text.splitlines():
+def shorted(text: str, nets: set[str] | None, where: str = "cells.spice") -> str:
+    """The extracted cells with every wire resistor of `nets` at 1 milliohm, or of every net with None.
+
+    A wire resistor joins two pieces of one net. Each net named must have at least one.
+    """
+    lines, found = [], set()
+    for number, line in enumerate(text.splitlines(), 1):
         fields = line.split()
-        if fields and fields[0][0] in "Rr" and len(fields) == 4 and net_of(fields[1]) in nets:
-            line = " ".join(fields[:3] + ["1m"])
+        if fields and fields[0][0] in "Rr" and len(fields) >= 3 and net_of(fields[1]) == net_of(fields[2]):
+            net = net_of(fields[1])
+            if nets is None or net in nets:
+                if len(fields) != 4:
+                    raise NetlistError(f"{where}:{number}: a wire resistor needs a name, two nodes and a value: {line.strip()}")
+                line = " ".join(fields[:3] + ["1m"])
+                found.add(net)
         lines.append(line)
+    if nets is None and not found:
+        raise NetlistError(f"{where}: no wire resistors to short")
+    if nets and (missing := sorted(nets - found)):
+        raise NetlistError(f"{where}: net {', '.join(missing)} has no wire resistors to short")
     return "\n".join(lines) + "\n"
 
 
-def short_run(spec: Path, out: Path, bench: str, corner: str, nets: set[str]) -> dict[str, float]:
+def short_run(spec: Path, out: Path, bench: str, corner: str, nets: set[str] | None, temp: float) -> dict[str, float]:
     """One bench at one corner of a signoff run, rerun with `nets` shorted, and its figures."""
-    import shutil
-    import subprocess
-
     source = spec / bench / corner
     if not (source / "run.sp").is_file() or not (source / "cells.spice").is_file():
         raise NetlistError(f"{source}: no run.sp or cells.spice; run signoff run with the spec group first")
     folder = out / bench / corner
     if folder.exists():
         shutil.rmtree(folder)
-    folder.mkdir(parents=True)
+    prepare(folder)
     shutil.copy(source / "run.sp", folder / "run.sp")
-    (folder / "cells.spice").write_text(shorted((source / "cells.spice").read_text(), nets))
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
-    run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=600)
-    (folder / "run.log").write_text(run.stdout + run.stderr)
+    (folder / "cells.spice").write_text(shorted((source / "cells.spice").read_text(), nets, str(source / "cells.spice")))
+
+    if not shutil.which("ngspice"):
+        raise NetlistError("ngspice is not on the path")
+    try:
+        run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=600,
+                             env=environment(folder))
+    except subprocess.TimeoutExpired:
+        raise NetlistError(f"{folder}: ngspice did not finish in 600 s") from None
+    log = run.stdout + run.stderr
+    (folder / "run.log").write_text(log)
     if run.returncode != 0:
         raise NetlistError(f"{folder}/run.log: ngspice ended with {run.returncode}")
-    environ = {"SIGNOFF_DIR": str(folder), "SIGNOFF_TEMP": str(TEMPS[corner]), "PATH": "/usr/bin:/bin"}
-    post = subprocess.run([sys.executable, "-m", "lauwin.measure", bench, str(folder)], capture_output=True,
-                          text=True, env=environ, timeout=600)
+    if errors := [line.strip() for line in log.splitlines() if SPICE_ERROR.search(line)]:
+        raise NetlistError(f"{folder}/run.log: {errors[0]}")
+
+    environ = environment(folder) | {"SIGNOFF_DIR": str(folder), "SIGNOFF_CORNER": corner, "SIGNOFF_TEMP": f"{temp:g}"}
+    try:
+        post = subprocess.run([sys.executable, "-m", "lauwin.measure", bench, str(folder)], capture_output=True,
+                              text=True, env=environ, timeout=600)
+    except subprocess.TimeoutExpired:
+        raise NetlistError(f"{folder}: lauwin.measure {bench} did not finish in 600 s") from None
     if post.returncode != 0:
         raise NetlistError(f"{folder}: lauwin.measure {bench} failed: {post.stderr.strip()}")
     found = {}
     for line in post.stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        found[name.strip()] = float(value)
+        match = MEASURED.match(line)
+        try:
+            found[match[1]] = float(match[2])
+        except (TypeError, ValueError):
+            raise NetlistError(f"{folder}: lauwin.measure {bench} printed {line!r}") from None
     return found
 
 
-def short_table(spec: Path, out: Path, corners: list[str], cases: list[tuple[str, set[str]]], jobs: int) -> list[list[str]]:
-    from concurrent.futures import ThreadPoolExecutor
+def short_table(spec: Path, out: Path, corners: list[str], cases: list[tuple[str, set[str] | None]],
+                temps: dict[str, float], jobs: int) -> list[list[str]]:
+    """Rows of corner, case and figures, corners in the order given and the cases of each in theirs."""
+    labels = [label for label, _ in cases]
+    if len(set(labels)) != len(labels):
+        raise NetlistError(f"a case label is given twice: {', '.join(labels)}")
+    if unknown := [corner for corner in corners if corner not in temps]:
+        raise NetlistError(f"corner {', '.join(unknown)} is not in the configuration")
 
     work = [(label, nets, bench, corner) for label, nets in cases for corner in corners for bench in SHORT_BENCHES]
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        results = list(pool.map(lambda item: short_run(spec, out / item[0], item[2], item[3], item[1]), work))
+        results = list(pool.map(lambda item: short_run(spec, out / item[0], item[2], item[3], item[1], temps[item[3]]),
+                                work))
     figures = {(label, bench, corner): result for (label, _, bench, corner), result in zip(work, results)}
     table = []
     for corner in corners:
@@ -338,35 +428,48 @@ def main(argv=None) -> int:
     nets.add_argument("netlist")
     nets.add_argument("--short-above", type=float, metavar="OHMS",
                       help="short every piece of at least OHMS, to see the wiring without the device contacts")
-    table = sub.add_parser("table", help="extracted against schematic figures, five corners")
+    table = sub.add_parser("table", help="extracted against schematic figures at every corner of the configuration")
     table.add_argument("extracted", help="spec/values.csv of a signoff run")
     table.add_argument("schematic", help="printout of signoff sim --schematic for op, ac, sparam and noise")
+    table.add_argument("--config", default="signoff/lna.toml", help="the signoff configuration whose corners to pair")
     study = sub.add_parser("short", help="rerun a signoff run's decks with one net's wire resistors shorted at a time")
     study.add_argument("spec", help="the spec folder of a signoff run, build/signoff/NAME/spec")
     study.add_argument("out", help="a scratch folder for the runs")
+    study.add_argument("--config", default="signoff/lna.toml", help="the signoff configuration of the run")
     study.add_argument("--corners", default="tt,ss_hot")
     study.add_argument("--nets", default="g,x,vss,ibcg,outn,outp,vdd")
     study.add_argument("-j", "--jobs", type=int, default=1)
     args = parser.parse_args(argv)
     try:
         if args.command == "nets":
-            over = 0
-            print(f"{'net':6} {'joined ohm':>10} {'worst ohm':>10} {'budget':>7}  path")
-            for net, what, joined, worst, budget in lna_nets(args.netlist, args.short_above):
-                print(f"{net:6} {joined:10.3f} {worst:10.3f} {budget:7.1f}  {what}")
-                over += joined > budget
+            rows = lna_nets(args.netlist, args.short_above)
+            print(f"{'net':6} {'joined ohm':>10} {'worst ohm':>10} {'budget':>7}  {'verdict':7}  path")
+            for net, what, joined, worst, budget in rows:
+                verdict = "over" if joined > budget else "within"
+                print(f"{net:6} {joined:10.3f} {worst:10.3f} {budget:7.1f}  {verdict:7}  {what}")
+            over = sum(joined > budget for _, _, joined, _, budget in rows)
+            print(f"{over} of {len(rows)} paths over their budgets")
             return 1 if over else 0
+
+        corners = configured_corners(args.config)
+        names = [corner.name for corner in corners]
         if args.command == "short":
+            chosen = [corner for corner in args.corners.split(",") if corner]
+            if unknown := [corner for corner in chosen if corner not in names]:
+                raise NetlistError(f"corner {', '.join(unknown)} is not in {args.config} ({', '.join(names)})")
             nets = [net for net in args.nets.split(",") if net]
-            cases = [("none", set())] + [(net, {net}) for net in nets] + [("all", set(nets) | {"in", "ibcs", "sbg"})]
+            cases = [("none", set())] + [(net, {net}) for net in nets] + [("all", None)]
+            temps = {corner.name: corner.temp for corner in corners}
+            rows = short_table(Path(args.spec), Path(args.out), chosen, cases, temps, args.jobs)
             print("corner  shorted  " + "  ".join(title for _, _, title in SHORT_FIGURES))
-            for cells in short_table(Path(args.spec), Path(args.out), args.corners.split(","), cases, args.jobs):
+            for cells in rows:
                 print("  ".join(cells))
             return 0
-        table = penalty_table(run_figures(args.extracted), sim_figures(args.schematic))
+
+        rows = penalty_table(run_figures(args.extracted, names), sim_figures(args.schematic, names), names)
         print("extracted / schematic / difference")
         print("corner   " + "  ".join(title for _, _, title in COLUMNS))
-        for cells in table:
+        for cells in rows:
             print("  ".join(cells))
         return 0
     except NetlistError as error:

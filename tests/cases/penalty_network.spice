@@ -15,6 +15,9 @@ Rb5 b__top b__bot 5
 * one node to two, 10 and 40 ohm: 8 ohm with both joined, 40 ohm to the far one
 Rj1 j__a j__b 10
 Rj2 j__a j__c 40
+* the same with the far node first in name order
+Rk1 k__a k__b 40
+Rk2 k__a k__c 10
 * a piece of s that no resistor joins to the rest
 Rf1 s__4 s__5 1k
 Cw1 s__1 p__1 1f
