@@ -1,7 +1,9 @@
+import math
 from pathlib import Path
 
 import pytest
 
+from lauwin import spice
 from lauwin.layout import penalty
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -274,3 +276,132 @@ def test_garbled_figure_fails(tmp_path):
     log.write_text("noise tt: nf_db=four\n")
     with pytest.raises(penalty.NetlistError, match=":1: figure 'nf_db=four'"):
         penalty.sim_figures(log, EIGHT)
+
+
+# The short-study case: 50 ohm of wire on in (20 + 30) ahead of a 50 ohm series resistor into
+# 900 ohm and 0.5 pF on outp, with outn = -outp, and 10 ohm of wire on vdd ahead of an 890 ohm
+# load. A shorted wire resistor is 1 milliohm.
+SPEC = CASES / "short_spec"
+SHORT = 1e-3
+RUNS = {"tt": (27.0, 1.8), "ss_hot": (125.0, 1.6)}
+
+
+def by_hand(corner: str, nets: set[str] | None) -> dict[str, float]:
+    temp, vdd = RUNS[corner]
+    everything = nets is None
+    wire_in = 2 * SHORT if everything or "in" in nets else 50.0
+    wire_vdd = 2 * SHORT if everything or "vdd" in nets else 10.0
+    series, load, cap, source = wire_in + 50.0, 900.0, 0.5e-12, 50.0
+
+    # outp over in, so the differential gain is twice that
+    def response(frequency):
+        return abs(load / (series + load + 2j * math.pi * frequency * cap * series * load))
+    pole = (series + load) / (2 * math.pi * cap * series * load)
+    # the measure takes 3.0 dB below the in-band peak, which for one pole is at 300 MHz
+    f3db = pole * math.sqrt((1 + (300e6 / pole) ** 2) * 10 ** 0.3 - 1)
+
+    # the load's noise over the source's is (Rs + series)^2 / (Rs R_load) whatever the capacitor
+    factor_at_temp = 1 + series / source + (source + series) ** 2 / (source * load)
+    factor = 1 + (factor_at_temp - 1) * (temp + 273.15) / 290
+    return {"nf_db": 10 * math.log10(factor), "gain_db": 20 * math.log10(2 * response(900e6)),
+            "f3db_ghz": f3db / 1e9, "idd_ma": vdd / (wire_vdd + 890.0) * 1e3}
+
+
+def agrees(cells: list[str], expected: dict[str, float]) -> bool:
+    nf, gain, f3db, idd = (float(cell) for cell in cells)
+    return (abs(nf - expected["nf_db"]) < 2e-3 and abs(gain - expected["gain_db"]) < 2e-3
+            and abs(f3db / expected["f3db_ghz"] - 1) < 1e-3 and abs(idd - expected["idd_ma"]) < 2e-3)
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss_hot"])
+@pytest.mark.parametrize("label, nets", [("none", set()), ("in", {"in"}), ("vdd", {"vdd"}), ("all", None)])
+def test_short_run_by_hand(tmp_path, corner, label, nets):
+    expected = by_hand(corner, nets)
+    temp, _ = RUNS[corner]
+    op = penalty.short_run(SPEC, tmp_path, "op", corner, nets, temp)
+    ac = penalty.short_run(SPEC, tmp_path, "ac", corner, nets, temp)
+    noise = penalty.short_run(SPEC, tmp_path, "noise", corner, nets, temp)
+    assert op["idd_ma"] == pytest.approx(expected["idd_ma"], rel=1e-5)
+    assert ac["gain_db"] == pytest.approx(expected["gain_db"], abs=1e-4)
+    assert ac["f3db_ghz"] == pytest.approx(expected["f3db_ghz"], rel=1e-4)
+    assert noise["nf_db"] == pytest.approx(expected["nf_db"], abs=1e-4)
+
+
+def test_short_changes_what_the_hand_values_say():
+    # the case must move each figure by far more than the tolerances
+    before, after = by_hand("tt", set()), by_hand("tt", None)
+    assert after["gain_db"] - before["gain_db"] > 0.5 and after["f3db_ghz"] / before["f3db_ghz"] > 1.5
+    assert before["nf_db"] - after["nf_db"] > 1.5 and after["idd_ma"] - before["idd_ma"] > 0.02
+
+
+def test_short_run_folder_has_the_signoff_spiceinit(tmp_path):
+    penalty.short_run(SPEC, tmp_path, "op", "tt", {"in"}, 27.0)
+    assert (tmp_path / "op/tt/.spiceinit").read_text() == "\n".join(spice.SPICEINIT) + "\n"
+
+
+def test_short_run_at_another_temperature_fails(tmp_path):
+    with pytest.raises(penalty.NetlistError, match="SIGNOFF_TEMP is 125 C"):
+        penalty.short_run(SPEC, tmp_path, "noise", "tt", set(), 125.0)
+
+
+@pytest.mark.parametrize("nets", [{"outn"}, {"in", "outn"}])
+def test_short_net_without_wire_resistors_fails(tmp_path, nets):
+    with pytest.raises(penalty.NetlistError, match="net outn has no wire resistors"):
+        penalty.short_run(SPEC, tmp_path, "op", "tt", nets, 27.0)
+
+
+def test_shorted_leaves_resistors_between_nets():
+    text = "Rw in in__1 20\nRs in__1 outp 50\nrl in__2 in__1 5\n"
+    assert penalty.shorted(text, {"in"}) == "Rw in in__1 1m\nRs in__1 outp 50\nrl in__2 in__1 1m\n"
+    assert penalty.shorted(text, set()) == text
+
+
+@pytest.mark.parametrize("text, nets, message", [
+    ("Rw in in__1 20 tc1=0.01\n", {"in"}, ":1: a wire resistor needs a name, two nodes and a value"),
+    ("Rw in in__1\n+ 20\n", None, ":1: a wire resistor needs"),
+    ("Rs in outp 50\nC1 in 0 1p\n", None, "no wire resistors to short"),
+])
+def test_shorted_garbled_or_empty_fails(text, nets, message):
+    with pytest.raises(penalty.NetlistError, match=message):
+        penalty.shorted(text, nets)
+
+
+def test_short_spec_folder_missing_fails(tmp_path):
+    with pytest.raises(penalty.NetlistError, match="no run.sp or cells.spice"):
+        penalty.short_run(tmp_path, tmp_path / "out", "op", "tt", set(), 27.0)
+
+
+CASES_FORWARD = [("none", set()), ("in", {"in"}), ("vdd", {"vdd"}), ("all", None)]
+
+
+@pytest.mark.parametrize("corners, cases", [(["tt", "ss_hot"], CASES_FORWARD),
+                                            (["ss_hot", "tt"], CASES_FORWARD[::-1])])
+def test_short_table_keeps_the_order_given(tmp_path, corners, cases):
+    table = penalty.short_table(SPEC, tmp_path, corners, cases, {"tt": 27.0, "ss_hot": 125.0}, 2)
+    assert [row[:2] for row in table] == [[corner, label] for corner in corners for label, _ in cases]
+    for row, (corner, (_, nets)) in zip(table, [(corner, case) for corner in corners for case in cases]):
+        assert agrees(row[2:], by_hand(corner, nets)), row
+
+
+def test_short_table_repeated_label_fails(tmp_path):
+    with pytest.raises(penalty.NetlistError, match="a case label is given twice"):
+        penalty.short_table(SPEC, tmp_path, ["tt"], [("in", {"in"}), ("in", {"vdd"})], {"tt": 27.0}, 1)
+
+
+def test_short_command_takes_the_corners_of_the_configuration(tmp_path, capsys):
+    code = penalty.main(["short", str(SPEC), str(tmp_path), "--config", str(CONFIG), "--corners", "ss_hot,tt",
+                         "--nets", "vdd,in", "-j", "2"])
+    assert code == 0
+    rows = [line.split("  ") for line in capsys.readouterr().out.splitlines()[1:]]
+    assert [row[:2] for row in rows] == [[corner, label] for corner in ("ss_hot", "tt")
+                                         for label in ("none", "vdd", "in", "all")]
+    assert agrees(rows[3][2:], by_hand("ss_hot", None)) and agrees(rows[6][2:], by_hand("tt", {"in"}))
+
+
+@pytest.mark.parametrize("arguments, message", [
+    (["--corners", "tt,ss_nowhere"], "corner ss_nowhere is not in"),
+    (["--corners", "tt", "--nets", "in,outn"], "net outn has no wire resistors"),
+])
+def test_short_command_fails(tmp_path, capsys, arguments, message):
+    assert penalty.main(["short", str(SPEC), str(tmp_path), "--config", str(CONFIG), *arguments]) == 1
+    assert message in capsys.readouterr().err
