@@ -112,13 +112,18 @@ def test_gap_in_ring_fails(built, tmp_path):
     assert "ring_open" in (tmp_path / "gap.lyrdb").read_text()
 
 
-def test_ring_around_one_device_fails(built, tmp_path):
-    # Mcs is checked after Mcg, so it is the one left out
-    path = edited(built, tmp_path, rings_around(["mcg"]))
+# The device left outside the ring must be named, whichever of the two it is. Only the new ring
+# around Mcg is also reported as not tied to vss.
+@pytest.mark.parametrize("ringed, left_out, ringed_net, violations", [("mcg", "outn", "outp", 2),
+                                                                      ("mcs", "outp", "outn", 1)])
+def test_ring_around_one_device_fails(built, tmp_path, ringed, left_out, ringed_net, violations):
+    path = edited(built, tmp_path, rings_around([ringed]))
     code, out = run_deck(path)
     assert code == 1, out
-    assert "guard ring: outn device at" in out
+    assert f"guard ring: {left_out} device at" in out
+    assert f"guard ring: {ringed_net} device at" not in out
     assert out.count("lies in no closed p-tap ring, no p-tap ring surrounds it") == 1
+    assert f"{violations} violations" in out
 
 
 def test_separate_rings_fail(built, tmp_path):
