@@ -147,7 +147,7 @@ A guard ring is a rule of this project and not of the kit, so ``make rules`` che
 Wire resistance
 ---------------
 
-``python -m lauwin.layout.penalty nets NETLIST`` reads an extracted netlist (``build/extracted/lna.spice`` from ``signoff extract signoff/lna.toml``, or the ``netlists/lna.spice`` of a run) and gives the resistance of the budgeted paths. It takes every wire resistor of one net, joins the nodes of each end (the ``Cin`` bottom-plate terminals, say, and the ``Mcg`` source terminals), and solves the net's Laplacian for the resistance between the two joined sets. It also gives the largest resistance to any single node of the far set. The devices are found by their terminals (``Mcg`` is the nfet between ``outp`` and ``x``), and a net without resistors, a node no resistor reaches, a far node with no resistive path or an unreadable line stops it. It exits with 1 when a path is over its budget. ``--short-above 20`` shorts every piece of 20 ohm or more first. No metal piece of this block comes near that value, so what is left is the wiring without the transistors' own contacts and gate poly.
+``python -m lauwin.layout.penalty nets NETLIST`` reads an extracted netlist (``build/extracted/lna.spice`` from ``signoff extract signoff/lna.toml``, or the ``netlists/lna.spice`` of a run) and gives the resistance of the budgeted paths. It takes every wire resistor of one net, joins the nodes of each end (the ``Cin`` bottom-plate terminals, say, and the ``Mcg`` source terminals), and solves the net's Laplacian for the resistance between the two joined sets. It also gives the largest resistance to any single node of the far set. The devices are found by their terminals (``Mcg`` is the nfet between ``outp`` and ``x``), and a net without resistors, a node no resistor reaches, a far node with no resistive path or an unreadable line stops it. Continuation lines are joined to the line before them. A netlist with no wire resistors at all, such as the schematic netlist ``build/netlist/lna.spice``, is refused with a pointer to ``signoff extract signoff/lna.toml``, which writes an extracted one. Each path of the table is marked "over" or "within" its budget, the last line counts the paths over, and the command exits with 1 when there is any. ``--short-above 20`` shorts every piece of 20 ohm or more first. No metal piece of this block comes near that value, so what is left is the wiring without the transistors' own contacts and gate poly.
 
 Magic puts the gate terminal of each finger halfway along it, so a finger's own poly shows as about 480 ohm with contacts at both ends (about 950 ohm with one, as in the first cut), and each source terminal sits 34 ohm from its strap. Those pieces belong to the device, and the layout cannot change them with 5 um fingers. The table gives each path as extracted, and without the device pieces, from the netlists of the runs below (the sources of commit 814236f, which added the redrawn generator). The first cut is the generator of abdd708 at the same sizes.
 
@@ -162,26 +162,39 @@ Path                                   Budget   First cut   Now, 48/16    Wiring
 ``ibcg``: ``Cb`` to the ``Mcg`` gates  5        88.5        35.2          3.14        17.9
 =====================================  =======  ==========  ============  ==========  ============
 
-All figures are in ohms. "Now, 48/16" is ``lna.param`` (``nf_cs`` 48, ``nf_cg`` 16), "Wiring" the same netlist with ``--short-above 20``, and "Now, 84/35" the pick of ``doc/margin.rst`` in a copy of ``lna.param``. The wiring meets every budget but one. The ``Rb`` figure is the resistor's own head, which Magic joins to the plate through pieces of 10 and 17 ohm, and it adds 1.6 % to a 400 ohm resistor that nothing else depends on so closely. With the device pieces counted, ``vss`` holds its budget, while ``x`` misses by 1.67 ohm at 48/16 and by 0.21 ohm at the pick, ``g`` by 7.3 and 3.0 ohm, and ``ibcg`` by 30 and 12.9 ohm. These follow the finger counts. ``g`` would need about 120 fingers in ``Mcs`` to come under 5 ohm.
+All figures are in ohms. "Now, 48/16" is ``lna.param`` (``nf_cs`` 48, ``nf_cg`` 16), "Wiring" the same netlist with ``--short-above 20``, and "Now, 84/35" the pick of ``doc/margin.rst`` in a copy of ``lna.param``. "Now, 48/16" and "Wiring" were rerun with ``python -m lauwin.layout.penalty nets build/signoff/lna/netlists/lna.spice`` (and with ``--short-above 20``) on the netlist of the eight-corner run below, on the sources of commit c8e1857, and gave the same figures. The wiring meets every budget but one. The ``Rb`` figure is the resistor's own head, which Magic joins to the plate through pieces of 10 and 17 ohm, and it adds 1.6 % to a 400 ohm resistor that nothing else depends on so closely. With the device pieces counted, ``vss`` holds its budget, while ``x`` misses by 1.67 ohm at 48/16 and by 0.21 ohm at the pick, ``g`` by 7.3 and 3.0 ohm, and ``ibcg`` by 30 and 12.9 ohm. These follow the finger counts. ``g`` would need about 120 fingers in ``Mcs`` to come under 5 ohm.
 
 Extraction penalty
 ------------------
 
 The penalty is the extracted figure less the schematic one on the same sources. The extracted figures come from ``signoff run`` with ``--only lock,drc,lvs,pex,spec`` on a scratch copy of ``signoff/lna.toml`` that leaves out the twotone bench and points at the layout and netlist of each size. The schematic ones come from ``signoff sim signoff/lna.toml BENCH --corner C --schematic --samples 0`` for ``op``, ``ac``, ``sparam`` and ``noise``. ``python -m lauwin.layout.penalty table VALUES.csv SIM.log`` pairs the two, where ``VALUES.csv`` is the run's ``spec/values.csv`` and ``SIM.log`` the printout of the sim runs. Each cell reads extracted / schematic / difference.
 
-At the sizes of ``lna.param``:
+The table has a row for every corner of the configuration (``--config``, ``signoff/lna.toml`` by default), crossings included. A corner that is in the values file but not in the sim log stops it with the corner's name, as does the reverse, a corner of the configuration that is in neither, and a corner that the configuration does not have. A row that the run simulated on the schematic netlist is refused too, because it would show no penalty.
 
-=======  =======================  ========================  ========================  ==========================  ========================
-Corner   NF dB                    Gain dB                   f3db GHz                  S11 dB                      idd mA
-=======  =======================  ========================  ========================  ==========================  ========================
-tt       4.74 / 4.14 / +0.60      20.08 / 20.55 / -0.48     3.09 / 4.07 / -0.98       -11.42 / -13.11 / +1.69     3.48 / 3.48 / -0.00
-ss_cold  4.01 / 3.47 / +0.54      21.55 / 22.00 / -0.45     2.69 / 3.44 / -0.76       -12.01 / -13.87 / +1.86     3.23 / 3.22 / +0.01
-ss_hot   6.09 / 5.48 / +0.60      20.14 / 20.59 / -0.45     2.35 / 2.90 / -0.56       -10.66 / -11.80 / +1.14     3.21 / 3.20 / +0.01
-ff_cold  3.75 / 3.14 / +0.61      21.13 / 21.70 / -0.56     4.00 / 5.79 / -1.78       -13.18 / -14.49 / +1.31     3.97 / 3.98 / -0.01
-ff_hot   5.69 / 5.03 / +0.66      18.07 / 18.55 / -0.48     3.69 / 5.06 / -1.37       -10.55 / -11.99 / +1.44     3.92 / 3.94 / -0.02
-=======  =======================  ========================  ========================  ==========================  ========================
+At the sizes of ``lna.param``, on the sources of commit c8e1857 (whose schematic, testbenches and layout generator are those of 814236f), the scratch copy was kept outside the repository with its paths relative to the project's root, where signoff runs. The runs were:
 
-At the pick (``nf_cs`` 84, ``nf_cg`` 35, the other sizes and the loads of ``lna.param``):
+.. code-block:: sh
+
+   signoff run SCRATCH/lna.toml -j 2 --only lock,drc,lvs,pex,spec
+   signoff sim signoff/lna.toml BENCH --corner C --schematic --samples 0   # BENCH op, ac, sparam, noise at all eight corners
+   python -m lauwin.layout.penalty table build/signoff/lna/spec/values.csv SIM.log
+
+=============  =======================  ========================  ========================  ==========================  ========================
+Corner         NF dB                    Gain dB                   f3db GHz                  S11 dB                      idd mA
+=============  =======================  ========================  ========================  ==========================  ========================
+tt             4.74 / 4.14 / +0.60      20.08 / 20.55 / -0.48     3.09 / 4.07 / -0.98       -11.42 / -13.11 / +1.69     3.48 / 3.48 / -0.00
+ss_cold        4.01 / 3.47 / +0.54      21.55 / 22.00 / -0.45     2.69 / 3.44 / -0.76       -12.01 / -13.87 / +1.86     3.23 / 3.22 / +0.01
+ss_hot         6.09 / 5.48 / +0.60      20.14 / 20.59 / -0.45     2.35 / 2.90 / -0.56       -10.66 / -11.80 / +1.14     3.21 / 3.20 / +0.01
+ff_cold        3.75 / 3.14 / +0.61      21.13 / 21.70 / -0.56     4.00 / 5.79 / -1.78       -13.18 / -14.49 / +1.31     3.97 / 3.98 / -0.01
+ff_hot         5.69 / 5.03 / +0.66      18.07 / 18.55 / -0.48     3.69 / 5.06 / -1.37       -10.55 / -11.99 / +1.44     3.92 / 3.94 / -0.02
+ss_low_hot_lv  6.45 / 5.86 / +0.59      18.54 / 18.93 / -0.39     2.96 / 3.73 / -0.77       -11.38 / -12.55 / +1.16     3.34 / 3.33 / +0.00
+ss_low_hot_hv  6.37 / 5.77 / +0.60      18.75 / 19.15 / -0.40     2.97 / 3.78 / -0.81       -11.43 / -12.62 / +1.18     3.46 / 3.46 / +0.00
+ff_low_hot_lv  5.81 / 5.18 / +0.63      17.56 / 17.96 / -0.40     3.71 / 5.04 / -1.33       -10.27 / -11.51 / +1.24     3.69 / 3.71 / -0.02
+=============  =======================  ========================  ========================  ==========================  ========================
+
+The five corners of the specification read exactly as in the five-corner table that the runs of 814236f gave at these sizes. At the crossings the NF penalty is 0.59 to 0.63 dB and the gain penalty 0.39 to 0.40 dB, so the crossings cost no more than the other corners. Their trouble is the schematic NF itself, which is already over 5 dB at all three.
+
+At the pick (``nf_cs`` 84, ``nf_cg`` 35, the other sizes and the loads of ``lna.param``), from the same kind of runs on the sources of commit 814236f with a copy of ``lna.param`` at the pick, at the five corners that the configuration held then:
 
 =======  =======================  ========================  ========================  ==========================  ========================
 Corner   NF dB                    Gain dB                   f3db GHz                  S11 dB                      idd mA
@@ -193,7 +206,7 @@ ff_cold  3.09 / 2.64 / +0.45      21.16 / 21.79 / -0.64     3.34 / 4.73 / -1.38 
 ff_hot   4.99 / 4.45 / +0.54      18.30 / 18.75 / -0.45     3.06 / 4.09 / -1.03       -10.31 / -11.62 / +1.31     4.96 / 5.00 / -0.04
 =======  =======================  ========================  ========================  ==========================  ========================
 
-The first cut lost 2.05 dB of NF at tt and 2.2 dB at ff_hot. The redraw brings that to 0.54 to 0.66 dB at the first cut's sizes and 0.43 to 0.54 dB at the pick, short of the 0.3 dB aim at every corner. The gain penalty is 0.45 to 0.56 dB and 0.45 to 0.64 dB, so the 0.5 dB aim holds at only some corners. With these penalties NF still misses the 5 dB row at ss_hot (6.09 dB at the first cut's sizes, 5.27 dB at the pick) and ff_hot at the first cut's sizes (5.69 dB).
+The first cut lost 2.05 dB of NF at tt and 2.2 dB at ff_hot. The redraw brings that to 0.54 to 0.66 dB at the first cut's sizes over all eight corners and 0.43 to 0.54 dB at the pick over the five, short of the 0.3 dB aim at every corner. The gain penalty is 0.39 to 0.56 dB and 0.45 to 0.64 dB, so the 0.5 dB aim holds at only some corners (at the first cut's sizes it misses only at ff_cold). With these penalties NF still misses the 5 dB row at ss_hot (6.09 dB at the first cut's sizes, 5.27 dB at the pick), at ff_hot at the first cut's sizes (5.69 dB) and at all three crossings (6.45, 6.37 and 5.81 dB).
 
 Since the design study (``doc/study.rst``), ``signoff/lna.toml`` holds three crossings as corners, where NF missed on the schematic: ``ss_low_hot_lv`` and ``ss_low_hot_hv`` (ss with low passives at 125 C, 1.71 and 1.89 V) and ``ff_low_hot_lv`` (ff with low passives at 125 C and 1.71 V). The ``signoff run signoff/lna.toml`` of ``.ci/run`` on a clean clone of commit 18cf21e (the first cut's sizes) gives there:
 
@@ -205,9 +218,9 @@ ss_low_hot_hv  -11.43  18.75     6.37     6.32       2.98      3.46    2.20
 ff_low_hot_lv  -10.27  17.56     5.81     1.59       3.71      3.69    1.58
 =============  ======  ========  =======  =========  ========  ======  ============
 
-NF misses at all three, worst at ``ss_low_hot_lv``, which is now the corner that sets the NF row.
+NF misses at all three, worst at ``ss_low_hot_lv``, which is now the corner that sets the NF row. The figures that both tables give agree to the rounding (f3db at ``ss_low_hot_hv`` is 2.97475 GHz).
 
-To name what is left, ``python -m lauwin.layout.penalty short build/signoff/NAME/spec OUT -j 3`` copies the ``op``, ``ac`` and ``noise`` decks of a run at tt and ss_hot, sets the wire resistors of one net at a time to 1 milliohm, and reruns them with one ngspice thread each. "none" reproduces the run, and "all" shorts every net's wire resistors.
+To name what is left, ``python -m lauwin.layout.penalty short build/signoff/NAME/spec OUT -j 3`` copies the ``op``, ``ac`` and ``noise`` decks of a run at tt and ss_hot, sets the wire resistors of one net at a time to 1 milliohm, and reruns them with one ngspice thread each under the start-up settings of signoff's own runs. ``--corners`` takes any corners of the configuration, whose temperatures it reads from ``--config``. "none" reproduces the run, and "all" shorts every wire resistor of the netlist (at these sizes those of ``g``, ``ibcg``, ``ibcs``, ``in``, ``outn``, ``outp``, ``sbg``, ``vdd``, ``vss`` and ``x``). A wire resistor joins two pieces of one net, so a resistor between two nets is left alone, and a net named that has no wire resistors stops the study.
 
 =======  ========  =========  =========  ==========  =========  =========  =========  ==========  =========
 Corner   Shorted   NF dB      Gain dB    f3db GHz    idd mA     NF dB      Gain dB    f3db GHz    idd mA
@@ -234,6 +247,8 @@ ss_hot   all       5.649      20.349     2.580       3.205      4.931      20.99
 =======  ========  =========  =========  ==========  =========  =========  =========  ==========  =========
 
 Two things are left. The ``Mcs`` gate poly is most of the NF penalty: shorting ``g`` takes 0.39 dB off at tt at the first cut's sizes and 0.29 dB at the pick, and 0.55 of the 12.3 ohm of ``g`` is wiring. The rest is capacitance and the extracted device geometry. With every wire resistor shorted, NF is still 0.13 dB over the schematic at tt (4.27 against 4.14 dB) and gain 0.23 dB under it, and f3db keeps only 3.48 of 4.07 GHz. ``x`` and ``vss`` each cost 0.1 to 0.17 dB of gain, mostly through the source contacts of the devices. The 5 um fingers set the gate part, so the window study has to carry this penalty, and a wider ``Mcs`` lowers it.
+
+The crossings behave the same way. ``python -m lauwin.layout.penalty short build/signoff/lna/spec OUT --corners tt,ss_low_hot_lv --nets g -j 3`` on the eight-corner run above (the tool of commit 5b17033) gives the tt rows "none", "g" and "all" of 48/16 again to the last digit. At ``ss_low_hot_lv`` it gives NF 6.447, 6.110 and 6.030 dB, gain 18.539, 18.578 and 18.696 dB and f3db 2.956, 3.088 and 3.277 GHz for "none", "g" and "all", with ``idd`` at 3.337, 3.337 and 3.334 mA. Shorting ``g`` takes 0.34 dB of NF off there, and shorting every wire 0.42 dB, against the 0.59 dB penalty.
 
 The generator stays clean over the range of the study. ``signoff run --only lock,drc,lvs,pex`` passed on copies of ``lna.param`` at the four corners below, with ``nf_bg`` and ``nf_bs`` at an eighth of the device (at least 1), ``Rbr`` at the replica ratio, and ``Rcg``, ``Rcs`` and ``Rb`` all at the value shown (5.73 um wide at 150 ohm, where the narrower ones fall under the least length). The current-density check passed at each corner on the currents that ``python -m lauwin.layout.density --simulate`` gave for its netlist.
 
