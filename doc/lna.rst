@@ -171,12 +171,10 @@ The penalty is the extracted figure less the schematic one on the same sources. 
 
 The table has a row for every corner of the configuration (``--config``, ``signoff/lna.toml`` by default), crossings included. A corner that is in the values file but not in the sim log stops it with the corner's name, as does the reverse, a corner of the configuration that is in neither, and a corner that the configuration does not have. A row that the run simulated on the schematic netlist is refused too, because it would show no penalty.
 
-At the sizes of ``lna.param``, on the sources of commit c8e1857 (whose schematic, testbenches and layout generator are those of 814236f), the scratch copy was kept outside the repository with its paths relative to the project's root, where signoff runs. The runs were:
-
-.. code-block:: sh
+At the sizes of ``lna.param``, on the sources of commit c8e1857 (whose schematic, testbenches and layout generator are those of 814236f), the scratch copy was kept outside the repository with its paths relative to the project's root, where signoff runs. The sim runs took each of ``op``, ``ac``, ``sparam`` and ``noise`` at each of the eight corners, and their printouts went into one log::
 
    signoff run SCRATCH/lna.toml -j 2 --only lock,drc,lvs,pex,spec
-   signoff sim signoff/lna.toml BENCH --corner C --schematic --samples 0   # BENCH op, ac, sparam, noise at all eight corners
+   signoff sim signoff/lna.toml BENCH --corner C --schematic --samples 0
    python -m lauwin.layout.penalty table build/signoff/lna/spec/values.csv SIM.log
 
 =============  =======================  ========================  ========================  ==========================  ========================
