@@ -405,3 +405,9 @@ def test_short_command_takes_the_corners_of_the_configuration(tmp_path, capsys):
 def test_short_command_fails(tmp_path, capsys, arguments, message):
     assert penalty.main(["short", str(SPEC), str(tmp_path), "--config", str(CONFIG), *arguments]) == 1
     assert message in capsys.readouterr().err
+
+
+def test_quoted_where_is_read(tmp_path):
+    values = tmp_path / "values.csv"
+    values.write_text('row,where,value,unit,netlist\nnf,tt,4.5,dB,layout\ngain,"tt vdd=1.7, cload=1p",19.0,dB,layout\n')
+    assert penalty.run_figures(values, EIGHT) == {("nf", "tt"): 4.5}

@@ -1,6 +1,7 @@
 """Wire resistance of the LNA's nets in an extracted netlist, and the extraction penalty tables."""
 
 import argparse
+import csv
 import re
 import shutil
 import subprocess
@@ -264,15 +265,15 @@ def run_figures(path: str | Path, corners: list[str]) -> dict[tuple[str, str], f
     path = Path(path)
     if not path.is_file():
         raise NetlistError(f"{path}: no such file")
-    lines = path.read_text().splitlines()
-    if not lines or lines[0].split(",") != ["row", "where", "value", "unit", "netlist"]:
+    with path.open(newline="") as stream:
+        lines = list(csv.reader(stream))
+    if not lines or lines[0] != ["row", "where", "value", "unit", "netlist"]:
         raise NetlistError(f"{path}:1: expected the header row,where,value,unit,netlist")
     wanted = {row for row, _, _ in COLUMNS}
     found: dict[tuple[str, str], float] = {}
-    for number, line in enumerate(lines[1:], 2):
-        fields = line.split(",")
+    for number, fields in enumerate(lines[1:], 2):
         if len(fields) != 5:
-            raise NetlistError(f"{path}:{number}: expected row,where,value,unit,netlist: {line}")
+            raise NetlistError(f"{path}:{number}: expected row,where,value,unit,netlist: {','.join(fields)}")
         row, where, value, _, netlist = fields
         if row not in wanted:
             continue
