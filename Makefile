@@ -40,10 +40,11 @@ check: layout build/check/currents.toml
 	$(PYTHON) -m lauwin.layout.heads build/gds/lna.gds
 	$(PYTHON) -m lauwin.layout.density build/gds/lna.gds build/check/currents.toml
 
-# branch currents at the five corners, the input of the current-density check
-build/check/currents.toml: build/netlist/lna.spice designs/lna/benches/currents.sp signoff/lna.limits.toml lauwin/layout/density.py | setup
+# branch currents at every corner of the signoff configuration, the input of the current-density check
+build/check/currents.toml: build/netlist/lna.spice designs/lna/benches/currents.sp signoff/lna.toml \
+		signoff/lna.limits.toml lauwin/layout/density.py | setup
 	mkdir -p build/check
-	$(PYTHON) -m lauwin.layout.density --simulate build/netlist/lna.spice signoff/lna.limits.toml $@
+	$(PYTHON) -m lauwin.layout.density --simulate build/netlist/lna.spice signoff/lna.toml $@
 
 # the project's own rule deck: the input pair inside one closed p-tap ring tied to vss
 rules: layout

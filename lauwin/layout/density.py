@@ -6,8 +6,10 @@ the largest current of its net over the corners. Inside the transistors each str
 against its fingers' share of the device current.
 """
 
+import argparse
 import datetime
 import math
+import re
 import sys
 import tomllib
 from dataclasses import dataclass, field
@@ -16,8 +18,9 @@ from pathlib import Path
 import klayout.db as db
 
 from .. import limits as limits_file
-from .. import spice
+from .. import params, spice
 from . import layers
+from .part import read_top
 
 # DCCURRENTDENSITY AVERAGE at Tj = 90 C from the kit's technology LEF,
 # $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef.
@@ -44,7 +47,22 @@ TRANSISTORS = {
 NET_CURRENT = {"vdd": "idd", "vss": "idd", "outp": "mcg", "x": "mcg", "outn": "mcs",
                "ibcg": "mbg", "sbg": "mbg", "ibcs": "mbs", "g": None, "in": None}
 DEVICES = ("mcg", "mcs", "mbg", "mbs")
-FIGURES = ("idd_ma", "vdd_pin_ma", "vss_pin_ma", "mcg_ma", "mcs_ma", "mbg_ma", "mbs_ma")
+FIGURES = ("idd_ma", "vdd_pin_ma", "vss_pin_ma", "ibcg_pin_ma", "ibcs_pin_ma",
+           "mcg_ma", "mcs_ma", "mbg_ma", "mbs_ma")
+NAMES_MA = tuple(name.removesuffix("_ma") for name in FIGURES)
+
+# the replicas and the finger counts that set each branch from its pin
+MIRRORS = {"cg": ("ibcg_pin", "nf_cg", "nf_bg"), "cs": ("ibcs_pin", "nf_cs", "nf_bs")}
+
+# At tt on lna.param (16/2 and 48/6 fingers) Mcg runs 1.014 times its replica ratio times its pin
+# current and Mcs 1.236 times, because both sit at a larger V_DS than their diode-connected replicas.
+# A branch is accepted from 0.8 to 1.6 times. Both measured ratios then sit at least 1.25 times
+# inside the band, and a swap of the branches or a factor of 2 in either lands at least 1.25 times outside.
+MIRROR_BAND = (0.8, 1.6)
+REPLICA_CORNER = "tt"
+
+# the currents file is written to 6 significant digits
+ROUNDING = 1e-5
 
 # A box covered by cuts, with no gap or overhang over this, is a via pad or tie strip and is
 # judged by its cuts. Current along a strip is shared with the metal that its cuts join.
@@ -58,10 +76,16 @@ class DensityError(RuntimeError):
 
 # currents
 
-def simulate(netlist: str | Path, limits: str | Path, folder: str | Path) -> dict[str, dict[str, float]]:
-    """The bench's currents in mA at every corner of the limits file, checked against each other."""
+def simulate(netlist: str | Path, config: str | Path, folder: str | Path) -> tuple[dict[str, dict[str, float]], list[str]]:
+    """The bench's currents in mA at every corner of a signoff configuration, checked two ways.
+
+    Returns the currents by corner and the lines of the replica comparison.
+    """
     netlist, folder = Path(netlist), Path(folder)
-    corners = limits_file.read(limits).corners
+    corners = limits_file.read(config).corners
+    if REPLICA_CORNER not in [corner.name for corner in corners]:
+        raise DensityError(f"{config}: no {REPLICA_CORNER} corner, where the branches are checked against their replicas")
+    sizes = replica_sizes(netlist)
     found = {}
     for corner in corners:
         run = folder / corner.name
@@ -71,7 +95,8 @@ def simulate(netlist: str | Path, limits: str | Path, folder: str | Path) -> dic
         values = spice.run(deck, run, FIGURES)
         found[corner.name] = {name.removesuffix("_ma"): values[name] for name in FIGURES}
         agree(found[corner.name], f"{deck} at {corner.name}")
-    return found
+    lines = replica(found[REPLICA_CORNER], sizes, f"{netlist} at {REPLICA_CORNER}")
+    return found, lines
 
 
 def agree(values: dict[str, float], where: str) -> None:
@@ -81,10 +106,75 @@ def agree(values: dict[str, float], where: str) -> None:
             raise DensityError(f"{where}: {name} is {value:.5g} mA, flowing the wrong way")
     pairs = [("vdd pin", values["vdd_pin"], "mcg + mcs", values["mcg"] + values["mcs"]),
              ("vss pin", values["vss_pin"], "idd", values["idd"]),
-             ("idd", values["idd"], "vdd pin + mbg + mbs", values["vdd_pin"] + values["mbg"] + values["mbs"])]
+             ("idd", values["idd"], "vdd pin + mbg + mbs", values["vdd_pin"] + values["mbg"] + values["mbs"]),
+             ("ibcg pin", values["ibcg_pin"], "mbg", values["mbg"]),
+             ("ibcs pin", values["ibcs_pin"], "mbs", values["mbs"])]
     for name, value, other, expected in pairs:
         if not math.isclose(value, expected, rel_tol=1e-3, abs_tol=1e-6):
             raise DensityError(f"{where}: {name} {value:.5g} mA against {other} {expected:.5g} mA")
+
+
+def replica_sizes(netlist: str | Path) -> dict[str, float]:
+    """The finger counts of the branches and their replicas, from the netlist's .param lines."""
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise DensityError(f"{netlist}: no such netlist")
+    wanted = {name for _, *counts in MIRRORS.values() for name in counts}
+    found = {}
+    for line in spice.logical_lines(netlist.read_text()):
+        match = re.fullmatch(r"\s*\.param\s+(\w+)\s*=\s*(\S+)\s*", line, re.I)
+        if not match or match[1].lower() not in wanted:
+            continue
+        name = match[1].lower()
+        if name in found:
+            raise DensityError(f"{netlist}: .param {name} is given twice")
+        try:
+            value = params.number(match[2])
+        except ValueError:
+            raise DensityError(f"{netlist}: .param {name} = {match[2]} is not a number") from None
+        if not value > 0:
+            raise DensityError(f"{netlist}: .param {name} = {match[2]} is not a finger count")
+        found[name] = value
+    if missing := sorted(wanted - set(found)):
+        raise DensityError(f"{netlist}: no .param {', '.join(missing)}, so the replica ratios are unknown")
+    return found
+
+
+def from_pins(values: dict[str, float], sizes: dict[str, float]) -> tuple[dict, dict]:
+    """Each net's and device's current from the pin currents and the replica ratios alone."""
+    branch = {name: sizes[main] / sizes[copy] * values[pin] for name, (pin, main, copy) in MIRRORS.items()}
+    cg_pin, cs_pin = values["ibcg_pin"], values["ibcs_pin"]
+    supply = branch["cg"] + branch["cs"] + cg_pin + cs_pin
+    nets = {"vdd": supply, "vss": supply, "outp": branch["cg"], "x": branch["cg"], "outn": branch["cs"],
+            "ibcg": cg_pin, "sbg": cg_pin, "ibcs": cs_pin, "g": None, "in": None}
+    devices = {"mcg": branch["cg"], "mcs": branch["cs"], "mbg": cg_pin, "mbs": cs_pin}
+    return nets, devices
+
+
+def replica(values: dict[str, float], sizes: dict[str, float], where: str) -> list[str]:
+    """Every net and device current against its value from the pins, one line each."""
+    nets, devices = from_pins(values, sizes)
+    if set(nets) != set(NET_CURRENT):
+        raise DensityError(f"{where}: the nets from the pins ({', '.join(sorted(nets))}) are not those "
+                           f"of the bench ({', '.join(sorted(NET_CURRENT))})")
+    low, high = MIRROR_BAND
+    pairs = ([("net", net, NET_CURRENT[net], nets[net]) for net in NET_CURRENT]
+             + [("device", device, device, devices[device]) for device in DEVICES])
+    lines = []
+    for kind, name, source, value in pairs:
+        if value is None or source is None:
+            if value is not None or source is not None:
+                have = "no DC" if source is None else f"{source} ({values[source]:.5g} mA)"
+                want = "no DC" if value is None else f"{value:.5g} mA"
+                raise DensityError(f"{where}: {kind} {name} takes {have}, but its pins give it {want}")
+            lines.append(f"{kind} {name}: no DC")
+            continue
+        ratio = values[source] / value if value > 0 else math.inf
+        line = f"{kind} {name}: {source} {values[source]:.5g} mA, {ratio:.3f} times {value:.5g} mA from the pins"
+        if not low <= ratio <= high:
+            raise DensityError(f"{where}: {line}, outside {low:g} to {high:g}")
+        lines.append(line)
+    return lines
 
 
 def largest(per_corner: dict[str, dict[str, float]]) -> dict[str, tuple[float, str]]:
@@ -97,12 +187,16 @@ def largest(per_corner: dict[str, dict[str, float]]) -> dict[str, tuple[float, s
     return found
 
 
-def write_currents(path: str | Path, per_corner: dict[str, dict[str, float]], netlist: str | Path) -> None:
+def write_currents(path: str | Path, per_corner: dict[str, dict[str, float]], netlist: str | Path,
+                   config: str | Path, notes: list[str] = ()) -> None:
     top = largest(per_corner)
     lines = ["# currents of the LNA at its operating point in mA, from " + BENCH.name,
-             f'netlist = "{Path(netlist).resolve()}"',
-             f'made = "{datetime.datetime.now(datetime.UTC).strftime("%Y-%m-%d %H:%M UTC")}"', "",
-             "# largest over the corners, where the gate and capacitor nets carry no DC", "[net]"]
+             f'config = "{config}"',
+             f'netlist = "{netlist}"',
+             f'made = "{datetime.datetime.now(datetime.UTC).strftime("%Y-%m-%d %H:%M UTC")}"', ""]
+    if notes:
+        lines += [f"# {note}" for note in notes] + [""]
+    lines += ["# largest over the corners, where the gate and capacitor nets carry no DC", "[net]"]
     for net, source in NET_CURRENT.items():
         value, corner = top[source] if source else (0.0, "all")
         lines.append(f'{net} = {{ ma = {value:.6g}, corner = "{corner}" }}')
@@ -123,8 +217,54 @@ class Current:
     corner: str
 
 
+def is_current(value) -> bool:
+    return not isinstance(value, bool) and isinstance(value, (int, float)) and math.isfinite(value) and value >= 0
+
+
+def read_corners(path: Path, data: dict) -> dict[str, dict[str, float]]:
+    """The [corner.*] tables, each a full set of figures that obeys Kirchhoff's law."""
+    tables = data.get("corner")
+    if not isinstance(tables, dict) or not tables:
+        raise DensityError(f"{path}: no [corner.NAME] tables, so its currents can't be traced")
+    corners = {}
+    for corner, table in tables.items():
+        where = f"{path}: [corner.{corner}]"
+        if not isinstance(table, dict):
+            raise DensityError(f"{where} is not a table")
+        if missing := [name for name in NAMES_MA if name not in table]:
+            raise DensityError(f"{where} has no {', '.join(missing)}")
+        if extra := sorted(set(table) - set(NAMES_MA)):
+            raise DensityError(f"{where} has unknown entries {', '.join(extra)}")
+        for name, value in table.items():
+            if not is_current(value):
+                raise DensityError(f"{where} {name} = {value!r} is not a current of at least 0")
+        corners[corner] = {name: float(table[name]) for name in NAMES_MA}
+        agree(corners[corner], where)
+    return corners
+
+
+def traced(path: Path, kind: str, key: str, entry: Current, source: str | None,
+           corners: dict[str, dict[str, float]]) -> None:
+    """An entry must be the largest of its figure over the corners, at a corner where that occurs."""
+    where = f"{path}: [{kind}] {key}"
+    if source is None:
+        if entry.ma != 0:
+            raise DensityError(f"{where} has ma = {entry.ma:g}, but {key} carries no DC")
+        return
+    if entry.ma == 0:
+        raise DensityError(f"{where} has ma = 0, but {key} carries DC ({source})")
+    value, corner = largest({name: {source: values[source]} for name, values in corners.items()})[source]
+    if not math.isclose(entry.ma, value, rel_tol=ROUNDING):
+        raise DensityError(f"{where} has ma = {entry.ma:g}, but the largest {source} is {value:g} mA at {corner}")
+    if entry.corner not in corners:
+        raise DensityError(f"{where} names corner {entry.corner}, which has no [corner.{entry.corner}] table")
+    if not math.isclose(corners[entry.corner][source], value, rel_tol=ROUNDING):
+        raise DensityError(f"{where} names corner {entry.corner}, where {source} is "
+                           f"{corners[entry.corner][source]:g} mA, not its largest {value:g} mA (at {corner})")
+
+
 def read_currents(path: str | Path) -> tuple[dict[str, Current], dict[str, Current]]:
-    """The [net] and [device] tables of a currents file."""
+    """The [net] and [device] tables of a currents file, each entry traced to its [corner.*] tables."""
     path = Path(path)
     if not path.is_file():
         raise DensityError(f"{path}: no such currents file (make check writes it)")
@@ -143,13 +283,23 @@ def read_currents(path: str | Path) -> tuple[dict[str, Current], dict[str, Curre
             if not isinstance(entry, dict) or set(entry) != {"ma", "corner"}:
                 raise DensityError(f"{path}: [{name}] needs {key} = {{ ma = ..., corner = ... }}")
             value = entry["ma"]
-            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+            if not is_current(value):
                 raise DensityError(f"{path}: [{name}] {key} has ma = {value!r}, not a current of at least 0")
             found[key] = Current(float(value), str(entry["corner"]))
         if extra := set(table) - set(wanted):
             raise DensityError(f"{path}: [{name}] has unknown entries {', '.join(sorted(extra))}")
         tables.append(found)
-    return tables[0], tables[1]
+    nets, devices = tables
+
+    for key in ("config", "netlist"):
+        if not isinstance(data.get(key), str) or not data[key]:
+            raise DensityError(f"{path}: no {key} = \"...\", the {key} that the currents came from")
+    corners = read_corners(path, data)
+    for net, entry in nets.items():
+        traced(path, "net", net, entry, NET_CURRENT[net], corners)
+    for device, entry in devices.items():
+        traced(path, "device", device, entry, device, corners)
+    return nets, devices
 
 
 # layout
@@ -192,17 +342,8 @@ class Block:
     def __init__(self, path: str | Path, transistors: dict = TRANSISTORS):
         path = Path(path)
         self.path = path
-        if not path.is_file():
-            raise DensityError(f"{path}: no such layout (make layout writes it)")
-        layout = db.Layout()
-        try:
-            layout.read(str(path))
-        except RuntimeError as error:
-            raise DensityError(f"{path}: unreadable layout ({error})") from None
-        tops = layout.top_cells()
-        if len(tops) != 1:
-            raise DensityError(f"{path}: expected one top cell, found {len(tops)}")
-        self.layout, self.top, self.dbu = layout, tops[0], layout.dbu
+        layout, top = read_top(path, DensityError)
+        self.layout, self.top, self.dbu = layout, top, layout.dbu
 
         self.metal = {layer: Metal(list(self.region(layer).merged().each())) for layer in METALS}
         if not any(self.metal[layer].polygons for layer in PER_UM):
@@ -572,27 +713,41 @@ def report(findings: list[Finding], nets: dict[str, Current]) -> list[str]:
 
 
 def main(argv=None) -> int:
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) == 4 and argv[0] == "--simulate":
-        netlist, limits, out = argv[1:]
+    parser = argparse.ArgumentParser(
+        prog="python -m lauwin.layout.density",
+        description="Check every wire and via stack of a built LNA against the kit's current-density limits, "
+                    "or simulate the currents that the check needs.")
+    parser.add_argument("layout", nargs="?", help="the built block, such as build/gds/lna.gds")
+    parser.add_argument("currents", nargs="?", help="the currents file that --simulate writes")
+    parser.add_argument("--simulate", nargs=3, metavar=("NETLIST", "CONFIG", "OUT"),
+                        help=f"run {BENCH.name} on NETLIST at every corner of the signoff configuration CONFIG "
+                             "(such as signoff/lna.toml) and write the currents to OUT")
+    args = parser.parse_args(argv)
+    if bool(args.simulate) == bool(args.layout):
+        parser.error("give LAYOUT and CURRENTS, or --simulate NETLIST CONFIG OUT")
+    if args.layout and not args.currents:
+        parser.error("give the currents file after the layout")
+
+    if args.simulate:
+        netlist, config, out = args.simulate
         try:
-            per_corner = simulate(netlist, limits, Path(out).parent / "currents")
-            write_currents(out, per_corner, netlist)
+            per_corner, lines = simulate(netlist, config, Path(out).parent / "currents")
+            notes = [f"at {REPLICA_CORNER}, against the replica ratios times the pin currents:"] + lines
+            write_currents(out, per_corner, netlist, config, notes)
         except (DensityError, spice.SpiceError, limits_file.LimitsError) as error:
             print(f"currents: error: {error}", file=sys.stderr)
             return 1
-        print(f"currents: {out} from {netlist} at {len(per_corner)} corners")
+        for note in notes:
+            print(f"currents: {note}")
+        print(f"currents: {out} from {netlist} at {len(per_corner)} corners of {config}")
         return 0
-    if len(argv) != 2:
-        print("usage: python -m lauwin.layout.density LAYOUT.gds CURRENTS.toml\n"
-              "       python -m lauwin.layout.density --simulate NETLIST LIMITS.toml CURRENTS.toml", file=sys.stderr)
-        return 2
+
     try:
-        findings, nets = check(*argv)
+        findings, nets = check(args.layout, args.currents)
     except DensityError as error:
         print(f"current density: error: {error}", file=sys.stderr)
         return 1
-    print(f"current density of {argv[0]} at {FACTOR:g} times the largest corner current ({argv[1]}); "
+    print(f"current density of {args.layout} at {FACTOR:g} times the largest corner current ({args.currents}); "
           "li1 and licon are unrated")
     for line in report(findings, nets):
         print(line)

@@ -5,6 +5,7 @@ that has lost its licon. This check stands in for them: every head must hold as 
 as the rules fit in it.
 """
 
+import argparse
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -12,6 +13,7 @@ from pathlib import Path
 import klayout.db as db
 
 from . import layers
+from .part import read_top
 
 # sky130 rules in nm: licon slots of res_high_po heads, and mcon
 SLOT_WIDTH = 190
@@ -77,17 +79,7 @@ def owner(top: db.Cell, box: db.Box) -> str:
 
 def heads(path: str | Path) -> tuple[list[Head], float]:
     path = Path(path)
-    if not path.is_file():
-        raise HeadError(f"{path}: no such layout")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise HeadError(f"{path}: unreadable layout ({error})") from None
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise HeadError(f"{path}: expected one top cell, found {len(tops)}")
-    top = tops[0]
+    layout, top = read_top(path, HeadError)
 
     bodies = flat_boxes(top, layers.POLY_RES)
     if not bodies:
@@ -117,12 +109,12 @@ def heads(path: str | Path) -> tuple[list[Head], float]:
 
 
 def main(argv=None) -> int:
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1:
-        print("usage: python -m lauwin.layout.heads LAYOUT.gds", file=sys.stderr)
-        return 2
+    parser = argparse.ArgumentParser(prog="python -m lauwin.layout.heads",
+                                     description="Count the licon and mcon cuts of every res_high_po head.")
+    parser.add_argument("layout", help="the built block, such as build/gds/lna.gds")
+    args = parser.parse_args(argv)
     try:
-        found, dbu = heads(argv[0])
+        found, dbu = heads(args.layout)
     except HeadError as error:
         print(f"head cuts: error: {error}", file=sys.stderr)
         return 1

@@ -1,4 +1,5 @@
 from dataclasses import dataclass, field
+from pathlib import Path
 
 import klayout.db as db
 
@@ -62,3 +63,19 @@ def cuts(start: int, stop: int, size: int, space: int) -> list[int]:
     span = count * size + (count - 1) * space
     first = start + (stop - start - span) // 2 // GRID * GRID
     return [first + index * (size + space) for index in range(count)]
+
+
+def read_top(path: str | Path, error: type[Exception]) -> tuple[db.Layout, db.Cell]:
+    """A GDS file and its one top cell. Anything else raises error with the file's name."""
+    path = Path(path)
+    if not path.is_file():
+        raise error(f"{path}: no such layout (make layout writes it)")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as problem:
+        raise error(f"{path}: unreadable layout ({problem})") from None
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        raise error(f"{path}: expected one top cell, found {len(tops)}")
+    return layout, tops[0]

@@ -1,12 +1,14 @@
 LNA branch currents at the operating point, for the current-density check
 .include ../lna.param
 
-* zero-volt sources in the block's supply pins split the bias sources from the block's own current
+* zero-volt sources in every pin that carries DC split the bias sources from the block's own current
 Vdd vdd 0 {vdd}
 Vpin_vdd vdd vdd_pin dc 0
 Vpin_vss vss_pin 0 dc 0
-Ibcg vdd ibcg {i_cg_bias}
-Ibcs vdd ibcs {i_cs_bias}
+Ibcg vdd ibcg_src {i_cg_bias}
+Vpin_ibcg ibcg_src ibcg dc 0
+Ibcs vdd ibcs_src {i_cs_bias}
+Vpin_ibcs ibcs_src ibcs dc 0
 Vsrc src 0 dc 0
 Rsrc src in 50
 Coutp outp 0 50f
@@ -18,6 +20,8 @@ op
 let idd = -i(vdd) * 1e3
 let vdd_pin = i(vpin_vdd) * 1e3
 let vss_pin = i(vpin_vss) * 1e3
+let ibcg_pin = i(vpin_ibcg) * 1e3
+let ibcs_pin = i(vpin_ibcs) * 1e3
 let mcg = @m.xlna.xmcg.msky130_fd_pr__nfet_01v8[id] * 1e3
 let mcs = @m.xlna.xmcs.msky130_fd_pr__nfet_01v8[id] * 1e3
 let mbg = @m.xlna.xmbg.msky130_fd_pr__nfet_01v8[id] * 1e3
@@ -25,6 +29,8 @@ let mbs = @m.xlna.xmbs.msky130_fd_pr__nfet_01v8[id] * 1e3
 echo "idd_ma = $&idd"
 echo "vdd_pin_ma = $&vdd_pin"
 echo "vss_pin_ma = $&vss_pin"
+echo "ibcg_pin_ma = $&ibcg_pin"
+echo "ibcs_pin_ma = $&ibcs_pin"
 echo "mcg_ma = $&mcg"
 echo "mcs_ma = $&mcs"
 echo "mbg_ma = $&mbg"
