@@ -1,5 +1,9 @@
 import math
 import os
+import re
+import subprocess
+import sys
+import tomllib
 from pathlib import Path
 
 import klayout.db as db
@@ -13,7 +17,7 @@ from lauwin.measure import op
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases"
 NETLIST = ROOT / "build/netlist/lna.spice"
-LIMITS = ROOT / "signoff/lna.limits.toml"
+CONFIG = ROOT / "signoff/lna.toml"
 
 CUT_SIZE = {layers.MCON: 0.17, layers.VIA: 0.15, layers.VIA2: 0.2, layers.VIA3: 0.2}
 
@@ -34,11 +38,26 @@ def write_layout(path, shapes, labels=(), parts=()):
 
 
 def write_currents(path, nets=None, devices=None):
-    nets = {net: 0.0 for net in density.NET_CURRENT} | (nets or {})
-    devices = {device: 0.0 for device in density.DEVICES} | (devices or {})
-    lines = ["[net]"] + [f'{net} = {{ ma = {value!r}, corner = "tt" }}' for net, value in nets.items()]
-    lines += ["[device]"] + [f'{name} = {{ ma = {value!r}, corner = "tt" }}' for name, value in devices.items()]
-    path.write_text("\n".join(lines) + "\n")
+    """A one-corner currents file with the net and device currents asked for and 1 uA elsewhere.
+
+    The supply takes what the branches leave of a requested vss or vdd current, so that the
+    corner obeys Kirchhoff's law as a simulated one does.
+    """
+    nets, devices = nets or {}, devices or {}
+    figures = {device: 0.001 for device in density.DEVICES} | devices
+    for net, value in nets.items():
+        if density.NET_CURRENT[net] in density.DEVICES:
+            figures[density.NET_CURRENT[net]] = value
+    supply = {nets[net] for net in ("vdd", "vss") if net in nets}
+    assert len(supply) <= 1, "vdd and vss both take idd"
+    if supply:
+        taker = "mcg" if "mcs" in devices or "outn" in nets else "mcs"
+        figures[taker] = supply.pop() - sum(value for name, value in figures.items() if name != taker)
+        assert figures[taker] > 0
+    figures["vdd_pin"] = figures["mcg"] + figures["mcs"]
+    figures["idd"] = figures["vss_pin"] = figures["vdd_pin"] + figures["mbg"] + figures["mbs"]
+    figures["ibcg_pin"], figures["ibcs_pin"] = figures["mbg"], figures["mbs"]
+    density.write_currents(path, {"tt": {name: figures[name] for name in density.NAMES_MA}}, "lna.spice", "lna.toml")
     return path
 
 
@@ -141,12 +160,12 @@ def test_tie_strip_judged_by_its_cuts(tmp_path, capsys, pitch, strip):
 @pytest.mark.parametrize("order", [1, -1])
 def test_worst_wire_in_either_order(tmp_path, capsys, order):
     wires = [(layers.MET3, (0, 0, 20, 0.6)), (layers.MET3, (0, 5, 20, 5.9))][::order]
-    labels = [(layers.MET3, "vss", 10, 0.3), (layers.MET3, "vdd", 10, 5.3)][::order]
+    labels = [(layers.MET3, "outn", 10, 0.3), (layers.MET3, "vss", 10, 5.3)][::order]
     code, text = run(capsys, write_layout(tmp_path / "two.gds", wires, labels),
-                     write_currents(tmp_path / "currents.toml", {"vss": 2.0, "vdd": 3.0}), {})
+                     write_currents(tmp_path / "currents.toml", {"outn": 2.0, "vss": 3.0}), {})
     assert code == 0, text
-    assert "worst wire: vss met3 wire at (10.00, 0.30) um: 0.600 um, needs 0.441 um" in text
-    assert "worst wire: vdd met3 wire at (10.00, 5.45) um: 0.900 um, needs 0.662 um" in text
+    assert "worst wire: outn met3 wire at (10.00, 0.30) um: 0.600 um, needs 0.441 um" in text
+    assert "worst wire: vss met3 wire at (10.00, 5.45) um: 0.900 um, needs 0.662 um" in text
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -257,6 +276,15 @@ def test_garbled_layout_fails(tmp_path, capsys):
     assert code == 1 and "garbled.gds: unreadable layout" in text
 
 
+def test_layout_with_two_top_cells_fails(tmp_path, capsys):
+    layout = db.Layout()
+    for name in ("lna", "spare"):
+        layout.create_cell(name).shapes(layout.layer(*layers.MET3)).insert(db.DBox(0, 0, 5, 2))
+    layout.write(str(tmp_path / "two.gds"))
+    code, text = run(capsys, tmp_path / "two.gds", write_currents(tmp_path / "currents.toml"))
+    assert code == 1 and "two.gds: expected one top cell, found 2" in text
+
+
 def test_layout_without_metal_fails(tmp_path, capsys):
     gds = write_layout(tmp_path / "empty.gds", [(layers.POLY, (0, 0, 1, 1))])
     code, text = run(capsys, gds, write_currents(tmp_path / "currents.toml"))
@@ -282,21 +310,243 @@ def test_garbled_currents_fail(tmp_path, capsys, case, message):
 @pytest.mark.parametrize("value", ["-1.0", "nan", "true", '"3 mA"'])
 def test_bad_current_values_fail(tmp_path, value):
     path = write_currents(tmp_path / "currents.toml")
-    path.write_text(path.read_text().replace('vss = { ma = 0.0', f"vss = {{ ma = {value}"))
+    text = path.read_text()
+    path.write_text(re.sub(r"^vss = \{ ma = [^,]+", f"vss = {{ ma = {value}", text, flags=re.M))
+    assert path.read_text() != text
     with pytest.raises(density.DensityError, match="vss has ma"):
         density.read_currents(path)
 
 
+TT = {"idd": 3.48092, "vdd_pin": 3.14092, "vss_pin": 3.48092, "ibcg_pin": 0.125, "ibcs_pin": 0.215,
+      "mcg": 1.01431, "mcs": 2.12662, "mbg": 0.125, "mbs": 0.215}
+SIZES = {"nf_cg": 16, "nf_bg": 2, "nf_cs": 48, "nf_bs": 6}
+
+
+def test_tt_currents_agree():
+    density.agree(TT, "bench")
+
+
 def test_current_flowing_the_wrong_way_fails():
-    values = {"idd": 3.48, "vdd_pin": 3.14, "vss_pin": 3.48, "mcg": -1.01, "mcs": 2.13, "mbg": 0.125, "mbs": 0.215}
+    values = TT | {"mcg": -1.01}
     with pytest.raises(density.DensityError, match="mcg is -1.01 mA, flowing the wrong way"):
         density.agree(values, "bench")
 
 
 def test_currents_that_break_kirchhoff_fail():
-    values = {"idd": 3.48, "vdd_pin": 3.14, "vss_pin": 3.48, "mcg": 1.01 / 16, "mcs": 2.13, "mbg": 0.125, "mbs": 0.215}
-    with pytest.raises(density.DensityError, match="vdd pin 3.14 mA against mcg \\+ mcs"):
+    values = TT | {"mcg": 1.01 / 16}
+    with pytest.raises(density.DensityError, match="vdd pin 3.1409 mA against mcg \\+ mcs"):
         density.agree(values, "bench")
+
+
+@pytest.mark.parametrize("pin, device", [("ibcg_pin", "mbg"), ("ibcs_pin", "mbs")])
+def test_pin_current_apart_from_its_replica_fails(pin, device):
+    values = TT | {pin: TT[pin] * 1.01}
+    with pytest.raises(density.DensityError, match=f"{pin.replace('_', ' ')} .* against {device}"):
+        density.agree(values, "bench")
+
+
+# the second path: branches against the replica ratios times the pin currents
+
+def test_tt_branches_follow_their_replicas():
+    lines = density.replica(TT, SIZES, "tt")
+    assert "net outp: mcg 1.0143 mA, 1.014 times 1 mA from the pins" in lines
+    assert "net outn: mcs 2.1266 mA, 1.236 times 1.72 mA from the pins" in lines
+    assert "net vdd: idd 3.4809 mA, 1.138 times 3.06 mA from the pins" in lines
+    assert "net g: no DC" in lines and "net in: no DC" in lines
+
+
+def test_swapped_branches_fail(monkeypatch):
+    monkeypatch.setitem(density.NET_CURRENT, "outp", "mcs")
+    monkeypatch.setitem(density.NET_CURRENT, "x", "mcs")
+    monkeypatch.setitem(density.NET_CURRENT, "outn", "mcg")
+    with pytest.raises(density.DensityError, match="net outp: mcs 2.1266 mA, 2.127 times 1 mA from the pins, "
+                                                   "outside 0.8 to 1.6"):
+        density.replica(TT, SIZES, "tt")
+
+
+@pytest.mark.parametrize("net, figure", [("outp", "mcg"), ("outn", "mcs")])
+@pytest.mark.parametrize("factor", [2.0, 0.5])
+def test_branch_off_by_two_fails(net, figure, factor):
+    with pytest.raises(density.DensityError, match=f"net {net}: {figure} .* outside 0.8 to 1.6"):
+        density.replica(TT | {figure: TT[figure] * factor}, SIZES, "tt")
+
+
+@pytest.mark.parametrize("edge, scale, inside", [(0.8, 1.01, True), (0.8, 0.99, False),
+                                                 (1.6, 0.99, True), (1.6, 1.01, False)])
+def test_branch_at_the_edge_of_the_band(edge, scale, inside):
+    """Mcs at 1 % inside and 1 % outside each edge of the band."""
+    values = TT | {"mcs": edge * scale * 48 / 6 * TT["ibcs_pin"]}
+    if inside:
+        density.replica(values, SIZES, "tt")
+    else:
+        with pytest.raises(density.DensityError, match="net outn: mcs .* outside 0.8 to 1.6"):
+            density.replica(values, SIZES, "tt")
+
+
+def test_net_with_no_dc_taking_a_branch_fails(monkeypatch):
+    monkeypatch.setitem(density.NET_CURRENT, "g", "mcs")
+    with pytest.raises(density.DensityError, match="net g takes mcs .*, but its pins give it no DC"):
+        density.replica(TT, SIZES, "tt")
+
+
+def test_net_that_loses_its_branch_fails(monkeypatch):
+    monkeypatch.setitem(density.NET_CURRENT, "x", None)
+    with pytest.raises(density.DensityError, match="net x takes no DC, but its pins give it 1 mA"):
+        density.replica(TT, SIZES, "tt")
+
+
+def test_replica_sizes_from_the_netlist(tmp_path):
+    netlist = tmp_path / "lna.spice"
+    netlist.write_text(".subckt lna in out\n.param nf_cg = 16\n.param nf_cs = 48\n.param nf_bg = 2\n"
+                       ".param nf_bs = 6\n.param w_finger = 5\n.ends\n")
+    assert density.replica_sizes(netlist) == SIZES
+
+
+@pytest.mark.parametrize("text, message", [
+    (".param nf_cg = 16\n.param nf_cs = 48\n.param nf_bg = 2\n", "no .param nf_bs"),
+    (".param nf_cg = 16\n.param nf_cs = 48\n.param nf_bg = 2\n.param nf_bs = 6\n.param nf_bs = 3\n",
+     "nf_bs is given twice"),
+    (".param nf_cg = 16\n.param nf_cs = 48\n.param nf_bg = two\n.param nf_bs = 6\n", "nf_bg = two is not a number"),
+    (".param nf_cg = 16\n.param nf_cs = 48\n.param nf_bg = 0\n.param nf_bs = 6\n", "nf_bg = 0 is not a finger count"),
+])
+def test_replica_sizes_missing_or_garbled_fail(tmp_path, text, message):
+    netlist = tmp_path / "lna.spice"
+    netlist.write_text(text)
+    with pytest.raises(density.DensityError, match=re.escape(message)):
+        density.replica_sizes(netlist)
+
+
+def test_replica_sizes_without_netlist_fail(tmp_path):
+    with pytest.raises(density.DensityError, match="none.spice: no such netlist"):
+        density.replica_sizes(tmp_path / "none.spice")
+
+
+def test_configuration_without_tt_fails(tmp_path):
+    config = tmp_path / "hot.toml"
+    config.write_text('[[corner]]\nname = "ff_hot"\nprocess = "ff"\nvdd = 1.89\ntemp = 125\n')
+    with pytest.raises(density.DensityError, match="hot.toml: no tt corner"):
+        density.simulate(NETLIST, config, tmp_path / "runs")
+
+
+# the currents file against its own corner tables
+
+def test_good_currents_file_passes():
+    nets, devices = density.read_currents(CASES / "currents_good.toml")
+    assert nets["vdd"] == density.Current(3.98387, "ff_cold")
+    assert nets["outp"] == nets["x"] == devices["mcg"] == density.Current(1.06884, "ff_hot")
+    assert nets["g"].ma == nets["in"].ma == 0
+
+
+@pytest.mark.parametrize("case, message", [
+    ("currents_vdd_zero.toml", "[net] vdd has ma = 0, but vdd carries DC (idd)"),
+    ("currents_ibcs_zero.toml", "[net] ibcs has ma = 0, but ibcs carries DC (mbs)"),
+    ("currents_vdd_far.toml", "[net] vdd has ma = 2.1, but the largest idd is 3.98387 mA at ff_cold"),
+    ("currents_outn_corner.toml", "[net] outn names corner tt, where mcs is 2.12662 mA, not its largest 2.5942 mA"),
+    ("currents_sbg_unknown_corner.toml", "[net] sbg names corner ss_warm, which has no [corner.ss_warm] table"),
+    ("currents_mcs_at_tt.toml", "[device] mcs has ma = 2.12662, but the largest mcs is 2.5942 mA at ff_cold"),
+    ("currents_g_dc.toml", "[net] g has ma = 1, but g carries no DC"),
+    ("currents_ff_hot_kirchhoff.toml", "[corner.ff_hot]: vss pin 3.5427 mA against idd 3.9426 mA"),
+    ("currents_ss_hot_no_mcs.toml", "[corner.ss_hot] has no mcs"),
+    ("currents_no_corners.toml", "no [corner.NAME] tables"),
+    ("currents_no_config.toml", 'no config = "..."'),
+])
+def test_currents_file_against_itself_fails(case, message):
+    with pytest.raises(density.DensityError) as error:
+        density.read_currents(CASES / case)
+    assert f"{case}: {message}" in str(error.value)
+
+
+def test_currents_file_with_vdd_zero_stops_the_check(tmp_path, capsys):
+    gds = write_layout(tmp_path / "wire.gds", [(layers.MET3, (0, 0, 5, 2))], [(layers.MET3, "vdd", 1, 1)])
+    code, text = run(capsys, gds, CASES / "currents_vdd_zero.toml", {})
+    assert code == 1 and "vdd has ma = 0, but vdd carries DC" in text
+
+
+def two_corners(order):
+    corners = [("ff_cold", TT | {"mcs": 2.5942, "vdd_pin": 3.60851}),
+               ("ff_hot", TT | {"mcg": 1.06884, "vdd_pin": 3.19546})][::order]
+    per_corner = {}
+    for name, values in corners:
+        values = dict(values)
+        values["idd"] = values["vss_pin"] = values["vdd_pin"] + values["mbg"] + values["mbs"]
+        per_corner[name] = values
+    return per_corner
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_currents_file_largest_in_either_order(tmp_path, order):
+    path = tmp_path / "currents.toml"
+    density.write_currents(path, two_corners(order), "lna.spice", "lna.toml")
+    nets, devices = density.read_currents(path)
+    assert nets["outn"] == devices["mcs"] == density.Current(2.5942, "ff_cold")
+    assert nets["outp"] == devices["mcg"] == density.Current(1.06884, "ff_hot")
+    assert nets["vss"] == density.Current(3.94851, "ff_cold")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("entry, claim, message", [
+    ('outn = { ma = 2.5942, corner = "ff_cold" }', 'outn = { ma = 2.12662, corner = "ff_hot" }',
+     "[net] outn has ma = 2.12662, but the largest mcs is 2.5942 mA at ff_cold"),
+    ('mcg = { ma = 1.06884, corner = "ff_hot" }', 'mcg = { ma = 1.06884, corner = "ff_cold" }',
+     "[device] mcg names corner ff_cold, where mcg is 1.01431 mA, not its largest 1.06884 mA (at ff_hot)"),
+])
+def test_currents_file_claiming_the_smaller_fails(tmp_path, order, entry, claim, message):
+    path = tmp_path / "currents.toml"
+    density.write_currents(path, two_corners(order), "lna.spice", "lna.toml")
+    assert entry in path.read_text()
+    path.write_text(path.read_text().replace(entry, claim))
+    with pytest.raises(density.DensityError) as error:
+        density.read_currents(path)
+    assert message in str(error.value)
+
+
+@pytest.mark.parametrize("scale, passes", [(1 + 0.9e-5, True), (1 + 1.1e-5, False)])
+def test_currents_file_rounding(tmp_path, scale, passes):
+    """An entry may differ from its corner's figure by the 6-digit rounding of the file, no more."""
+    path = tmp_path / "currents.toml"
+    density.write_currents(path, two_corners(1), "lna.spice", "lna.toml")
+    path.write_text(path.read_text().replace("outn = { ma = 2.5942,", f"outn = {{ ma = {2.5942 * scale!r},"))
+    if passes:
+        density.read_currents(path)
+    else:
+        with pytest.raises(density.DensityError, match="outn has ma"):
+            density.read_currents(path)
+
+
+def test_written_file_names_its_configuration(tmp_path):
+    path = tmp_path / "currents.toml"
+    density.write_currents(path, two_corners(1), "build/netlist/lna.spice", "signoff/lna.toml")
+    data = tomllib.loads(path.read_text())
+    assert data["config"] == "signoff/lna.toml" and data["netlist"] == "build/netlist/lna.spice"
+    assert list(data["corner"]) == ["ff_cold", "ff_hot"]
+
+
+# command line
+
+@pytest.mark.parametrize("argv", [["--help"], ["-h"]])
+def test_help(capsys, argv):
+    with pytest.raises(SystemExit) as exit:
+        density.main(argv)
+    assert exit.value.code == 0
+    out = capsys.readouterr().out
+    assert "usage: python -m lauwin.layout.density" in out and "--simulate NETLIST CONFIG OUT" in out
+
+
+def test_help_from_the_shell():
+    done = subprocess.run([sys.executable, "-m", "lauwin.layout.density", "--help"], capture_output=True, text=True,
+                          cwd=ROOT, timeout=60)
+    assert done.returncode == 0, done.stderr
+    assert "usage: python -m lauwin.layout.density" in done.stdout
+
+
+@pytest.mark.parametrize("argv", [[], ["lna.gds"], ["lna.gds", "currents.toml", "more"],
+                                  ["lna.gds", "--simulate", "lna.spice", "lna.toml", "out.toml"],
+                                  ["--simulate", "lna.spice", "lna.toml"]])
+def test_wrong_arguments_fail(capsys, argv):
+    with pytest.raises(SystemExit) as exit:
+        density.main(argv)
+    assert exit.value.code == 2
+    assert "usage:" in capsys.readouterr().err
 
 
 # the built block and its currents
@@ -306,16 +556,35 @@ def built(tmp_path_factory):
     folder = tmp_path_factory.mktemp("block")
     gds = folder / "lna.gds"
     assert lna.main([str(ROOT / "designs/lna/lna.param"), str(gds)]) == 0
-    per_corner = density.simulate(NETLIST, LIMITS, folder / "currents")
+    per_corner, _ = density.simulate(NETLIST, CONFIG, folder / "currents")
     currents = folder / "currents.toml"
-    density.write_currents(currents, per_corner, NETLIST)
+    density.write_currents(currents, per_corner, NETLIST, CONFIG)
     return gds, currents, per_corner
+
+
+@pytest.mark.ngspice
+def test_currents_at_every_corner_of_the_configuration(built):
+    _, _, per_corner = built
+    names = [corner.name for corner in limits.read(CONFIG).corners]
+    assert list(per_corner) == names
+    assert len(names) > len(limits.read(ROOT / "signoff/lna.limits.toml").corners)
+
+
+@pytest.mark.ngspice
+def test_simulate_with_swapped_branches_fails(monkeypatch, tmp_path, capsys):
+    monkeypatch.setitem(density.NET_CURRENT, "outp", "mcs")
+    monkeypatch.setitem(density.NET_CURRENT, "x", "mcs")
+    monkeypatch.setitem(density.NET_CURRENT, "outn", "mcg")
+    out = tmp_path / "currents.toml"
+    assert density.main(["--simulate", str(NETLIST), str(CONFIG), str(out)]) == 1
+    assert "net outp: mcs 2.1266 mA, 2.127 times 1 mA from the pins, outside 0.8 to 1.6" in capsys.readouterr().err
+    assert not out.exists()
 
 
 @pytest.mark.ngspice
 def test_currents_agree_with_the_op_bench(built, tmp_path):
     _, currents, per_corner = built
-    corner = limits.read(LIMITS).corner("ff_cold")
+    corner = limits.read(CONFIG).corner("ff_cold")
     deck = tmp_path / "op.sp"
     deck.write_text(spice.bench_deck(ROOT / "designs/lna/benches/op.sp", spice.corner_header(corner), NETLIST))
     spice.run(deck, tmp_path)

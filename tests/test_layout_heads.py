@@ -1,3 +1,5 @@
+import subprocess
+import sys
 from pathlib import Path
 
 import klayout.db as db
@@ -79,3 +81,37 @@ def test_layout_without_resistor_fails(tmp_path, capsys):
     layout.write(str(tmp_path / "caps.gds"))
     assert heads.main([str(tmp_path / "caps.gds")]) == 1
     assert "no res_high_po body" in capsys.readouterr().err
+
+
+def test_layout_with_two_top_cells_fails(tmp_path, capsys):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    for name in ("first", "second"):
+        poly_resistor(layout, name, 0.35, 3.0)
+    layout.write(str(tmp_path / "two.gds"))
+    assert heads.main([str(tmp_path / "two.gds")]) == 1
+    assert "expected one top cell, found 2" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("argv", [["--help"], ["-h"]])
+def test_help(capsys, argv):
+    with pytest.raises(SystemExit) as exit:
+        heads.main(argv)
+    assert exit.value.code == 0
+    out = capsys.readouterr().out
+    assert "usage: python -m lauwin.layout.heads" in out and "layout" in out
+
+
+def test_help_from_the_shell():
+    done = subprocess.run([sys.executable, "-m", "lauwin.layout.heads", "--help"], capture_output=True, text=True,
+                          cwd=ROOT, timeout=60)
+    assert done.returncode == 0, done.stderr
+    assert "usage: python -m lauwin.layout.heads" in done.stdout and "no such layout" not in done.stdout + done.stderr
+
+
+@pytest.mark.parametrize("argv", [[], ["one.gds", "two.gds"]])
+def test_wrong_arguments_fail(capsys, argv):
+    with pytest.raises(SystemExit) as exit:
+        heads.main(argv)
+    assert exit.value.code == 2
+    assert "usage:" in capsys.readouterr().err
