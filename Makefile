@@ -38,7 +38,7 @@ build/gds/lna.gds: designs/lna/lna.param $(wildcard lauwin/layout/*.py) | setup
 # signoff's LVS passes a res_high_po head without licon, so the cuts are counted here
 check: layout build/check/currents.toml
 	$(PYTHON) -m lauwin.layout.heads build/gds/lna.gds
-	$(PYTHON) -m lauwin.layout.density build/gds/lna.gds build/check/currents.toml
+	$(PYTHON) -m lauwin.layout.density build/gds/lna.gds build/check/currents.toml --config signoff/lna.toml
 
 # branch currents at every corner of the signoff configuration, the input of the current-density check
 build/check/currents.toml: build/netlist/lna.spice designs/lna/benches/currents.sp signoff/lna.toml \

@@ -521,6 +521,39 @@ def test_written_file_names_its_configuration(tmp_path):
     assert list(data["corner"]) == ["ff_cold", "ff_hot"]
 
 
+GOOD_CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot", "ss_low_hot_lv", "ss_low_hot_hv", "ff_low_hot_lv"]
+
+
+def write_config(path, names):
+    path.write_text("".join(f'[[corner]]\nname = "{name}"\nprocess = "tt"\nvdd = 1.8\ntemp = 27\n\n' for name in names))
+    return path
+
+
+def test_currents_file_holds_the_corners_of_its_configuration(tmp_path):
+    config = write_config(tmp_path / "corners.toml", GOOD_CORNERS[::-1])
+    nets, _ = density.read_currents(CASES / "currents_good.toml", config)
+    assert nets["vdd"].corner == "ff_cold"
+
+
+@pytest.mark.parametrize("names, message", [
+    (GOOD_CORNERS[:-1], "it adds ff_low_hot_lv"),
+    (GOOD_CORNERS + ["ss_warm"], "it lacks ss_warm"),
+    (["ss_warm"] + GOOD_CORNERS[1:], "it lacks ss_warm and adds tt"),
+])
+def test_currents_file_against_other_corners_fails(tmp_path, names, message):
+    config = write_config(tmp_path / "corners.toml", names)
+    with pytest.raises(density.DensityError, match=f"against the corners of .*corners.toml, {message} "):
+        density.read_currents(CASES / "currents_good.toml", config)
+
+
+def test_check_with_a_missing_configuration_fails(tmp_path, capsys):
+    gds = write_layout(tmp_path / "wire.gds", [(layers.MET3, (0, 0, 5, 2))], [(layers.MET3, "vss", 1, 1)])
+    code = density.main([str(gds), str(CASES / "currents_good.toml"), "--config", str(tmp_path / "none.toml")])
+    assert code == 1
+    err = capsys.readouterr().err
+    assert "current density: error: " in err and "none.toml" in err
+
+
 # command line
 
 @pytest.mark.parametrize("argv", [["--help"], ["-h"]])
@@ -541,7 +574,8 @@ def test_help_from_the_shell():
 
 @pytest.mark.parametrize("argv", [[], ["lna.gds"], ["lna.gds", "currents.toml", "more"],
                                   ["lna.gds", "--simulate", "lna.spice", "lna.toml", "out.toml"],
-                                  ["--simulate", "lna.spice", "lna.toml"]])
+                                  ["--simulate", "lna.spice", "lna.toml"],
+                                  ["--simulate", "lna.spice", "lna.toml", "out.toml", "--config", "lna.toml"]])
 def test_wrong_arguments_fail(capsys, argv):
     with pytest.raises(SystemExit) as exit:
         density.main(argv)
@@ -579,6 +613,20 @@ def test_simulate_with_swapped_branches_fails(monkeypatch, tmp_path, capsys):
     assert density.main(["--simulate", str(NETLIST), str(CONFIG), str(out)]) == 1
     assert "net outp: mcs 2.1266 mA, 2.127 times 1 mA from the pins, outside 0.8 to 1.6" in capsys.readouterr().err
     assert not out.exists()
+
+
+@pytest.mark.ngspice
+def test_simulate_with_swapped_probes_fails(monkeypatch, tmp_path):
+    """A bench that reads Mcg's current from Mcs and back obeys Kirchhoff's law, so only the replicas see it."""
+    text = density.BENCH.read_text()
+    swapped = text.replace("xmcg.msky", "xswap.msky").replace("xmcs.msky", "xmcg.msky").replace("xswap.msky", "xmcs.msky")
+    assert swapped.count("xmcs.msky") == text.count("xmcg.msky") == 1
+    bench = tmp_path / "benches" / "currents.sp"
+    bench.parent.mkdir()
+    bench.write_text(swapped.replace(".include ../lna.param", f".include {ROOT / 'designs/lna/lna.param'}"))
+    monkeypatch.setattr(density, "BENCH", bench)
+    with pytest.raises(density.DensityError, match="net outp: mcg 2.1266 mA, 2.127 times 1 mA from the pins"):
+        density.simulate(NETLIST, CONFIG, tmp_path / "runs")
 
 
 @pytest.mark.ngspice

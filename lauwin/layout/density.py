@@ -263,8 +263,11 @@ def traced(path: Path, kind: str, key: str, entry: Current, source: str | None,
                            f"{corners[entry.corner][source]:g} mA, not its largest {value:g} mA (at {corner})")
 
 
-def read_currents(path: str | Path) -> tuple[dict[str, Current], dict[str, Current]]:
-    """The [net] and [device] tables of a currents file, each entry traced to its [corner.*] tables."""
+def read_currents(path: str | Path, config: str | Path | None = None) -> tuple[dict[str, Current], dict[str, Current]]:
+    """The [net] and [device] tables of a currents file, each entry traced to its [corner.*] tables.
+
+    With a signoff configuration, the file must hold exactly its corners.
+    """
     path = Path(path)
     if not path.is_file():
         raise DensityError(f"{path}: no such currents file (make check writes it)")
@@ -295,6 +298,13 @@ def read_currents(path: str | Path) -> tuple[dict[str, Current], dict[str, Curre
         if not isinstance(data.get(key), str) or not data[key]:
             raise DensityError(f"{path}: no {key} = \"...\", the {key} that the currents came from")
     corners = read_corners(path, data)
+    if config is not None:
+        wanted = [corner.name for corner in limits_file.read(config).corners]
+        missing, extra = [name for name in wanted if name not in corners], [name for name in corners if name not in wanted]
+        differences = [f"{verb} {', '.join(names)}" for verb, names in (("lacks", missing), ("adds", extra)) if names]
+        if differences:
+            raise DensityError(f"{path}: against the corners of {config}, it {' and '.join(differences)} "
+                               "(make check simulates them again)")
     for net, entry in nets.items():
         traced(path, "net", net, entry, NET_CURRENT[net], corners)
     for device, entry in devices.items():
@@ -684,8 +694,9 @@ def straps(block: Block, devices: dict[str, Current]) -> list[Finding]:
     return found
 
 
-def check(gds: str | Path, currents: str | Path, transistors: dict = TRANSISTORS) -> tuple[list[Finding], dict[str, Current]]:
-    nets, devices = read_currents(currents)
+def check(gds: str | Path, currents: str | Path, transistors: dict = TRANSISTORS,
+          config: str | Path | None = None) -> tuple[list[Finding], dict[str, Current]]:
+    nets, devices = read_currents(currents, config)
     block = Block(gds, transistors)
     missing = sorted(set(block.names.values()) - set(nets))
     if missing:
@@ -722,11 +733,14 @@ def main(argv=None) -> int:
     parser.add_argument("--simulate", nargs=3, metavar=("NETLIST", "CONFIG", "OUT"),
                         help=f"run {BENCH.name} on NETLIST at every corner of the signoff configuration CONFIG "
                              "(such as signoff/lna.toml) and write the currents to OUT")
+    parser.add_argument("--config", help="a signoff configuration whose corners the currents file must hold exactly")
     args = parser.parse_args(argv)
     if bool(args.simulate) == bool(args.layout):
         parser.error("give LAYOUT and CURRENTS, or --simulate NETLIST CONFIG OUT")
     if args.layout and not args.currents:
         parser.error("give the currents file after the layout")
+    if args.simulate and args.config:
+        parser.error("--simulate takes its configuration as its second argument, not from --config")
 
     if args.simulate:
         netlist, config, out = args.simulate
@@ -743,8 +757,8 @@ def main(argv=None) -> int:
         return 0
 
     try:
-        findings, nets = check(args.layout, args.currents)
-    except DensityError as error:
+        findings, nets = check(args.layout, args.currents, config=args.config)
+    except (DensityError, limits_file.LimitsError) as error:
         print(f"current density: error: {error}", file=sys.stderr)
         return 1
     print(f"current density of {args.layout} at {FACTOR:g} times the largest corner current ({args.currents}); "
