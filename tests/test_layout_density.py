@@ -657,3 +657,4 @@ def test_built_block_within_limits(built, capsys):
     gds, currents, _ = built
     code, text = run(capsys, gds, currents)
     assert code == 0, text
+    assert re.search(r"all \d+ wires, stacks and straps within their limits, the closest at 0\.\d\d \(", text), text

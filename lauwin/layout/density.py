@@ -771,7 +771,9 @@ def main(argv=None) -> int:
     if over:
         print(f"current density: {len(over)} of {len(findings)} wires, stacks and straps over their limit")
         return 1
-    print(f"current density: all {len(findings)} wires, stacks and straps within their limits")
+    worst = max(findings, key=lambda finding: finding.ratio)
+    print(f"current density: all {len(findings)} wires, stacks and straps within their limits, "
+          f"the closest at {worst.ratio:.2f} ({worst.net} {NAMES[worst.layer]} {worst.kind} at {worst.place})")
     return 0
 
 
