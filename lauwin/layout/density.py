@@ -142,7 +142,8 @@ def replica_sizes(netlist: str | Path) -> dict[str, float]:
 
 def from_pins(values: dict[str, float], sizes: dict[str, float]) -> tuple[dict, dict]:
     """Each net's and device's current from the pin currents and the replica ratios alone."""
-    branch = {name: sizes[main] / sizes[copy] * values[pin] for name, (pin, main, copy) in MIRRORS.items()}
+    branch = {name: sizes[fingers] / sizes[replica_fingers] * values[pin]
+              for name, (pin, fingers, replica_fingers) in MIRRORS.items()}
     cg_pin, cs_pin = values["ibcg_pin"], values["ibcs_pin"]
     supply = branch["cg"] + branch["cs"] + cg_pin + cs_pin
     nets = {"vdd": supply, "vss": supply, "outp": branch["cg"], "x": branch["cg"], "outn": branch["cs"],
@@ -188,7 +189,7 @@ def largest(per_corner: dict[str, dict[str, float]]) -> dict[str, tuple[float, s
 
 
 def write_currents(path: str | Path, per_corner: dict[str, dict[str, float]], netlist: str | Path,
-                   config: str | Path, notes: list[str] = ()) -> None:
+                   config: str | Path, notes=()) -> None:
     top = largest(per_corner)
     lines = ["# currents of the LNA at its operating point in mA, from " + BENCH.name,
              f'config = "{config}"',
