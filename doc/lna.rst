@@ -264,7 +264,7 @@ The resistances are those to the ``Mcg`` sources and the ``Mcs`` gates and sourc
 Current density
 ---------------
 
-Every wire and via stack is sized for 1.5 times the largest DC current that it carries over the five corners, at the limits that the kit's technology LEF (``sky130_fd_sc_hd__nom.tlef``) gives for a junction temperature of 90 C. The LEF rates neither li1 nor licon, so both are used unrated.
+Every wire and via stack is sized for 1.5 times the largest DC current that it carries over the corners of ``signoff/lna.toml``, at the limits that the kit's technology LEF (``sky130_fd_sc_hd__nom.tlef``) gives for a junction temperature of 90 C. The LEF rates neither li1 nor licon, so both are used unrated.
 
 ==============  ===================
 Layer           Limit at 90 C
@@ -276,7 +276,7 @@ met1, met2      2.8 mA per um
 met3, met4      6.8 mA per um
 ==============  ===================
 
-``make check`` simulates the currents before it checks anything. The testbench ``designs/lna/benches/currents.sp`` is the op bench with 0 V sources in the block's ``vdd`` and ``vss`` pins, and it prints the supply current, both pin currents and the drain current of each transistor (``@m...[id]``, which includes the finger count). ``python -m lauwin.layout.density --simulate`` runs it on ``build/netlist/lna.spice`` at the five corners of ``signoff/lna.limits.toml``, refuses a corner where the pin currents and the device currents break Kirchhoff's current law, and writes the largest value over the corners to ``build/check/currents.toml`` with the netlist's path and the date. At the sizes of ``lna.param`` (commit abdd708) it gives:
+``make check`` simulates the currents before it checks anything. The testbench ``designs/lna/benches/currents.sp`` is the op bench with 0 V sources in the block's ``vdd``, ``vss``, ``ibcg`` and ``ibcs`` pins, and it prints the supply current, the four pin currents and the drain current of each transistor (``@m...[id]``, which includes the finger count). ``python -m lauwin.layout.density --simulate build/netlist/lna.spice signoff/lna.toml OUT`` runs it at every corner of the configuration (the eight of ``signoff/lna.toml`` today, crossings included) and refuses a corner where the pin currents and the device currents break Kirchhoff's current law. At tt it also compares each branch current with the replica's finger ratio times its pin current (``nf_cg / nf_bg`` times the ``ibcg`` current for ``Mcg``, ``nf_cs / nf_bs`` times the ``ibcs`` current for ``Mcs``), so a current written to the wrong net cannot pass. The mirrors run at 1.014 (``Mcg``) and 1.236 (``Mcs``) times that value at tt, because both devices sit at a higher drain voltage than their diode-connected replicas, and the check accepts 0.8 to 1.6 times. A swap of the two branches reads 2.13 on ``outp`` and 0.59 on ``outn``. The largest value over the corners goes to ``build/check/currents.toml`` with the configuration, the netlist and the date. The reader checks each of those entries against the file's own corner tables and refuses a zero current on a net that carries DC, and ``make check`` passes ``--config signoff/lna.toml``, which refuses a file whose corners are not the configuration's. At the sizes of ``lna.param`` (commit abdd708, and again at every corner of ``signoff/lna.toml`` on the sources of c8e1857) it gives:
 
 =====================  =========  =======
 Net                    Current    Corner
@@ -291,7 +291,7 @@ Net                    Current    Corner
 
 ``vdd`` and ``vss`` both take ``idd``. On ``vdd`` that errs high by the two bias currents (0.34 mA), which the testbenches draw from ``vdd`` outside the block.
 
-The check, ``python -m lauwin.layout.density build/gds/lna.gds build/check/currents.toml``, finds the nets in the GDS itself. It merges li1 to met4, joins them through mcon, via, via2 and via3 (a via3 over capm is a MIM top-plate contact and is left out), and names each net from its port label. ``x``, ``g`` and ``sbg`` have no label, so they are named from the transistors: ``x`` is the side of the ``Mcg`` channel that is not ``outp``, ``sbg`` the side of the ``Mbg`` channel that is not ``ibcg``, and ``g`` the ``Mcs`` gate. Metal on no named net, one net with two names, or one name on two nets stops the check.
+The check, ``python -m lauwin.layout.density build/gds/lna.gds build/check/currents.toml --config signoff/lna.toml``, finds the nets in the GDS itself. It merges li1 to met4, joins them through mcon, via, via2 and via3 (a via3 over capm is a MIM top-plate contact and is left out), and names each net from its port label. ``x``, ``g`` and ``sbg`` have no label, so they are named from the transistors: ``x`` is the side of the ``Mcg`` channel that is not ``outp``, ``sbg`` the side of the ``Mbg`` channel that is not ``ibcg``, and ``g`` the ``Mcs`` gate. Metal on no named net, one net with two names, or one name on two nets stops the check.
 
 Outside the transistors, every wire drawn in the top cell is judged at its narrowest place, which a KLayout width check finds on the merged metal of its net, against 1.5 times the net's current. A via stack is the set of cuts of one layer that join the same two metal shapes. Stacks drawn in the top cell are judged against the net's current, and the contacts inside a resistor or a guard ring against the smallest current of the nets that the device touches. A top-cell box that is covered by cuts from end to end (no gap over 0.4 um between cut rows, and at most 0.4 um of metal past the outer cuts) is a via pad or a tie strip, so it is judged by its cuts and not by its width. Current along such a strip is shared with the metal that its cuts join. Inside each transistor, every source and drain strap with its mcon and via cuts is judged against its fingers' share of the device current (I/nf at the two ends, 2 I/nf between two fingers), and the bars and buses that gather the straps against the whole device current. The check prints each net's worst wire and worst stack with the ratio to its limit, then one line for every excess, and exits non-zero on any.
 
