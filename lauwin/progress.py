@@ -6,10 +6,15 @@ import time
 
 
 def duration(seconds: float) -> str:
+    """A time as "36 s", "1 min 5 s" or "1 h 2 min 3 s"."""
     seconds = int(round(seconds))
     hours, rest = divmod(seconds, 3600)
     minutes, seconds = divmod(rest, 60)
-    return f"{hours}:{minutes:02d}:{seconds:02d}" if hours else f"{minutes}:{seconds:02d}"
+    if hours:
+        return f"{hours} h {minutes} min {seconds} s"
+    if minutes:
+        return f"{minutes} min {seconds} s"
+    return f"{seconds} s"
 
 
 class Progress:
