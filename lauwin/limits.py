@@ -9,6 +9,9 @@ from lauwin import tomlfile
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 PASSIVES = ("low", "high")
 
+# The block is built of 1.8 V devices (nfet_01v8), so a corner's supply stays within 1.8 V +-10 %.
+VDD_RANGE = (1.62, 1.98)
+
 # top-level keys of an analog configuration, as `signoff help settings` lists them
 TOP_KEYS = ("include", "bench", "cell", "corner", "fault", "goal", "kind", "kit", "library", "limits", "name",
             "patience", "rebuilt", "spec", "spice", "vars")
@@ -129,6 +132,10 @@ def read_corner(table, where: str) -> Corner:
         raise LimitsError(f"{where}: needs vdd and temp")
     if vdd <= 0:
         raise LimitsError(f"{where}: vdd = {vdd:g} must be above zero")
+    low, high = VDD_RANGE
+    if not low <= vdd <= high:
+        raise LimitsError(f"{where} ({name}): vdd = {vdd:g} V is outside {low:g} to {high:g} V, the range of the "
+                          "block's 1.8 V devices (nfet_01v8)")
     return Corner(name, process, vdd, temp, res, cap)
 
 

@@ -82,6 +82,29 @@ def test_a_bad_crossing_fails(tmp_path, old, new, words):
         crossings.read(tmp_path / "bad.toml")
 
 
+@pytest.mark.parametrize("vdd", ["1.62", "1.98"])
+def test_a_crossing_at_the_ends_of_the_supply_range_reads(tmp_path, vdd):
+    text = (CASES / "crossings_field.toml").read_text().replace("vdd = 1.8", f"vdd = {vdd}", 1)
+    (tmp_path / "ends.toml").write_text(text)
+    assert crossings.read(tmp_path / "ends.toml")[1][0].vdd == float(vdd)
+
+
+@pytest.mark.parametrize("vdd", ["1.619", "1.981", "17.1"])
+def test_a_crossing_past_the_supply_range_names_file_and_crossing(tmp_path, vdd):
+    text = (CASES / "crossings_field.toml").read_text().replace("vdd = 1.8", f"vdd = {vdd}", 1)
+    (tmp_path / "past.toml").write_text(text)
+    with pytest.raises(crossings.CrossingError) as caught:
+        crossings.read(tmp_path / "past.toml")
+    assert str(caught.value).startswith(f"{tmp_path / 'past.toml'}: corner 2 (near_bias_low): vdd = {vdd} V is "
+                                        "outside 1.62 to 1.98 V")
+
+    # and through a study that names the file
+    path = field_study(tmp_path, crossings_text=text)
+    with pytest.raises(study.StudyError, match=rf"crossings: .*crossings\.toml: corner 2 \(near_bias_low\): "
+                                               rf"vdd = {re.escape(vdd)} V is outside"):
+        study.read(path)
+
+
 def test_missing_or_empty_crossings_file_fails(tmp_path):
     with pytest.raises(crossings.CrossingError):
         crossings.read(tmp_path / "none.toml")

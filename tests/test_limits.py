@@ -99,6 +99,23 @@ def test_strict_files_fail(tmp_path, text, words):
         limits.read(path)
 
 
+@pytest.mark.parametrize("vdd", ["1.62", "1.98", "1.8"])
+def test_supply_at_the_ends_of_the_device_range_reads(tmp_path, vdd):
+    path = tmp_path / "x.limits.toml"
+    path.write_text(CORNER + CORNER.replace('"tt"', '"hv"', 1).replace("vdd = 1.8", f"vdd = {vdd}"))
+    assert limits.read(path).corner("hv").vdd == float(vdd)
+
+
+@pytest.mark.parametrize("vdd", ["1.619", "1.981", "17.1", "0.18", "3.3"])
+def test_supply_past_the_device_range_names_file_and_corner(tmp_path, vdd):
+    path = tmp_path / "x.limits.toml"
+    path.write_text(CORNER + CORNER.replace('"tt"', '"hv"', 1).replace("vdd = 1.8", f"vdd = {vdd}"))
+    with pytest.raises(limits.LimitsError) as caught:
+        limits.read(path)
+    assert str(caught.value) == (f"{path}: corner 2 (hv): vdd = {vdd} V is outside 1.62 to 1.98 V, the range of "
+                                 "the block's 1.8 V devices (nfet_01v8)")
+
+
 def test_configuration_adds_its_own_rows():
     spec = limits.read(ROOT / "signoff/lna.toml")
     locked = limits.read(ROOT / "signoff/lna.limits.toml")
