@@ -24,6 +24,10 @@ CURRENTS = ("i_cg_bias", "i_cs_bias")
 NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[tgkmunpf])?", re.I)
 WRITTEN = "digits with at most a SPICE scale suffix such as u or meg, and no unit"
 
+# A bias current is read in amperes. Written without a suffix and above 10 mA it is far more
+# likely a missing u (270 for 270u) than a real current, so it is refused.
+PLAIN_CURRENT_MAX = 10e-3
+
 
 class ParamError(ValueError):
     pass
@@ -37,6 +41,18 @@ def number(text: str) -> float:
     return float(match[1]) * scale
 
 
+def plain_current(text: str, value: float) -> str | None:
+    """What is wrong with a bias current written without a scale suffix, or None."""
+    if value <= PLAIN_CURRENT_MAX:
+        return None
+    if value >= 1:
+        example = f"{value:g}u for {value:g} uA"
+    else:
+        example = f"{value * 1e3:g}m for {value * 1e3:g} mA"
+    return (f"{text} is read in amperes ({value:g} A), and a bias current above 10 mA must carry a scale "
+            f"suffix, such as {example}")
+
+
 def fault(name: str, text: str, value: float) -> str | None:
     """What is wrong with a value of lna.param, or None."""
     if not math.isfinite(value):
@@ -46,6 +62,8 @@ def fault(name: str, text: str, value: float) -> str | None:
             return f"{name} = {text} is a device count, so it must be a whole number of at least 1"
     elif name in LNA_NAMES and value <= 0:
         return f"{name} = {text} must be above zero"
+    elif name in CURRENTS and not NUMBER.fullmatch(text)[2] and (problem := plain_current(text, value)):
+        return f"{name} = {problem}"
     elif name in LNA_NAMES and name not in CURRENTS and NUMBER.fullmatch(text)[2]:
         return f"{name} = {text}: sizes are in um, so write the number of um without a scale suffix"
     return None

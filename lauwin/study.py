@@ -215,20 +215,27 @@ def settle(name: str, value: float) -> float:
     return int(round(value)) if name in WHOLE else float(value)
 
 
-def number(value, where: str, scaled: bool = False) -> float:
-    """A TOML number, or a string of one; only a scaled value (in SI units) may take a suffix such as '125u'."""
+def number(value, where: str, scaled: bool = False, current: bool = False) -> float:
+    """A TOML number, or a string of one; only a scaled value (in SI units) may take a suffix such as '125u'.
+
+    A current written without a suffix is refused above 10 mA (params.PLAIN_CURRENT_MAX).
+    """
+    written, suffixed = value, False
     if isinstance(value, str):
         text = value.strip()
         try:
             parsed = params.number(text)
         except ValueError:
             raise StudyError(f"{where}: {value!r} is not a number") from None
-        if text[-1:].isalpha() and not scaled:
+        suffixed = text[-1:].isalpha()
+        if suffixed and not scaled:
             raise StudyError(f"{where}: {value!r} has a scale suffix, which only a bias current or a resistance "
                              "in ohms may take; write the plain number")
-        value = parsed
+        written, value = text, parsed
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
         raise StudyError(f"{where}: {value!r} is not a number")
+    if current and not suffixed and (problem := params.plain_current(str(written), float(value))):
+        raise StudyError(f"{where} = {problem}")
     return float(value)
 
 
@@ -239,14 +246,18 @@ def plain(value, where: str) -> float:
     return number(value, where)
 
 
-def parameter(name: str, value, axes: tuple[str, ...], where: str) -> float:
-    """A scenario value, checked for its parameter."""
+def parameter(name: str, value, axes: tuple[str, ...], where: str, written: bool = True) -> float:
+    """A scenario value, checked for its parameter.
+
+    written is False for a number that was read and checked before, such as a move's value,
+    because a current given as '11m' is then 0.011 and has lost its suffix.
+    """
     if name not in params.LNA_NAMES:
         raise StudyError(f"{where}: {name} is not a parameter of lna.param (nor one of "
                          f"{', '.join(RESISTORS)} in ohms)")
     if name in axes:
         raise StudyError(f"{where}: {name} is swept on an axis, not a scenario variable")
-    value = number(value, f"{where}: {name}", scaled=name in CURRENTS)
+    value = number(value, f"{where}: {name}", scaled=name in CURRENTS, current=name in CURRENTS and written)
     if value <= 0:
         raise StudyError(f"{where}: {name} = {value:g} must be above zero")
     if name in WHOLE and value != round(value):
@@ -303,7 +314,8 @@ def scenario_values(plan: "Study", name: str, value, where: str) -> dict[str, fl
     """Parameter values for one scenario variable, which may be a resistor in ohms.
 
     A resistor of the study's scenario in ohms whose width or replica ratio the variable moves
-    gets its lengths again, so R_B keeps its value and Rbr stays N R_B.
+    gets its lengths again, so R_B keeps its value and Rbr stays N R_B. A number in value was read
+    before (a move's, a --vary's), so only a string is checked as written.
     """
     ohms = dict(plan.ohms)
     set_by_ohms = {length for resistor_name in ohms for length in carried(resistor_name)}
@@ -312,7 +324,7 @@ def scenario_values(plan: "Study", name: str, value, where: str) -> dict[str, fl
         ohms[name] = number(value, f"{where}: {name}", scaled=True)
         moved = [name]
     else:
-        given[name] = parameter(name, value, (plan.x.param, plan.y.param), where)
+        given[name] = parameter(name, value, (plan.x.param, plan.y.param), where, written=isinstance(value, str))
         moved = [resistor_name for resistor_name in ohms if name in inputs(resistor_name)]
     values = resolve(plan.nominal, given, ohms, where)
     chosen = {} if name in RESISTORS else {name: values[name]}
@@ -354,8 +366,8 @@ def read_axis(table, key: str, where: str) -> Axis:
     if name not in MAIN:
         raise StudyError(f"{where}: {name!r} is not a main variable (one of {', '.join(MAIN)})")
     scaled = name in CURRENTS
-    start = number(table["from"], f"{where}: from", scaled)
-    stop = number(table["to"], f"{where}: to", scaled)
+    start = number(table["from"], f"{where}: from", scaled, current=scaled)
+    stop = number(table["to"], f"{where}: to", scaled, current=scaled)
     scale = plain(table["scale"], f"{where}: scale")
     steps = table["steps"]
     if isinstance(steps, bool) or not isinstance(steps, int):

@@ -218,6 +218,23 @@ def test_point_and_pick_go_over_the_nominal_point(tmp_path):
     assert montecarlo.read_pick(SYNTHETIC, pick) == {"nf_cs": 52, "nf_cg": 18}
 
 
+@pytest.mark.parametrize("value, refused", [
+    ("0.00999", False), ("0.01001", True), ("9.99m", False), ("10.01m", False), ("270", True), ("270u", False),
+])
+def test_a_point_s_current_over_10_ma_needs_a_suffix(tmp_path, value, refused):
+    pick = tmp_path / "pick.toml"
+    pick.write_text(f'i_cs_bias = "{value}"\n')
+    if not refused:
+        wanted = study.number(value, "", scaled=True)
+        assert montecarlo.parse_point(SYNTHETIC, f"i_cs_bias={value}")["i_cs_bias"] == pytest.approx(wanted)
+        assert montecarlo.read_pick(SYNTHETIC, pick)["i_cs_bias"] == pytest.approx(wanted)
+        return
+    with pytest.raises(MonteCarloError, match=rf"^--point: i_cs_bias = {value} is read in amperes"):
+        montecarlo.parse_point(SYNTHETIC, f"i_cs_bias={value}")
+    with pytest.raises(MonteCarloError, match=rf"^{re.escape(str(pick))}: i_cs_bias = {value} is read in amperes"):
+        montecarlo.read_pick(SYNTHETIC, pick)
+
+
 GARBLED_POINTS = ["nf_cs", "nf_cs=", "=40", "nf_cs=forty", "bogus=3", "nf_cs=40.5", "nf_cs=40,nf_cs=41", "nf_cs=-4",
                   "nf_cs=40,", ""]
 

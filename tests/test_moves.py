@@ -263,19 +263,35 @@ def test_a_length_takes_over_from_a_resistor_in_ohms_and_back(tmp_path):
     (["cc_n = true"], "", "move 1: cc_n: True is not a number"),
     (['cc_n = "5k"'], "", "'5k' has a scale suffix"),
     (["i_cs_bias = -1"], "", "i_cs_bias = -1 must be above zero"),
+    (['i_cs_bias = "270"'], "", r"move 1: i_cs_bias = 270 is read in amperes \(270 A\), and a bias current above "
+                                "10 mA must carry a scale suffix, such as 270u for 270 uA"),
+    (["i_cs_bias = 270"], "", "move 1: i_cs_bias = 270 is read in amperes"),
+    (["i_cg_bias = 0.01001"], "", r"move 1: i_cg_bias = 0.01001 is read in amperes \(0.01001 A\), .* such as "
+                                  "10.01m for 10.01 mA"),
     (["R_CG = 10"], "", "R_CG = 10 ohm: .*under the 0.51 um minimum"),
     (["R_CG = -5"], "", "R_CG = -5 ohm must be above zero"),
     (["R_CG = [450]"], "", r"R_CG: \[450\] is not a number"),
     ([], "", "no \\[\\[move\\]\\] tables"),
     ([], "move = 3", "move must be \\[\\[move\\]\\] tables"),
 ], ids=["unknown key", "no key", "two keys", "axis x", "axis y", "unknown variable", "garbled value",
-        "fraction of a count", "boolean", "suffix on a count", "negative current", "resistor too short",
+        "fraction of a count", "boolean", "suffix on a count", "negative current", "current in amperes",
+        "current as a number", "current just over 10 mA", "resistor too short",
         "negative resistor", "list", "no moves", "move not a table"])
 def test_bad_moves_file_is_refused(tmp_path, tables, extra, words):
     path = moves_file(tmp_path, tables, extra=extra)
     with pytest.raises(moves.MovesError, match=words) as caught:
         moves.read(path)
     assert str(caught.value).startswith(str(path))
+
+
+@pytest.mark.parametrize("table, current", [
+    ("i_cg_bias = 0.00999", 0.00999), ('i_cg_bias = "9.99m"', 9.99e-3), ('i_cg_bias = "10.01m"', 10.01e-3),
+    ('i_cs_bias = "270u"', 270e-6),
+])
+def test_a_move_s_current_under_10_ma_or_with_a_suffix_reads(tmp_path, table, current):
+    plan = moves.read(moves_file(tmp_path, [table]))
+    assert plan.moves[0].value == pytest.approx(current)
+    assert moves.applied(plan.study, plan.moves[0])[1] == {plan.moves[0].name: pytest.approx(current)}
 
 
 def spreads_with(tmp_path, edit):

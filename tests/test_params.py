@@ -59,7 +59,8 @@ def test_trailing_letters_and_other_words_are_refused(text):
 
 @pytest.mark.parametrize("name, text", [
     ("nf_cg", "1"), ("nf_cs", "16.0"), ("cb_n", "1.6e1"), ("w_finger", "0.42"), ("rg_l", "1e-3"),
-    ("i_cg_bias", "125u"), ("i_cs_bias", "1e-9"),
+    ("i_cg_bias", "125u"), ("i_cs_bias", "1e-9"), ("i_cs_bias", "0.00999"), ("i_cs_bias", "0.01"),
+    ("i_cg_bias", "9.99m"), ("i_cg_bias", "10.01m"),
 ])
 def test_values_just_inside_the_rules_pass(name, text):
     assert params.fault(name, text, params.number(text)) is None
@@ -78,6 +79,10 @@ def test_values_just_inside_the_rules_pass(name, text):
     ("w_finger", "5u", "sizes are in um"),
     ("cin_w", "28k", "sizes are in um"),
     ("rg_l", "1e999", "not a finite number"),
+    ("i_cs_bias", "0.01001", "i_cs_bias = 0.01001 is read in amperes (0.01001 A), and a bias current above 10 mA "
+                             "must carry a scale suffix, such as 10.01m for 10.01 mA"),
+    ("i_cg_bias", "270", "i_cg_bias = 270 is read in amperes (270 A), and a bias current above 10 mA must carry a "
+                         "scale suffix, such as 270u for 270 uA"),
 ])
 def test_values_past_the_rules_fail(name, text, words):
     assert words in params.fault(name, text, params.number(text))
@@ -108,6 +113,7 @@ def test_garbled_file_names_the_line(tmp_path, old, new, words):
     (".param rb_l = 2.23", ".param rb_l = 0", "rb_l = 0 must be above zero"),
     (".param i_cs_bias = 215u", ".param i_cs_bias = -215u", "i_cs_bias = -215u must be above zero"),
     (".param l_gate = 0.15", ".param l_gate = 0.15u", "sizes are in um"),
+    (".param i_cs_bias = 215u", ".param i_cs_bias = 215", "i_cs_bias = 215 is read in amperes"),
 ])
 def test_bad_value_names_the_file_line_and_reason(tmp_path, old, new, words):
     path = garbled(tmp_path, old, new)

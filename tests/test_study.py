@@ -254,6 +254,53 @@ def test_suffix_only_on_values_in_si_units(name, value, words):
     assert study.scenario_values(plan, "nf_bg", "4", "test") == {"nf_bg": 4}
 
 
+PLAIN_CURRENT = "is read in amperes"
+
+
+@pytest.mark.parametrize("value, current", [
+    ('"215u"', 215e-6), ("0.00999", 0.00999), ('"0.00999"', 0.00999), ("0.01", 0.01), ('"9.99m"', 9.99e-3),
+    ('"10.01m"', 10.01e-3),
+])
+def test_a_scenario_current_just_under_10_ma_or_with_a_suffix_reads(tmp_path, value, current):
+    plan = study.read(edited(tmp_path, r'^i_cs_bias = "215u"$', f"i_cs_bias = {value}", case="study_lna.toml"))
+    assert plan.scenario["i_cs_bias"] == pytest.approx(current)
+
+
+@pytest.mark.parametrize("value, words", [
+    ("0.01001", "i_cs_bias = 0.01001 is read in amperes (0.01001 A), and a bias current above 10 mA must carry "
+                "a scale suffix, such as 10.01m for 10.01 mA"),
+    ('"0.01001"', "i_cs_bias = 0.01001 is read in amperes"),
+    ("270", "i_cs_bias = 270 is read in amperes (270 A), and a bias current above 10 mA must carry a scale "
+            "suffix, such as 270u for 270 uA"),
+    ('"270"', "i_cs_bias = 270 is read in amperes"),
+])
+def test_a_scenario_current_over_10_ma_without_a_suffix_fails(tmp_path, value, words):
+    path = edited(tmp_path, r'^i_cs_bias = "215u"$', f"i_cs_bias = {value}", case="study_lna.toml")
+    with pytest.raises(study.StudyError) as caught:
+        study.read(path)
+    assert str(caught.value).startswith(f"{path}: [scenario]: {words}")
+
+
+@pytest.mark.parametrize("value, refused", [
+    ("0.00999", False), ('"10.01m"', False), ("0.01001", True), ('"270"', True),
+])
+def test_a_current_axis_end_is_read_the_same_way(tmp_path, value, refused):
+    path = edited(tmp_path, r'^to = "150u"$', f"to = {value}", case="study_lna.toml")
+    if not refused:
+        assert study.read(path).y.stop == pytest.approx(study.number(value.strip('"'), "", scaled=True))
+        return
+    with pytest.raises(study.StudyError, match=rf"^{re.escape(str(path))}: \[y\]: to = .* {PLAIN_CURRENT}"):
+        study.read(path)
+
+
+def test_a_current_read_before_keeps_its_value():
+    # a move or a --vary hands over the number that '11m' was read as, which carries no suffix any more
+    plan = study.read(CASES / "study_field.toml")
+    assert study.scenario_values(plan, "i_cs_bias", 0.011, "test") == {"i_cs_bias": pytest.approx(0.011)}
+    with pytest.raises(study.StudyError, match=PLAIN_CURRENT):
+        study.scenario_values(plan, "i_cs_bias", "0.011", "test")
+
+
 # the netlist
 
 XSCHEM = """** sch_path: lna.sch
