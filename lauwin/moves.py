@@ -1,6 +1,7 @@
 """Scenario moves of a window study, one variable at a time, each kept only when the score grows."""
 
 import csv
+import math
 import os
 from dataclasses import dataclass, replace
 from pathlib import Path
@@ -9,7 +10,7 @@ import numpy as np
 
 from lauwin import margin, report, tomlfile, window
 from lauwin.resistor import res_high_po_ohms
-from lauwin.study import (CURRENTS, RESISTORS, WHOLE, Study, StudyError, carried, number, parameter,
+from lauwin.study import (CURRENTS, RESISTORS, WHOLE, Study, StudyError, carried, inputs, number, parameter,
                           scenario_values)
 from lauwin.study import read as read_study
 from lauwin.window import Spreads, Window
@@ -136,7 +137,39 @@ def read(path: str | Path) -> Plan:
         except StudyError as error:
             raise MovesError(str(error)) from None
         moves.append(move)
+    refuse_wasted(plan, moves)
     return Plan(path, plan, spreads, tuple(moves))
+
+
+def refuse_wasted(plan: Study, moves: list[Move]) -> None:
+    """Refuse a move that certainly changes nothing: one to the start's value before any earlier move
+    touches what it sets, or one that repeats the move just before it.
+
+    Whether a later move changes anything depends on which moves are kept, so run() checks those.
+    """
+    reached = set()
+    for index, move in enumerate(moves):
+        here = reach(plan, move)
+        if not here & reached and unchanged(plan, applied(plan, move)[0]):
+            raise MovesError(f"{move.where}: {move.name} = {move.written} is the value that the start already "
+                             "has, so the move would run the start's window again; drop it or give another value")
+        before = moves[index - 1] if index else None
+        if before and before.name == move.name and math.isclose(before.value, move.value, rel_tol=1e-9):
+            raise MovesError(f"{move.where}: {move.name} = {move.written} repeats move {index}, so it would run "
+                             "the same window again or, where that move is kept, change nothing; drop it")
+        reached |= here
+
+
+def reach(plan: Study, move: Move) -> set[str]:
+    """The parameters that a move sets on the start, and those that its values are worked out from."""
+    names = set(applied(plan, move)[1])
+    return names | set(inputs(move.name)) if move.name in RESISTORS else names | {move.name}
+
+
+def unchanged(before: Study, after: Study) -> bool:
+    """Whether two scenarios give every parameter the same value."""
+    old, new = before.nominal | before.scenario, after.nominal | after.scenario
+    return old.keys() == new.keys() and all(math.isclose(old[name], new[name], rel_tol=1e-9) for name in old)
 
 
 # one move
@@ -198,8 +231,6 @@ def run(plan: Plan, sweep=None, jobs: int | None = None, folder: str | Path = "b
         progress=None) -> Result:
     """The start's window, then each move's from the scenario kept so far, each in a folder of its own."""
     folder = Path(folder)
-    for name in OUTPUTS:
-        (folder / name).unlink(missing_ok=True)
     current, best = plan.study, None
     steps = []
     for count, move in enumerate((None, *plan.moves)):
@@ -210,6 +241,10 @@ def run(plan: Plan, sweep=None, jobs: int | None = None, folder: str | Path = "b
                 trial = applied(current, move)[0]
             except StudyError as error:
                 raise MovesError(f"{error}, from the scenario kept so far") from None
+            if unchanged(current, trial):
+                raise MovesError(f"{move.where}: {move.name} = {move.written} is the value that the scenario kept "
+                                 f"so far already has (step {best.number:02d}, {best.name}), so the step would "
+                                 "change nothing; drop the move")
             old = value_of(current, move.name)
         place = folder / f"{count:02d}-{'start' if move is None else move.label}"
         if hasattr(progress, "label"):
@@ -371,12 +406,23 @@ def final_text(result: Result, command: str) -> str:
 
 
 def write(result: Result, folder: str | Path, command: str | None = None) -> str:
-    """moves.txt, moves.csv and final.toml; returns the table. Each window's report is written as it runs."""
+    """moves.txt, moves.csv and final.toml; returns the table. Each window's report is written as it runs.
+
+    The tables of an earlier run are replaced only once all three new ones are written, so a run
+    that stops early leaves them as they were.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     command = command or f"lauwin moves {result.plan.path}"
     text = table(result, command)
-    write_csv(result, folder / "moves.csv")
-    (folder / "final.toml").write_text(final_text(result, command))
-    (folder / "moves.txt").write_text(text)
+    temporary = {name: folder / f"{name}.tmp" for name in OUTPUTS}
+    try:
+        write_csv(result, temporary["moves.csv"])
+        temporary["final.toml"].write_text(final_text(result, command))
+        temporary["moves.txt"].write_text(text)
+        for name in OUTPUTS:
+            os.replace(temporary[name], folder / name)
+    finally:
+        for path in temporary.values():
+            path.unlink(missing_ok=True)
     return text

@@ -294,6 +294,47 @@ def test_a_move_s_current_under_10_ma_or_with_a_suffix_reads(tmp_path, table, cu
     assert moves.applied(plan.study, plan.moves[0])[1] == {plan.moves[0].name: pytest.approx(current)}
 
 
+@pytest.mark.parametrize("tables, words", [
+    (["cc_n = 4"], "move 1: cc_n = 4 is the value that the start already has"),
+    (["cb_n = 4"], "move 1: cb_n = 4 is the value that the start already has"),
+    (['i_cs_bias = "215u"'], "move 1: i_cs_bias = 215u is the value that the start already has"),
+    (["R_CG = 400"], "move 1: R_CG = 400 is the value that the start already has"),
+    (["cb_n = 3", "cc_n = 4.0"], "move 2: cc_n = 4 is the value that the start already has"),
+    (["cc_n = 5", "cc_n = 5"], "move 2: cc_n = 5 repeats move 1"),
+    (["R_CG = 450", 'R_CG = "0.45k"'], "move 2: R_CG = 0.45k repeats move 1"),
+], ids=["count", "count from lna.param", "current", "resistor", "after another variable", "repeat",
+        "repeat written otherwise"])
+def test_a_move_that_changes_nothing_is_refused(tmp_path, tables, words):
+    path = moves_file(tmp_path, tables)
+    with pytest.raises(moves.MovesError) as caught:
+        moves.read(path)
+    assert str(caught.value).startswith(f"{path}: {words}")
+
+
+@pytest.mark.parametrize("tables", [
+    ["cc_n = 5"], ["cb_n = 5"], ['i_cs_bias = "216u"'], ["R_CG = 401"], ["cc_n = 5", "cc_n = 4"],
+    ["cc_n = 5", "cb_n = 3", "cc_n = 5"], ["R_CG = 450", "rcg_l = 5"],
+], ids=["count", "count from lna.param", "current", "resistor", "back to the start", "again after another move",
+        "length after its resistor"])
+def test_a_move_that_may_change_something_reads(tmp_path, tables):
+    assert len(moves.read(moves_file(tmp_path, tables)).moves) == len(tables)
+
+
+def test_a_move_to_the_value_kept_so_far_is_refused_when_it_comes(tmp_path):
+    fake = Fake()
+    with pytest.raises(moves.MovesError) as caught:
+        moved(tmp_path, ["cc_n = 5", "cb_n = 3", "cc_n = 5"], fake)
+    assert str(caught.value).endswith("move 3: cc_n = 5 is the value that the scenario kept so far already has "
+                                      "(step 01, cc_n=5), so the step would change nothing; drop the move")
+    # three windows of two benches at two corners, and none for the refused move
+    assert len(fake.calls) == 3 * 2 * 2
+
+    # where cc_n 5 was not kept, the same moves run to the end
+    result = moved(tmp_path, ["cc_n = 5", "cb_n = 3", "cc_n = 5"],
+                   Fake(lambda point: 2.0 - (given(point, "cc_n") - 4)))
+    assert [step.kept for step in result.steps[1:]] == [False, False, False]
+
+
 def spreads_with(tmp_path, edit):
     path = tmp_path / "spreads.csv"
     path.write_text(edit(SPREADS.read_text()))
@@ -461,6 +502,46 @@ def test_command_with_failed_runs_fails_after_writing(tmp_path, command):
     code, out, err, folder = command(moves_file(tmp_path, ["cc_n = 5"]))
     assert code == 1 and "4 runs failed; each window's report lists them" in err
     assert re.search(r"^01\s+cc_n\s.*kept\s+-\s+2$", out, re.M) and (folder / "moves.txt").is_file()
+
+
+def tables_of(folder):
+    return {name: (folder / name).read_bytes() for name in moves.OUTPUTS}
+
+
+@pytest.mark.parametrize("stop", ["every point failed", "interrupted", "refused move", "write failed"])
+def test_a_run_that_stops_part_way_leaves_the_old_tables(tmp_path, command, monkeypatch, stop):
+    code, out, err, folder = command(moves_file(tmp_path, ["cc_n = 5", "cb_n = 3"]))
+    assert code == 0, err
+    old = tables_of(folder)
+
+    # a second run of other moves into the same folder, stopped after its first window
+    tables = ["cc_n = 6", "cb_n = 3"]
+    if stop == "every point failed":
+        command.fake.failing = lambda bench, corner, u, v, point: given(point, "cc_n") == 6
+    elif stop == "interrupted":
+        command.fake.interrupt = len(command.fake.calls) + 5
+    elif stop == "refused move":
+        tables = ["cc_n = 6", "cb_n = 3", "cc_n = 6"]
+    else:
+        monkeypatch.setattr(moves, "final_text", lambda result, command: 1 / 0)
+    if stop == "write failed":
+        with pytest.raises(ZeroDivisionError):
+            command(moves_file(tmp_path, tables))
+    else:
+        code, out, err, folder = command(moves_file(tmp_path, tables))
+        assert code == (130 if stop == "interrupted" else 1), err
+    assert tables_of(folder) == old, "a run that stopped early replaced the earlier tables"
+    assert not list(folder.glob("*.tmp"))
+
+
+def test_a_finished_run_replaces_the_old_tables(tmp_path, command):
+    code, out, err, folder = command(moves_file(tmp_path, ["cc_n = 5", "cb_n = 3"]))
+    old = tables_of(folder)
+    code, out, err, folder = command(moves_file(tmp_path, ["cc_n = 6"]))
+    assert code == 0, err
+    new = tables_of(folder)
+    assert all(new[name] != old[name] for name in moves.OUTPUTS)
+    assert new["moves.txt"].decode() in out and not list(folder.glob("*.tmp"))
 
 
 def test_a_rerun_resumes_every_point(tmp_path, command):
