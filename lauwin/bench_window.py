@@ -56,7 +56,22 @@ def fresh(netlist, bench, corner, values: dict[str, float], folder, seed: int = 
     return {name: float(value) for name, value in module.figures(folder, environ).items()}
 
 
-def main() -> int:
+USAGE = "usage: python -m lauwin.bench_window"
+HELP = """
+Runs a 5 by 5 grid of (nf_cs, nf_cg) at tt with the op, ac and noise benches twice, once
+through the sweep and once as a fresh ngspice process a point, and prints both times. It
+takes no arguments, needs build/netlist/lna.spice (make netlist) and starts
+build/bench_window afresh. Exit status 1 means the two ways gave different figures."""
+
+
+def main(argv=None) -> int:
+    argv = sys.argv[1:] if argv is None else argv
+    if "-h" in argv or "--help" in argv:
+        print(USAGE + "\n" + HELP)
+        return 0
+    if argv:
+        print(USAGE, file=sys.stderr)
+        return 2
     netlist = ROOT / "build/netlist/lna.spice"
     if not netlist.is_file():
         print(f"bench_window: {netlist} is missing (make netlist)", file=sys.stderr)

@@ -121,15 +121,25 @@ def render(param_path: str | Path, xschem_netlist: str | Path, out: str | Path) 
     Path(out).write_text(text[: head.end()] + "\n" + "\n".join(lines) + text[head.end():])
 
 
+USAGE = "usage: python -m lauwin.params PARAM_FILE [XSCHEM_NETLIST OUT]"
+HELP = """
+Checks the .param lines of PARAM_FILE (designs/lna/lna.param). Given the netlist that xschem
+wrote and an output path, it also writes that netlist with the checked values placed first in
+its subcircuit, as make netlist does. Exit status 1 means a bad value, which is printed."""
+
+
 def main(argv=None) -> int:
     argv = sys.argv[1:] if argv is None else argv
+    if "-h" in argv or "--help" in argv:
+        print(USAGE + "\n" + HELP)
+        return 0
     try:
         if len(argv) == 1:
             read(argv[0])
         elif len(argv) == 3:
             render(*argv)
         else:
-            print("usage: python -m lauwin.params PARAM_FILE [XSCHEM_NETLIST OUT]", file=sys.stderr)
+            print(USAGE, file=sys.stderr)
             return 2
     except (ParamError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)

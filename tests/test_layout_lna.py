@@ -1,3 +1,4 @@
+import subprocess
 from pathlib import Path
 
 import klayout.db as db
@@ -52,6 +53,24 @@ def test_missing_parameter_file_fails(tmp_path, capsys):
     assert lna.main([str(tmp_path / "none.param"), str(tmp_path / "lna.gds")]) == 1
     assert "no such parameter file" in capsys.readouterr().err
     assert not (tmp_path / "lna.gds").exists()
+
+
+@pytest.mark.parametrize("option", ["--help", "-h"])
+def test_command_line_answers_help(tmp_path, capsys, option):
+    assert lna.main([option]) == 0
+    captured = capsys.readouterr()
+    assert captured.out.startswith("usage: python -m lauwin.layout.lna PARAM_FILE OUT.gds\n") and not captured.err
+    assert lna.main([option, str(tmp_path / "lna.gds")]) == 0 and not list(tmp_path.iterdir())
+    done = subprocess.run([ROOT / ".venv/bin/python", "-m", "lauwin.layout.lna", option], cwd=tmp_path,
+                          capture_output=True, text=True, timeout=60)
+    assert done.returncode == 0 and done.stdout.startswith("usage: python -m lauwin.layout.lna "), done.stderr
+
+
+@pytest.mark.parametrize("arguments", [[], ["lna.param"], ["lna.param", "lna.gds", "extra"]])
+def test_command_line_with_wrong_arguments_gives_usage_and_fails(capsys, arguments):
+    assert lna.main(arguments) == 2
+    captured = capsys.readouterr()
+    assert captured.err.startswith("usage: python -m lauwin.layout.lna") and not captured.out
 
 
 def placed(board, name):

@@ -197,3 +197,25 @@ def root_xschem():
     if not folder.is_dir():
         return None
     return sorted((path.name, path.stat().st_mtime_ns) for path in folder.iterdir())
+
+
+# command lines
+
+@pytest.mark.parametrize("module", ["lauwin.params", "lauwin.measure", "lauwin.bench_window"])
+@pytest.mark.parametrize("option", ["--help", "-h"])
+def test_command_line_answers_help(tmp_path, module, option):
+    done = subprocess.run([ROOT / ".venv/bin/python", "-m", module, option], cwd=tmp_path, capture_output=True,
+                          text=True, timeout=60)
+    assert done.returncode == 0, done.stderr
+    assert done.stdout.startswith(f"usage: python -m {module}") and not done.stderr
+    assert not list(tmp_path.iterdir())
+
+
+@pytest.mark.parametrize("module, arguments", [
+    ("lauwin.params", []), ("lauwin.params", ["a", "b"]), ("lauwin.measure", []), ("lauwin.measure", ["nokit"]),
+    ("lauwin.bench_window", ["extra"]),
+])
+def test_command_line_with_wrong_arguments_gives_usage_and_fails(tmp_path, module, arguments):
+    done = subprocess.run([ROOT / ".venv/bin/python", "-m", module, *arguments], cwd=tmp_path, capture_output=True,
+                          text=True, timeout=60)
+    assert done.returncode == 2 and done.stderr.startswith(f"usage: python -m {module}") and not done.stdout

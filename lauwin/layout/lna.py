@@ -298,10 +298,20 @@ def build(values: dict) -> Board:
     return board
 
 
+USAGE = "usage: python -m lauwin.layout.lna PARAM_FILE OUT.gds"
+HELP = """
+Draws the LNA with the sizes of PARAM_FILE (designs/lna/lna.param) and writes it to OUT.gds,
+as make layout does. The layout is refused, and nothing written, where a size is bad or the
+drawn nets short or break a spacing rule."""
+
+
 def main(argv=None) -> int:
     argv = sys.argv[1:] if argv is None else argv
+    if "-h" in argv or "--help" in argv:
+        print(USAGE + "\n" + HELP)
+        return 0
     if len(argv) != 2:
-        print("usage: python -m lauwin.layout.lna PARAM_FILE OUT.gds", file=sys.stderr)
+        print(USAGE, file=sys.stderr)
         return 2
     try:
         values = params.read(argv[0])

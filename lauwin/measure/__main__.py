@@ -7,12 +7,20 @@ import sys
 from . import MeasureError
 
 BENCHES = ("op", "ac", "sparam", "noise", "twotone")
+USAGE = f"usage: python -m lauwin.measure {{{','.join(BENCHES)}}} [FOLDER]"
+HELP = """
+Reads the files that a bench's ngspice run wrote in FOLDER, or in $SIGNOFF_DIR where no folder
+is given, and prints each figure as NAME = VALUE. signoff runs it after every bench. Exit
+status 1 means a missing or garbled file, which is named."""
 
 
 def main(argv=None) -> int:
     argv = sys.argv[1:] if argv is None else argv
+    if "-h" in argv or "--help" in argv:
+        print(USAGE + "\n" + HELP)
+        return 0
     if not argv or argv[0] not in BENCHES or len(argv) > 2:
-        print(f"usage: python -m lauwin.measure {{{','.join(BENCHES)}}} [FOLDER]", file=sys.stderr)
+        print(USAGE, file=sys.stderr)
         return 2
     folder = argv[1] if len(argv) == 2 else os.environ.get("SIGNOFF_DIR")
     if not folder:
