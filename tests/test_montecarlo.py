@@ -102,7 +102,7 @@ def test_yield_does_not_depend_on_the_order_of_samples_or_rows():
     assert [line.row.name for line in swapped[0]] == ["band", "ceiling", "floor"]
 
 
-def test_mean_and_deviation_by_hand():
+def test_mean_and_deviation_of_known_samples():
     values = {"ac.a": [2, 4, 4, 4, 5, 5, 7, 9], "noise.r": [9, 7, 5, 5, 4, 4, 4, 2], "ac.b": [40] * 8}
     chosen, _, _ = montecarlo.lines(SYNTHETIC, synthetic(values))
     floor, ceiling, band = chosen
