@@ -293,6 +293,16 @@ def test_a_current_axis_end_is_read_the_same_way(tmp_path, value, refused):
         study.read(path)
 
 
+@pytest.mark.xfail(strict=True, reason="lauwin/cli.py parse_vary reads --vary values without current=, so 270 "
+                                        "is taken as 270 A; the one-line change there is not in this branch")
+def test_a_vary_current_over_10_ma_without_a_suffix_fails():
+    from lauwin import cli
+
+    assert cli.parse_vary("i_cs_bias=9.99m,10.01m")[1] == pytest.approx([9.99e-3, 10.01e-3])
+    with pytest.raises(study.StudyError, match=f"^--vary i_cs_bias = 270 {PLAIN_CURRENT}"):
+        cli.parse_vary("i_cs_bias=270u,270")
+
+
 def test_a_current_read_before_keeps_its_value():
     # a move or a --vary hands over the number that '11m' was read as, which carries no suffix any more
     plan = study.read(CASES / "study_field.toml")
