@@ -1,12 +1,10 @@
 """Closed p-tap guard ring, the substrate tie of the devices it surrounds."""
 
-import sys
-
 import klayout.db as db
 
 from . import layers
 from .mos import CUT, LICON_SPACE, MCON_SPACE
-from .part import GRID, Part, Pin, cuts, nm, shape, um
+from .part import GRID, Part, Pin, cuts, nm, sample_path, shape, um
 
 # The opening keeps 0.3 um from `inner` on every layer. That covers tap to n diffusion (0.27 um)
 # with the psdm edge clear of the devices' nsdm, and wide met1 spacing (0.28 um).
@@ -65,4 +63,4 @@ def guard_ring(layout: db.Layout, name: str, inner: db.DBox, ring_width: float =
 if __name__ == "__main__":
     sample = db.Layout()
     sample.dbu = 0.001
-    guard_ring(sample, "ring", db.DBox(0, 0, 10, 6)).cell.write(sys.argv[1])
+    guard_ring(sample, "ring", db.DBox(0, 0, 10, 6)).cell.write(sample_path("guard_ring", "a sample p-tap ring around a 10 by 6 um box"))

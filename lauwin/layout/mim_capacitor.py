@@ -1,11 +1,9 @@
 """MiM capacitor (sky130_fd_pr__cap_mim_m3_1) as an array of units on one met3 bottom plate."""
 
-import sys
-
 import klayout.db as db
 
 from . import layers
-from .part import Part, Pin, cuts, nm, shape, um
+from .part import Part, Pin, cuts, nm, sample_path, shape, um
 
 # The kit's xschem symbol: C = W * L * 2 fF/um2 + (W + L) * 0.38 fF/um per unit
 AREA_CAP = 2e-15
@@ -88,4 +86,4 @@ if __name__ == "__main__":
     layout = db.Layout()
     layout.dbu = 0.001
     mim_capacitor(layout, "cap_mim_2x2", UNIT, UNIT, 2, 2)
-    layout.write(sys.argv[1])
+    layout.write(sample_path("mim_capacitor", "a sample 2 by 2 array of cap_mim_m3_1 units"))

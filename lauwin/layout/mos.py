@@ -1,11 +1,9 @@
 """Fingered thin-oxide nfet (sky130_fd_pr__nfet_01v8)."""
 
-import sys
-
 import klayout.db as db
 
 from . import layers
-from .part import GRID, Part, Pin, cuts, nm, shape, um, up
+from .part import GRID, Part, Pin, cuts, nm, sample_path, shape, um, up
 
 # sky130 rules in nm
 MIN_LENGTH = 150
@@ -206,4 +204,4 @@ if __name__ == "__main__":
     sample = db.Layout()
     sample.dbu = 0.001
     part = mos(sample, "nfet_8x5", 5.0, fingers=8, dummies=True)
-    part.cell.write(sys.argv[1])
+    part.cell.write(sample_path("mos", "a sample nfet of 8 fingers of 5 um with dummies"))

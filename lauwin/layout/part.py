@@ -1,3 +1,4 @@
+import argparse
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -79,3 +80,10 @@ def read_top(path: str | Path, error: type[Exception]) -> tuple[db.Layout, db.Ce
     if len(tops) != 1:
         raise error(f"{path}: expected one top cell, found {len(tops)}")
     return layout, tops[0]
+
+
+def sample_path(module: str, what: str) -> str:
+    """The output path of a primitive's sample run, from its command line."""
+    parser = argparse.ArgumentParser(prog=f"python -m lauwin.layout.{module}", description=f"Writes {what} to GDS.")
+    parser.add_argument("gds", help="the GDS file to write")
+    return parser.parse_args().gds

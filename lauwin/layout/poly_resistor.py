@@ -1,13 +1,11 @@
 """Precision p+ poly resistor (sky130_fd_pr__res_high_po) with contacted heads."""
 
-import sys
-
 import klayout.db as db
 
 from lauwin.resistor import MIN_LENGTH, res_high_po_length, standard_width
 
 from . import layers
-from .part import Part, Pin, cuts, nm, shape, um, up
+from .part import Part, Pin, cuts, nm, sample_path, shape, um, up
 
 # sky130 rules in nm
 SLOT_WIDTH = 190  # licon.1b
@@ -79,4 +77,4 @@ if __name__ == "__main__":
     layout = db.Layout()
     layout.dbu = 0.001
     poly_resistor(layout, "res_high_po_5p73", 5.73, res_high_po_length(5.73, 300.0))
-    layout.write(sys.argv[1])
+    layout.write(sample_path("poly_resistor", "a sample 300 ohm res_high_po of 5.73 um width"))
