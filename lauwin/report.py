@@ -2,6 +2,7 @@
 
 import csv
 import math
+import os
 import re
 import warnings
 from collections.abc import Mapping
@@ -180,7 +181,8 @@ def room_lines(window: Window, spreads: Mapping[str, float] | None = None) -> li
     return lines
 
 
-def report(window: Window, spreads: Mapping[str, float] | None = None) -> str:
+def report(window: Window, spreads: Mapping[str, float] | None = None, folder: str | Path | None = None) -> str:
+    """The text report; with a folder, the logs of failed runs are named relative to it."""
     study = window.study
     x, y = study.x, study.y
     grid = len(x.values) * len(y.values)
@@ -256,15 +258,47 @@ def report(window: Window, spreads: Mapping[str, float] | None = None) -> str:
     # failures
     if window.failures:
         lines += ["", f"failed runs: {len(window.failures)}, never feasible"]
-        lines += [f"  {failure_text(study, failure)}" for failure in window.failures[:LISTED]]
+        lines += [f"  {failure_text(study, failure, folder)}" for failure in window.failures[:LISTED]]
         if len(window.failures) > LISTED:
             lines.append(f"  and {len(window.failures) - LISTED} more, all of them in failures.txt")
     return "\n".join(lines) + "\n"
 
 
-def failure_text(study: Study, failure: Failure) -> str:
-    text = f"{failure.bench} at {failure.corner}, {grid_text(study, failure.point)}: {failure.error}"
-    return text if str(failure.log) in failure.error else f"{text} (log {failure.log})"
+def failure_text(study: Study, failure: Failure, folder: str | Path | None = None) -> str:
+    log, error = str(failure.log), failure.error
+    if folder is not None:
+        log, error = relative(failure.log, folder), relative_paths(error, failure.log, folder)
+    text = f"{failure.bench} at {failure.corner}, {grid_text(study, failure.point)}: {error}"
+    return text if log in error else f"{text} (log {log})"
+
+
+# paths in a report
+
+PATH = re.compile(r"(?<![\w.~])/[^\s()'\"]+")
+
+
+def relative(path: str | Path, folder: str | Path) -> str:
+    return os.path.relpath(Path(path).resolve(), Path(folder).resolve())
+
+
+def relative_paths(text: str, log: str | Path, folder: str | Path) -> str:
+    """The text with the log and every absolute path under the run's folder made relative to folder.
+
+    The runner resolves its folders, so the logs come back absolute. Paths elsewhere, such as the
+    PDK's, are left as they are.
+    """
+    log = Path(log)
+    text = text.replace(str(log), relative(log, folder))
+    base = Path(folder).resolve()
+    root = Path(os.path.commonpath([base, log.resolve()]))
+    if root == Path(root.anchor):
+        root = base
+
+    def shown(match: re.Match) -> str:
+        path = Path(match[0])
+        return relative(path, base) if path.resolve().is_relative_to(root) else match[0]
+
+    return PATH.sub(shown, text)
 
 
 def write_csv(window: Window, path: Path) -> None:
@@ -391,10 +425,11 @@ def write(window: Window, folder: str | Path, spreads: Mapping[str, float] | Non
     write_csv(window, folder / "window.csv")
     failures = folder / "failures.txt"
     if window.failures:
-        failures.write_text("".join(f"{failure_text(window.study, failure)}\n" for failure in window.failures))
+        failures.write_text("".join(f"{failure_text(window.study, failure, folder)}\n"
+                                    for failure in window.failures))
     elif failures.exists():
         failures.unlink()
-    text = report(window, spreads)
+    text = report(window, spreads, folder)
     (folder / "report.txt").write_text(text)
     return text
 

@@ -248,6 +248,52 @@ def test_failure_names_its_log(tmp_path):
     assert f"ac at far, nf_cs 25, nf_cg 10: printed no a (log {tmp_path}/runs/ac-far/worker1.log)" in text
 
 
+# logs named relative to the report's folder
+
+def failing_field(folder):
+    fake = Fake(failing={("ac", "near", 30, 14)})
+    return window.run(study.read(CASES / "study_field.toml"), fake, folder=folder)
+
+
+@pytest.mark.parametrize("given", ["relative", "absolute"])
+def test_report_names_logs_relative_to_its_folder(tmp_path, monkeypatch, given):
+    monkeypatch.chdir(tmp_path)
+    folder = Path("out") if given == "relative" else tmp_path / "out"
+    text = report.write(failing_field(folder), folder)
+    line = "ac at near, nf_cs 30, nf_cg 14: no convergence, see runs/ac-near/worker1.log"
+    assert f"  {line}\n" in text
+    assert (tmp_path / "out/report.txt").read_text() == text
+    assert (tmp_path / "out/failures.txt").read_text() == f"{line}\n"
+    assert str(tmp_path) not in text
+
+
+def test_report_in_a_subfolder_climbs_to_the_runs(tmp_path, monkeypatch):
+    # lauwin window --vary and lauwin moves write each window below the folder that holds the runs
+    monkeypatch.chdir(tmp_path)
+    text = report.write(failing_field(tmp_path / "out"), Path("out/R_CG=400"))
+    assert "no convergence, see ../runs/ac-near/worker1.log\n" in text
+
+
+def test_log_missing_from_the_error_is_named_relative(tmp_path, monkeypatch):
+    def fields(u, v, corner, point):
+        return {"b": 40.0} if (u, v, corner) == (25, 10, "far") else {"a": 1.0, "b": 40.0}
+
+    monkeypatch.chdir(tmp_path)
+    result = window.run(with_rows(tmp_path, ["line_a"]), Fake({"ac": fields}), folder=tmp_path / "out")
+    text = report.write(result, "out")
+    assert "ac at far, nf_cs 25, nf_cg 10: printed no a (log runs/ac-far/worker1.log)\n" in text
+
+
+def test_paths_outside_the_runs_stay_as_they_are(tmp_path):
+    log = tmp_path / "out/runs/ac-near/worker1.log"
+    error = f"{tmp_path}/out/runs/ac-near/walk.sp: cannot open /opt/pdk/nokit/models.spice (see {log})"
+    failure = window.Failure("ac", "near", {"nf_cs": 30.0, "nf_cg": 14.0}, error, log, (0, 20, 10))
+    plan = study.read(CASES / "study_field.toml")
+    text = report.failure_text(plan, failure, tmp_path / "out")
+    assert text == ("ac at near, nf_cs 30, nf_cg 14: runs/ac-near/walk.sp: cannot open "
+                    "/opt/pdk/nokit/models.spice (see runs/ac-near/worker1.log)")
+
+
 @pytest.mark.parametrize("figures, words", [
     ({"b": 40.0}, "printed no a"),
     ({"a": float("nan"), "b": 40.0}, "a = nan"),
