@@ -1,6 +1,7 @@
 """The lauwin command."""
 
 import argparse
+import math
 import sys
 import tempfile
 from pathlib import Path
@@ -119,6 +120,46 @@ def run_window(args) -> int:
         runs = "run" if failed == 1 else "runs"
         print(f"lauwin: {failed} {runs} failed; the report lists them with their logs", file=sys.stderr)
         return 1
+    return 0
+
+
+def parse_range(text: str, option: str) -> tuple[float, float]:
+    low, comma, high = text.partition(",")
+    try:
+        if not comma:
+            raise ValueError
+        low, high = float(low), float(high)
+    except ValueError:
+        raise window.WindowError(f"{option} {text!r} is not A,B") from None
+    if not (math.isfinite(low) and math.isfinite(high)):
+        raise window.WindowError(f"{option} {text}: both ends must be finite")
+    if low >= high:
+        raise window.WindowError(f"{option} {text}: the lower end comes first, and the two must differ")
+    return low, high
+
+
+def run_plot(args) -> int:
+    drawn = report.read_csv(args.csv)
+    names = [corner.name for corner in drawn.study.corners]
+    corner = None
+    if args.corner is not None:
+        if args.corner not in names:
+            raise window.WindowError(f"--corner {args.corner}: {args.csv} has {', '.join(names)}")
+        corner = names.index(args.corner)
+    view = []
+    for option, text, axis in (("--x-range", args.x_range, drawn.study.x), ("--y-range", args.y_range, drawn.study.y)):
+        if text is None:
+            view.append(None)
+            continue
+        low, high = parse_range(text, option)
+        ends = sorted((axis.axis[0], axis.axis[-1]))
+        if high <= ends[0] or low >= ends[1]:
+            raise window.WindowError(f"{option} {text} {axis.unit} misses the grid's {axis.label}, "
+                                     f"{ends[0]:g} to {ends[1]:g} {axis.unit}")
+        view.append((low, high))
+    out = args.out or args.csv.parent / f"plot_{args.corner or 'all'}.png"
+    report.plot(drawn, out, corner, tuple(view))
+    print(f"plot in {out}")
     return 0
 
 
@@ -281,6 +322,14 @@ def main(argv=None) -> int:
     moves_parser.add_argument("-j", dest="jobs", type=int, help="ngspice processes at once (default: the number of cores)")
     moves_parser.add_argument("--out", type=Path, default=Path("build/moves"), help="output folder")
 
+    plot_parser = commands.add_parser("plot", help="redraw a window from its window.csv, running nothing")
+    plot_parser.add_argument("csv", type=Path, help="a window.csv that lauwin window or lauwin moves wrote")
+    plot_parser.add_argument("--corner", help="one corner's window (default: the intersection over the corners)")
+    plot_parser.add_argument("--x-range", metavar="A,B", help="x axis from A to B in its own unit, A below B")
+    plot_parser.add_argument("--y-range", metavar="C,D", help="y axis from C to D in its own unit, C below D")
+    plot_parser.add_argument("--out", type=Path, help="PNG to write (default: plot_CORNER.png or plot_all.png "
+                                                      "beside the CSV)")
+
     args = parser.parse_args(argv)
     args.argv = list(sys.argv[2:] if argv is None else argv[1:])
     try:
@@ -294,6 +343,8 @@ def main(argv=None) -> int:
             return run_crossings(args)
         if args.command == "moves":
             return run_moves(args)
+        if args.command == "plot":
+            return run_plot(args)
         return run_model(args)
     except (model.ModelError, spice.SpiceError, study.StudyError, window.WindowError) as error:
         print(f"lauwin: {error}", file=sys.stderr)

@@ -1,11 +1,13 @@
 """Text, CSV and plots of a design window."""
 
 import csv
+import json
 import math
 import os
 import re
 import warnings
 from collections.abc import Mapping
+from dataclasses import asdict
 from pathlib import Path
 
 import numpy as np
@@ -14,8 +16,8 @@ from matplotlib.figure import Figure
 from matplotlib.lines import Line2D
 
 from lauwin import limits
-from lauwin.study import RESISTORS, Study
-from lauwin.window import Failure, Room, Side, Window, draw_contour, segments, sides
+from lauwin.study import RESISTORS, Axis, Study
+from lauwin.window import Failure, Room, Side, Window, WindowError, draw_contour, segments, sides
 
 COLOURS = ("tab:blue", "tab:orange", "tab:purple", "tab:brown", "tab:pink", "tab:olive", "tab:cyan",
            "tab:gray", "tab:red", "tab:green")
@@ -312,6 +314,8 @@ def write_csv(window: Window, path: Path) -> None:
     for failure in window.failures:
         failed.setdefault(failure.at, []).append(failure.bench)
     with path.open("w", newline="") as stream:
+        for key, value in described(study).items():
+            stream.write(f"# {key}: {json.dumps(value)}\n")
         table = csv.writer(stream)
         table.writerow(header)
         points = study.points()
@@ -322,13 +326,175 @@ def write_csv(window: Window, path: Path) -> None:
                 benches = failed.get(at, [])
                 line = [corner.name, f"{point[study.x.param]:g}", f"{point[study.y.param]:g}", " ".join(benches)]
                 line += [cell(window.figures[name][at]) for name in figures]
-                line += [cell(window.distances[name][at]) for name in rows]
+                line += [exact(window.distances[name][at]) for name in rows]
                 line += [int(feasible[at]), int(inside[at[1:]])]
                 table.writerow(line)
 
 
 def cell(value: float) -> str:
     return f"{value:.6g}" if math.isfinite(value) else ""
+
+
+def exact(value: float) -> str:
+    return repr(float(value)) if math.isfinite(value) else ""
+
+
+# what lauwin plot needs besides the table
+
+DESCRIBED = ("study", "x", "y", "corners", "rows", "design", "nominal")
+
+
+def described(study: Study) -> dict:
+    values = {name: study.nominal[name] for name in (study.x.param, study.y.param) if name in study.nominal}
+    return {
+        "study": str(study.path),
+        "x": asdict(study.x),
+        "y": asdict(study.y),
+        "corners": [asdict(corner) for corner in study.corners],
+        "rows": [asdict(row) for row in study.rows],
+        "design": [asdict(row) for row in study.design],
+        "nominal": {"source": study.param_path.name, "values": values},
+    }
+
+
+def read_csv(path: str | Path) -> Window:
+    """A window as its CSV holds it, to be drawn again. Anything garbled, missing or inconsistent fails."""
+    path = Path(path)
+    if not path.is_file():
+        raise WindowError(f"no window CSV {path}")
+    try:
+        lines = path.read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise WindowError(f"{path}: {error}") from None
+
+    # the description
+    meta = {}
+    start = 0
+    while start < len(lines) and lines[start].startswith("#"):
+        key, colon, value = lines[start][1:].partition(":")
+        key = key.strip()
+        where = f"{path}: line {start + 1}"
+        if not colon or key not in DESCRIBED:
+            raise WindowError(f"{where} is not one of {', '.join(DESCRIBED)}")
+        if key in meta:
+            raise WindowError(f"{where} gives {key} twice")
+        try:
+            meta[key] = json.loads(value)
+        except json.JSONDecodeError as error:
+            raise WindowError(f"{where}: {key} is not JSON ({error})") from None
+        start += 1
+    if missing := [key for key in DESCRIBED if key not in meta]:
+        raise WindowError(f"{path}: the lines before the table give no {', '.join(missing)}, so it was not "
+                          "written by lauwin window or was cut")
+    study = described_study(path, meta)
+
+    # the table
+    try:
+        table = list(csv.reader(lines[start:]))
+    except csv.Error as error:
+        raise WindowError(f"{path}: {error}") from None
+    if not table:
+        raise WindowError(f"{path}: no table")
+    header, body = table[0], table[1:]
+    names = [*study.rows, *study.design]
+    for need in ("corner", study.x.param, study.y.param, "failed", *(f"d_{row.name}" for row in names),
+                 "feasible", "window"):
+        if need not in header:
+            raise WindowError(f"{path}: line {start + 1} has no column {need}")
+    if len(set(header)) != len(header):
+        raise WindowError(f"{path}: line {start + 1} names a column twice")
+    column = {name: index for index, name in enumerate(header)}
+    corners = {corner.name: c for c, corner in enumerate(study.corners)}
+    xs = {f"{value:g}": i for i, value in enumerate(study.x.values)}
+    ys = {f"{value:g}": j for j, value in enumerate(study.y.values)}
+    shape = (len(corners), len(xs), len(ys))
+    distances = {row.name: np.full(shape, np.nan) for row in names}
+    failed = np.zeros(shape, dtype=bool)
+    feasible = np.zeros(shape, dtype=bool)
+    inside = np.zeros(shape, dtype=bool)
+    seen = np.zeros(shape, dtype=bool)
+    for number, line in enumerate(body, start + 2):
+        where = f"{path}: line {number}"
+        if len(line) != len(header):
+            raise WindowError(f"{where} has {len(line)} fields, the header {len(header)}")
+        corner, x, y = line[column["corner"]], line[column[study.x.param]], line[column[study.y.param]]
+        if corner not in corners:
+            raise WindowError(f"{where}: no corner {corner!r} in the description")
+        if x not in xs or y not in ys:
+            raise WindowError(f"{where}: {study.x.param} {x}, {study.y.param} {y} is not a point of the grid")
+        at = (corners[corner], xs[x], ys[y])
+        if seen[at]:
+            raise WindowError(f"{where}: {corner}, {study.x.param} {x}, {study.y.param} {y} is given twice")
+        seen[at] = True
+        failed[at] = bool(line[column["failed"]].strip())
+        for row in names:
+            text = line[column[f"d_{row.name}"]]
+            if text:
+                distances[row.name][at] = finite(text, f"{where}: d_{row.name}")
+        feasible[at] = flag(line[column["feasible"]], f"{where}: feasible")
+        inside[at] = flag(line[column["window"]], f"{where}: window")
+    if not seen.all():
+        c, i, j = np.argwhere(~seen)[0]
+        raise WindowError(f"{path}: {int((~seen).sum())} points are missing, the first {study.corners[c].name}, "
+                          f"{study.x.param} {study.x.values[i]:g}, {study.y.param} {study.y.values[j]:g}")
+
+    # the verdicts must follow from the distances
+    window = Window.drawn(study, distances, failed)
+    if (wrong := np.argwhere(window.feasible != feasible)).size:
+        c, i, j = wrong[0]
+        raise WindowError(f"{path}: feasible at {study.corners[c].name}, {study.x.param} {study.x.values[i]:g}, "
+                          f"{study.y.param} {study.y.values[j]:g} does not follow from its distances")
+    if (wrong := np.argwhere(inside != window.window[np.newaxis])).size:
+        c, i, j = wrong[0]
+        raise WindowError(f"{path}: window at {study.corners[c].name}, {study.x.param} {study.x.values[i]:g}, "
+                          f"{study.y.param} {study.y.values[j]:g} does not follow from feasible")
+    return window
+
+
+def described_study(path: Path, meta: dict) -> Study:
+    try:
+        axes = [Axis(**meta[key]) for key in ("x", "y")]
+        corners = tuple(limits.Corner(**corner) for corner in meta["corners"])
+        rows = tuple(limits.Row(**row) for row in meta["rows"])
+        design = tuple(limits.Row(**row) for row in meta["design"])
+        source, values = meta["nominal"]["source"], meta["nominal"]["values"]
+    except (TypeError, KeyError) as error:
+        raise WindowError(f"{path}: the description does not read ({error})") from None
+    for axis in axes:
+        if not (isinstance(axis.steps, int) and axis.steps >= 2 and all(
+                isinstance(value, (int, float)) and math.isfinite(value) and not isinstance(value, bool)
+                for value in (axis.start, axis.stop, axis.scale))
+                and isinstance(axis.param, str) and isinstance(axis.label, str) and isinstance(axis.unit, str)):
+            raise WindowError(f"{path}: the axis of {axis.param} is garbled")
+    for row in (*rows, *design):
+        if not (isinstance(row.name, str) and isinstance(row.unit, str) and (row.minimum, row.maximum) != (None, None)
+                and all(value is None or (isinstance(value, (int, float)) and math.isfinite(value))
+                        for value in (row.minimum, row.maximum))):
+            raise WindowError(f"{path}: the row {row.name} is garbled")
+    if not corners or not rows or len({corner.name for corner in corners}) != len(corners):
+        raise WindowError(f"{path}: the description needs corners and rows, each named once")
+    if not isinstance(source, str) or not isinstance(values, dict):
+        raise WindowError(f"{path}: nominal is garbled")
+    nominal = {name: float(value) for name, value in values.items()}
+    benches = tuple(dict.fromkeys(row.bench for row in (*rows, *design)))
+    return Study(Path(str(meta["study"])), path, limits.Limits(corners, rows), path, path, Path(source), nominal,
+                 benches, corners, axes[0], axes[1], rows, design)
+
+
+def finite(text: str, where: str) -> float:
+    try:
+        value = float(text)
+    except ValueError:
+        raise WindowError(f"{where} is {text!r}, not a number") from None
+    if not math.isfinite(value):
+        raise WindowError(f"{where} is {text}, which lauwin window writes as an empty field")
+    return value
+
+
+def flag(text: str, where: str) -> bool:
+    if text not in ("0", "1"):
+        raise WindowError(f"{where} is {text!r}, not 0 or 1")
+    return text == "1"
 
 
 # plots
@@ -377,18 +543,20 @@ def isolines(axes, window: Window, corner: int | None, handles: list, labels: bo
         handles.append(Line2D([], [], color=colour, linestyle=style, path_effects=ticks(), label=label))
 
 
-def finish(figure, axes, study: Study, handles, path: Path) -> None:
+def finish(figure, axes, study: Study, handles, path: Path, view: tuple | None = None) -> None:
     axes.set_xlabel(study.x.title)
     axes.set_ylabel(study.y.title)
-    axes.set_xlim(study.x.axis[0], study.x.axis[-1])
-    axes.set_ylim(study.y.axis[0], study.y.axis[-1])
+    x_range, y_range = view or (None, None)
+    axes.set_xlim(*(x_range or (study.x.axis[0], study.x.axis[-1])))
+    axes.set_ylim(*(y_range or (study.y.axis[0], study.y.axis[-1])))
     handles.append(Line2D([], [], color="0.3", path_effects=ticks(), label="ticks on the failing side"))
     axes.legend(handles=handles, loc="upper left", bbox_to_anchor=(1.01, 1.0), fontsize=8, frameon=False)
     figure.savefig(path, dpi=120)
 
 
-def plot(window: Window, path: Path, corner: int | None = None) -> Figure:
-    """One corner's window, or with corner None the intersection over the corners."""
+def plot(window: Window, path: Path, corner: int | None = None, view: tuple | None = None) -> Figure:
+    """One corner's window, or with corner None the intersection over the corners. view, if given, is
+    (x range, y range) in axis units, either None for the whole axis."""
     study = window.study
     figure = Figure(figsize=(8.5, 5.5), layout="constrained")
     axes = figure.add_subplot()
@@ -411,7 +579,11 @@ def plot(window: Window, path: Path, corner: int | None = None) -> Figure:
     where = "every corner" if corner is None else study.corners[corner].name
     count = int(inside.sum())
     axes.set_title(f"{where}: {count} of {plural(inside.size, 'point')}" if count else f"{where}: empty window")
-    finish(figure, axes, study, handles, path)
+    # Clip the marks and labels to a narrowed view, or those outside it collapse the layout.
+    if view and any(view):
+        for artist in (*axes.texts, *axes.lines):
+            artist.set_clip_on(True)
+    finish(figure, axes, study, handles, path, view)
     return figure
 
 

@@ -102,6 +102,15 @@ class Window:
                         distance[index] = row.distance(float(values[index]))
             self.distances[name] = distance
 
+    @classmethod
+    def drawn(cls, study: Study, distances: dict[str, np.ndarray], failed: np.ndarray) -> "Window":
+        """A window from distances already judged, such as those of its CSV, with no figures behind them."""
+        window = cls.__new__(cls)
+        window.study, window.figures, window.failed, window.failures = study, {}, failed, []
+        window.rows = {row.name: row for row in [*study.rows, *study.design]}
+        window.distances = {name: distances[name] for name in window.rows}
+        return window
+
     # masks
 
     def mask(self, name: str) -> np.ndarray:

@@ -360,13 +360,20 @@ def test_runner_gets_every_bench_corner_and_point(tmp_path):
 
 # output
 
+def table_of(path):
+    """The CSV's table, below the lines that describe the study for lauwin plot."""
+    lines = path.read_text().splitlines()
+    described = [line.partition(":")[0] for line in lines if line.startswith("#")]
+    assert described == [f"# {key}" for key in report.DESCRIBED]
+    return list(csv.DictReader(lines[len(described):]))
+
+
 def test_outputs(tmp_path, field):
     text = report.write(field, tmp_path / "out")
     for name in ("window_near.png", "window_far.png", "window_all.png"):
         assert (tmp_path / "out" / name).read_bytes()[:4] == b"\x89PNG"
     assert (tmp_path / "out/report.txt").read_text() == text
-    with (tmp_path / "out/window.csv").open() as stream:
-        table = list(csv.DictReader(stream))
+    table = table_of(tmp_path / "out/window.csv")
     assert len(table) == 2 * 861
     line = next(line for line in table if (line["corner"], line["nf_cs"], line["nf_cg"]) == ("far", "30", "14"))
     assert float(line["ac.a"]) == 10 and float(line["noise.r"]) == 0
@@ -379,9 +386,8 @@ def test_failed_point_in_the_csv(tmp_path):
     result = window.run(study.read(CASES / "study_field.toml"), Fake(failing={("noise", "far", 30, 14)}),
                         folder=tmp_path)
     report.write(result, tmp_path / "out")
-    with (tmp_path / "out/window.csv").open() as stream:
-        line = next(line for line in csv.DictReader(stream)
-                    if (line["corner"], line["nf_cs"], line["nf_cg"]) == ("far", "30", "14"))
+    line = next(line for line in table_of(tmp_path / "out/window.csv")
+                if (line["corner"], line["nf_cs"], line["nf_cg"]) == ("far", "30", "14"))
     assert (line["failed"], line["noise.r"], line["d_circle"], line["window"]) == ("noise", "", "", "0")
 
 
