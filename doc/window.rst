@@ -3,7 +3,7 @@ Design window
 
 ``lauwin window STUDY`` sweeps two main variables of the LNA, marks where each row of the specification holds at each corner, and shades the window where every row of the study holds at every corner. It follows Section IV of "Design-Window Methodology for Inductorless Noise-Cancelling CMOS LNAs": one plot shows every limit as an isoline over the two variables, so we see what closes the window and how far each row is from moving.
 
-For each corner and testbench the engine hands the grid to ``lauwin.spice.sweep``, which runs it on the schematic netlist with ngspice workers that load the models once (``doc/window_speed.rst``). Each figure comes back from the same ``lauwin.measure`` extractor that signoff's post scripts call. For every row of the limits file whose figure it has, the engine forms the signed distance to the limit (positive where the row holds), the row's mask and its isoline, the zero contour of the distance. The window is the AND of the study's rows, intersected over the corners. A run that failed voids the rows of its own testbench at that point and keeps the point out of the window, and the report lists it with its log. The other rows keep their figures there, so one testbench's failure does not change another row's share of the grid. An empty window is a valid answer, and the report's table of shares then shows which row closes it at which corner.
+For each corner and testbench the engine hands the grid to ``lauwin.spice.sweep``, which runs it on the schematic netlist with ngspice workers that load the models once (``doc/window_speed.rst``). Each figure comes back from the same ``lauwin.measure`` extractor that signoff's post scripts call. For every row of the limits file whose figure it has, the engine forms the signed distance to the limit (positive where the row holds), the row's mask and its isoline, the zero contour of the distance. The window is the AND of the study's rows, intersected over the corners. A run that failed voids the rows of its own testbench at that point and keeps the point out of the window, and the report lists it with its log. Logs are named relative to the folder that holds the report, such as ``runs/twotone-ss_cold/points/<hash>/point.log``, or ``../runs/...`` for the window of one ``--vary`` value or one step of ``lauwin moves``, so a report reads the same wherever the run was made. The other rows keep their figures there, so one testbench's failure does not change another row's share of the grid. An empty window is a valid answer, and the report's table of shares then shows which row closes it at which corner.
 
 Study files
 -----------
@@ -64,6 +64,32 @@ Rows are compared with each other only in units of their Monte Carlo spread. Wit
 ``lauwin window STUDY --spreads build/mc/samples_tt_mismatch.csv`` reads the samples that ``lauwin mc`` (``make mc``) writes and takes each row's standard deviation over them (n - 1), as ``lauwin pick`` does. The table then also gives each row's spread and its best margin in standard deviations, and one line ranks the rows: the least margin over rows and corners in standard deviations, the row and corner that set it, and the window point where it is greatest. The spreads are taken as constant over the grid, and the file carries no record of the point where it was drawn, so it should come from a Monte Carlo inside the window. A samples file that is missing, garbled or lacks a figure of the study's rows stops the command before anything runs.
 
 Every plot marks the block's own sizes from ``lna.param`` with an open diamond, and when they lie off the grid the legend says so. Each isoline carries short ticks on the side where its row fails, so the window lies on the smooth side of every line. In the plot over every corner a row's line is the zero contour of its least distance over the corners, and its label names the corner or corners that set it, taken from the grid points on either side of the line (for example "nf (ss_hot)"). The corner that sets more of the line comes first.
+
+Drawing a window again
+----------------------
+
+``lauwin plot WINDOW.csv`` draws a window again from the ``window.csv`` of its run, without the study, the netlist or ngspice. It draws the plot over every corner, or one corner's with ``--corner``, exactly as the run drew it. ``--x-range A,B`` and ``--y-range C,D`` narrow the view, in the axis units of the plot (um or mA), and ``--out`` names the PNG, which is otherwise ``plot_all.png`` or ``plot_CORNER.png`` beside the CSV. A range must run from the lower end to the upper, so ``--x-range 450,250`` is refused rather than sorted, and a range that misses the grid is refused as well. A range with a negative lower end is written with an equals sign (``--y-range=-5,5``), or argparse takes it for an option.
+
+For example, the candidate's window at its worst corner, narrowed to the wider half of W_CS::
+
+   lauwin plot doc/study/window_w_final.csv --corner ss_low_hot_lv --x-range 300,550 --out build/plot/w_final.png
+
+Besides its table of figures and distances, ``window.csv`` begins with one line for each thing the plot needs, ``#``, a key, a colon and a JSON value:
+
+=============  ===================================================================================
+Key            Value
+=============  ===================================================================================
+``study``      the study file as given on the command line
+``x``, ``y``   each axis: its parameter, label, unit, scale, first and last value and step count
+``corners``    each corner with its conditions, in the run's order
+``rows``       the study's rows, with their figure, limits and unit
+``design``     the study's design rows, drawn dashed
+``nominal``    the parameter file's name and its value of each axis parameter that it sets
+=============  ===================================================================================
+
+Readers that take plain CSV skip these lines (``comment="#"`` in pandas). The distances (``d_`` columns) are written in full, so the redraw is exact, while the figures keep six digits. ``lauwin plot`` refuses a CSV that has lost a description line, a column, a corner or a single point, that gives a point twice or off the grid, that holds a field that is not a number, or whose ``feasible`` and ``window`` columns do not follow from its distances and failed runs.
+
+``tests/test_plot.py`` draws the field study's window from its run and again from its CSV, at every corner and over all of them, and compares the two: the title, legend, labels, marks, every contour's segments and the pixels of the PNG. It runs the ranges in both orders and every broken CSV above, and it draws each window of ``doc/study/`` from its CSV and checks the points, the worst corner and the pixels against the committed report and PNG.
 
 The LNA's window at the first cut
 ---------------------------------

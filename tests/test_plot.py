@@ -198,12 +198,13 @@ def test_empty_csv_fails(tmp_path, capsys):
 
 # the study's committed windows
 
-WINDOWS = sorted(path.stem for path in STUDY.glob("window_*.csv"))
+WINDOWS = [f"window_{axes}_{step}" for axes in ("w", "i") for step in ("start", "intermediate", "final")]
 
 
 @pytest.mark.parametrize("name", WINDOWS)
 def test_committed_window_redraws_as_its_report(name, tmp_path):
     text = (STUDY / f"{name}.txt").read_text()
+    assert "/work/" not in text and re.search(r"\(see (\.\./)?runs/twotone-", text)
     again = report.read_csv(STUDY / f"{name}.csv")
     grid = again.window.size
     if again.points:

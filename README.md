@@ -9,7 +9,7 @@ On a fresh machine of the project's kind (SKY130 in `$PDK_ROOT`, with xschem, ng
     make signoff    # build the LNA from source (netlist and layout) and sign it off
     make test       # the project's tests
 
-Both create `.venv` first (`make setup`). `.venv/bin/lauwin model --scenario final` prints the first-order figures of one of the paper's scenarios (see `doc/model.rst`). `make netlist` renders the xschem schematic to `build/netlist/lna.spice`, and `make layout` draws `build/gds/lna.gds`, both from the sizes in `designs/lna/lna.param`. `make window` runs the design window of `designs/lna/study.toml` on the schematic and writes plots and a report to `build/window/` (see `doc/window.rst`). `.venv/bin/lauwin pick designs/lna/study.toml` picks the operating point by its Monte Carlo weighted margin, and `make mc` runs a Monte Carlo at that pick (see `doc/margin.rst`). `make check` counts the licon and mcon cuts of every resistor head in the built layout, which signoff's LVS does not see. `.ci/run` installs what it needs, runs `make test`, builds the netlist and the layout, runs `make check` and the sign-off, and prints `signoff/pending`. The window, the pick and the Monte Carlo run outside CI.
+Both create `.venv` first (`make setup`). `.venv/bin/lauwin model --scenario final` prints the first-order figures of one of the paper's scenarios (see `doc/model.rst`). `make netlist` renders the xschem schematic to `build/netlist/lna.spice`, and `make layout` draws `build/gds/lna.gds`, both from the sizes in `designs/lna/lna.param`. `make window` runs the design window of `designs/lna/study.toml` on the schematic and writes plots and a report to `build/window/` (see `doc/window.rst`). `.venv/bin/lauwin plot build/window/window.csv` draws a window again from its CSV, at one corner or over a narrower range, without running anything. `.venv/bin/lauwin pick designs/lna/study.toml` picks the operating point by its Monte Carlo weighted margin, and `make mc` runs a Monte Carlo at that pick (see `doc/margin.rst`). `make check` counts the licon and mcon cuts of every resistor head in the built layout, which signoff's LVS does not see. `.ci/run` installs what it needs, runs `make test`, builds the netlist and the layout, runs `make check` and the sign-off, and prints `signoff/pending`. The window, the pick and the Monte Carlo run outside CI.
 
 ## Sign-off
 
