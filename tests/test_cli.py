@@ -398,3 +398,39 @@ def test_a_monte_carlo_rerun_resumes_every_sample(tmp_path, capsys):
         assert cli.main(["mc", str(CASES / "mc_lna.toml"), "--samples", "3", "-j", "2", "--out", str(out)]) == 0
         error = capsys.readouterr().err
         assert re.search(rf"^monte carlo: 3/3 samples{resumed}, \d+:\d\d elapsed$", error, re.M), error
+
+
+# logs of failed runs
+
+def failing(fake):
+    """The fake sweep with one point failed at the near corner, its log absolute as spice.sweep gives it."""
+    def sweep(netlist, bench, corner, points, folder, **options):
+        outcomes = fake(netlist, bench, corner, points, folder, **options)
+        if (Path(bench).stem, corner.name) == ("ac", "near"):
+            log = Path(folder).resolve() / "points/0123/point.log"
+            outcomes[0] = Outcome(outcomes[0].values, corner.name, "ac", None, f"no convergence (see {log})", log)
+        return outcomes
+    return sweep
+
+
+@pytest.mark.parametrize("given", ["relative", "absolute"])
+def test_window_names_failed_logs_relative_to_out(tmp_path, monkeypatch, lauwin, given):
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setattr(spice, "sweep", failing(lauwin.fake))
+    out = Path("out") if given == "relative" else tmp_path / "out"
+    code, text, error = lauwin("window", FIELD, "--out", out)
+    assert code == 1 and "1 run failed; the report lists them with their logs" in error
+    line = "ac at near, nf_cs 10, nf_cg 4: no convergence (see runs/ac-near/points/0123/point.log)\n"
+    assert f"  {line}" in text and f"  {line}" in (tmp_path / "out/report.txt").read_text()
+    assert (tmp_path / "out/failures.txt").read_text() == line
+    assert str(tmp_path) not in (tmp_path / "out/report.txt").read_text()
+
+
+def test_vary_names_failed_logs_relative_to_each_windows_folder(tmp_path, monkeypatch, lauwin):
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setattr(spice, "sweep", failing(lauwin.fake))
+    code, text, error = lauwin("window", FIELD, "--out", "out", "--vary", "cc_n=2,4")
+    assert code == 1
+    for value in (2, 4):
+        report = (tmp_path / f"out/cc_n={value}/report.txt").read_text()
+        assert "no convergence (see ../runs/ac-near/points/0123/point.log)\n" in report
