@@ -290,7 +290,6 @@ def relative_paths(text: str, log: str | Path, folder: str | Path) -> str:
     PDK's, are left as they are.
     """
     log = Path(log)
-    text = text.replace(str(log), relative(log, folder))
     base = Path(folder).resolve()
     root = Path(os.path.commonpath([base, log.resolve()]))
     if root == Path(root.anchor):
@@ -300,7 +299,10 @@ def relative_paths(text: str, log: str | Path, folder: str | Path) -> str:
         path = Path(match[0])
         return relative(path, base) if path.resolve().is_relative_to(root) else match[0]
 
-    return PATH.sub(shown, text)
+    text = PATH.sub(shown, text)
+    if not log.is_absolute():
+        text = re.sub(rf"(?<![\w./~]){re.escape(str(log))}", lambda _match: relative(log, folder), text)
+    return text
 
 
 def write_csv(window: Window, path: Path) -> None:

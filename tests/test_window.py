@@ -828,3 +828,13 @@ def test_one_point_in_both_axis_modes_and_in_signoff(tmp_path):
         assert width_mode == pytest.approx(theirs[name], rel=2e-4), figure
     # and a point off the nominal one does move
     assert by_width.figures["op.idd_ma"][0, 0, 0] != pytest.approx(by_width.figures["op.idd_ma"][0, 1, 0], rel=1e-3)
+
+
+def test_relative_log_inside_its_absolute_form(tmp_path, monkeypatch):
+    # the log as the runner was given it, and the error naming it absolute
+    monkeypatch.chdir(tmp_path)
+    log = Path("out/runs/ac-near/worker1.log")
+    error = f"no convergence (see {tmp_path}/out/runs/ac-near/worker1.log), and {log} again"
+    failure = window.Failure("ac", "near", {"nf_cs": 30.0, "nf_cg": 14.0}, error, log, (0, 20, 10))
+    text = report.failure_text(study.read(CASES / "study_field.toml"), failure, "out")
+    assert text.endswith(": no convergence (see runs/ac-near/worker1.log), and runs/ac-near/worker1.log again")
