@@ -40,9 +40,9 @@ Before anything runs, the netlist is checked against its sources. ``make netlist
 
 An output folder holds the results of one study. The first run writes ``lauwin.stamp`` into it, with the study's path and a hash of the study file and of the corners and rows that it takes from the limits file. A rerun of the same study finds its own stamp and resumes from the points already run. Another study, an edited study or a folder that holds files but no stamp is refused, so the corner plots or a ``pick.txt`` of an earlier study never sit beside new results. Give another ``--out``, or remove the folder to start afresh.
 
-Progress goes to stderr, as one rewritten line on a terminal and as a line at every tenth of the run otherwise. A rerun of ``lauwin window designs/lna/study_scenario.toml -j 2`` after a Ctrl-C printed, among others, this line::
+Progress goes to stderr, as one rewritten line on a terminal and as a line at every tenth of the run otherwise. A rerun of ``lauwin window designs/lna/study_scenario.toml -j 2`` after a Ctrl-C printed, among others, the line below. That run gave its times as ``0:02`` and ``0:40``; the line is shown here in the units that progress lines now write::
 
-   window: 388/968 points, 361 resumed, 0:02 elapsed, about 0:40 left
+   window: 388/968 points, 361 resumed, 2 s elapsed, about 40 s left
 
 Points taken from an earlier run count as resumed and stay out of the rate, and the time left comes from the rate of the points run now. Note that it counts every point still to come as one to run, so it reads high while later testbenches and corners still have stored points. ``lauwin mc`` and each Monte Carlo run of ``lauwin pick`` count samples the same way. Ctrl-C stops a run with one line and exit status 130::
 

@@ -67,7 +67,8 @@ def parse_vary(text: str) -> tuple[str, list[float]]:
         raise study.StudyError(f"--vary {text!r} is not NAME=V1,V2,...")
     name = name.strip()
     scaled = name in study.SCALED
-    return name, [study.number(value.strip(), f"--vary {name}", scaled) for value in values.split(",")]
+    return name, [study.number(value.strip(), f"--vary {name}", scaled, current=name in study.CURRENTS)
+                  for value in values.split(",")]
 
 
 def counted_sweep(progress: Progress):

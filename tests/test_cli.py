@@ -225,10 +225,10 @@ def test_progress_gives_time_taken_time_left_and_runs_resumed():
     clock.now = 60
     progress(100, 100)
     assert stream.getvalue().splitlines() == [
-        "window: 40/100 points, 40 resumed, 0:00 elapsed, time left unknown",
+        "window: 40/100 points, 40 resumed, 0 s elapsed, time left unknown",
         # 30 points run in 30 s, so 30 more take about 30 s; the resumed ones don't count
-        "window: 70/100 points, 40 resumed, 0:30 elapsed, about 0:30 left",
-        "window: 100/100 points, 40 resumed, 1:00 elapsed",
+        "window: 70/100 points, 40 resumed, 30 s elapsed, about 30 s left",
+        "window: 100/100 points, 40 resumed, 1 min 0 s elapsed",
     ]
 
 
@@ -240,9 +240,9 @@ def test_progress_counts_resumed_points_as_they_come():
     clock.now = 0.2
     progress(41, 100)
     assert stream.getvalue().splitlines() == [
-        "window: 10/100 points, 10 resumed, 0:00 elapsed, time left unknown",
+        "window: 10/100 points, 10 resumed, 0 s elapsed, time left unknown",
         # one point in 0.2 s leaves about 11.8 s, which is rounded up
-        "window: 41/100 points, 40 resumed, 0:00 elapsed, about 0:12 left",
+        "window: 41/100 points, 40 resumed, 0 s elapsed, about 12 s left",
     ]
 
 
@@ -253,9 +253,9 @@ def test_progress_on_a_terminal_rewrites_one_line():
     clock.now = 3725
     progress(3, 4)
     progress(4, 4)
-    assert stream.getvalue() == ("\rmonte carlo: 1/4 samples, 0:00 elapsed, time left unknown\x1b[K"
-                                 "\rmonte carlo: 3/4 samples, 1:02:05 elapsed, about 20:42 left\x1b[K"
-                                 "\rmonte carlo: 4/4 samples, 1:02:05 elapsed\x1b[K\n")
+    assert stream.getvalue() == ("\rmonte carlo: 1/4 samples, 0 s elapsed, time left unknown\x1b[K"
+                                 "\rmonte carlo: 3/4 samples, 1 h 2 min 5 s elapsed, about 20 min 42 s left\x1b[K"
+                                 "\rmonte carlo: 4/4 samples, 1 h 2 min 5 s elapsed\x1b[K\n")
 
 
 def test_progress_off_a_terminal_gives_every_tenth():
@@ -266,7 +266,7 @@ def test_progress_off_a_terminal_gives_every_tenth():
     lines = stream.getvalue().splitlines()
     assert len(lines) == 11 and lines[0].startswith("window: 1/1000 points, ")
     assert lines[1].startswith("window: 100/1000 points, ")
-    assert lines[-1] == "window: 1000/1000 points, 0:00 elapsed"
+    assert lines[-1] == "window: 1000/1000 points, 0 s elapsed"
 
 
 def test_progress_starts_again_after_a_finished_run():
@@ -279,8 +279,8 @@ def test_progress_starts_again_after_a_finished_run():
     progress(1, 2)
     clock.now = 110
     progress(2, 2)
-    assert stream.getvalue().splitlines()[-2:] == ["again: 1/2 points, 0:00 elapsed, time left unknown",
-                                                   "again: 2/2 points, 0:10 elapsed"]
+    assert stream.getvalue().splitlines()[-2:] == ["again: 1/2 points, 0 s elapsed, time left unknown",
+                                                   "again: 2/2 points, 10 s elapsed"]
 
 
 def test_relay_passes_resumed_runs_on():
@@ -291,8 +291,8 @@ def test_relay_passes_resumed_runs_on():
     assert seen == [(3, 5)] and progress.resumed == 3
 
 
-@pytest.mark.parametrize("seconds, text", [(0, "0:00"), (59.6, "1:00"), (3599, "59:59"), (3600, "1:00:00"),
-                                           (90061, "25:01:01")])
+@pytest.mark.parametrize("seconds, text", [(0, "0 s"), (59.6, "1 min 0 s"), (3599, "59 min 59 s"),
+                                           (3600, "1 h 0 min 0 s"), (90061, "25 h 1 min 1 s")])
 def test_durations(seconds, text):
     assert duration(seconds) == text
 
@@ -301,14 +301,14 @@ def test_window_says_how_many_points_were_resumed(tmp_path, lauwin):
     lauwin.fake.stored = 861
     code, text, error = lauwin("window", FIELD, "--out", tmp_path / "out")
     assert code == 0
-    assert re.search(r"^window: 3444/3444 points, 3444 resumed, \d+:\d\d elapsed$", error, re.M)
+    assert re.search(r"^window: 3444/3444 points, 3444 resumed, (?:\d+ h )?(?:\d+ min )?\d+ s elapsed$", error, re.M)
 
 
 def test_monte_carlo_counts_samples(tmp_path, lauwin):
     lauwin.fake.stored = 1
     code, text, error = lauwin("mc", CASES / "mc_study.toml", "--samples", "4", "-j", "2", "--out", tmp_path / "out")
     assert code == 0, error
-    assert re.search(r"^monte carlo: 4/4 samples, 4 resumed, \d+:\d\d elapsed$", error, re.M)
+    assert re.search(r"^monte carlo: 4/4 samples, 4 resumed, (?:\d+ h )?(?:\d+ min )?\d+ s elapsed$", error, re.M)
     assert "points" not in error
 
 
@@ -316,7 +316,7 @@ def test_pick_shows_progress_of_every_monte_carlo_run(tmp_path, lauwin):
     code, text, error = lauwin("pick", CASES / "mc_study.toml", "-j", "2", "--out", tmp_path / "out")
     assert code == 0, error
     runs = int(re.search(r"after (\d) Monte Carlo runs?", text)[1])
-    finals = re.findall(r"^monte carlo run (\d): 40/40 samples, \d+:\d\d elapsed$", error, re.M)
+    finals = re.findall(r"^monte carlo run (\d): 40/40 samples, (?:\d+ h )?(?:\d+ min )?\d+ s elapsed$", error, re.M)
     assert finals == [str(number) for number in range(1, runs + 1)]
     assert re.search(r"^window: 3844/3844 points", error, re.M)
 
@@ -387,7 +387,7 @@ def test_a_rerun_resumes_every_point(tmp_path, capsys):
     for resumed in ("", ", 4 resumed"):
         assert cli.main(["window", str(path), "-j", "2", "--out", str(out)]) == 0
         error = capsys.readouterr().err
-        assert re.search(rf"^window: 4/4 points{resumed}, \d+:\d\d elapsed$", error, re.M), error
+        assert re.search(rf"^window: 4/4 points{resumed}, (?:\d+ h )?(?:\d+ min )?\d+ s elapsed$", error, re.M), error
 
 
 @pytest.mark.ngspice
@@ -397,7 +397,7 @@ def test_a_monte_carlo_rerun_resumes_every_sample(tmp_path, capsys):
     for resumed in ("", ", 3 resumed"):
         assert cli.main(["mc", str(CASES / "mc_lna.toml"), "--samples", "3", "-j", "2", "--out", str(out)]) == 0
         error = capsys.readouterr().err
-        assert re.search(rf"^monte carlo: 3/3 samples{resumed}, \d+:\d\d elapsed$", error, re.M), error
+        assert re.search(rf"^monte carlo: 3/3 samples{resumed}, (?:\d+ h )?(?:\d+ min )?\d+ s elapsed$", error, re.M), error
 
 
 # logs of failed runs

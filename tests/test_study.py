@@ -293,8 +293,6 @@ def test_a_current_axis_end_is_read_the_same_way(tmp_path, value, refused):
         study.read(path)
 
 
-@pytest.mark.xfail(strict=True, reason="lauwin/cli.py parse_vary reads --vary values without current=, so 270 "
-                                        "is taken as 270 A; the one-line change there is not in this branch")
 def test_a_vary_current_over_10_ma_without_a_suffix_fails():
     from lauwin import cli
 
