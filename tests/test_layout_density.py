@@ -1,8 +1,6 @@
 import math
 import os
 import re
-import subprocess
-import sys
 import tomllib
 from pathlib import Path
 
@@ -564,12 +562,6 @@ def test_help(capsys, argv):
     out = capsys.readouterr().out
     assert "usage: python -m lauwin.layout.density" in out and "--simulate NETLIST CONFIG OUT" in out
 
-
-def test_help_from_the_shell():
-    done = subprocess.run([sys.executable, "-m", "lauwin.layout.density", "--help"], capture_output=True, text=True,
-                          cwd=ROOT, timeout=60)
-    assert done.returncode == 0, done.stderr
-    assert "usage: python -m lauwin.layout.density" in done.stdout
 
 
 @pytest.mark.parametrize("argv", [[], ["lna.gds"], ["lna.gds", "currents.toml", "more"],

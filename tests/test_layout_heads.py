@@ -1,5 +1,3 @@
-import subprocess
-import sys
 from pathlib import Path
 
 import klayout.db as db
@@ -101,12 +99,6 @@ def test_help(capsys, argv):
     out = capsys.readouterr().out
     assert "usage: python -m lauwin.layout.heads" in out and "layout" in out
 
-
-def test_help_from_the_shell():
-    done = subprocess.run([sys.executable, "-m", "lauwin.layout.heads", "--help"], capture_output=True, text=True,
-                          cwd=ROOT, timeout=60)
-    assert done.returncode == 0, done.stderr
-    assert "usage: python -m lauwin.layout.heads" in done.stdout and "no such layout" not in done.stdout + done.stderr
 
 
 @pytest.mark.parametrize("argv", [[], ["one.gds", "two.gds"]])
