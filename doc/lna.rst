@@ -261,6 +261,28 @@ nf_cs    nf_cg   Resistors ohm   DRC         LVS       Current density  Area um2
 
 The resistances are those to the ``Mcg`` sources and the ``Mcs`` gates and sources, device pieces included. At the synthetic limit of the plan (6 mA of ``idd``, taken as 4.7 mA in ``Mcs`` and 1.5 mA in ``Mcg``), the check finds only the met2 source and drain bars of ``Mcs`` over, at 1.07 times, because it judges each bar by its 2.35 um width against the whole device current.
 
+Figures at every corner
+-----------------------
+
+The block that CI builds today is the redrawn layout at the first cut's sizes of ``lna.param`` (``nf_cs`` 48, ``nf_cg`` 16). ``signoff run signoff/lna.toml`` on the sources of commit 6ef248b, pinned to two cores of this machine, ended SIGNOFF OPEN with only the NF row open and took 43 min 53 s. It gives at every corner of ``signoff/lna.toml``:
+
+=============  ======  =======  =====  ========  ========  ======  ============  ===============
+Corner         S11 dB  Gain dB  NF dB  IIP3 dBm  f3db GHz  idd mA  Imbalance dB  Phase error deg
+=============  ======  =======  =====  ========  ========  ======  ============  ===============
+tt             -11.42  20.08    4.74   4.14      3.09      3.48    2.10          6.61
+ss_cold        -12.01  21.55    4.01   4.15      2.69      3.23    2.02          7.64
+ss_hot         -10.66  20.14    6.09   5.86      2.35      3.21    1.68          9.51
+ff_cold        -13.18  21.13    3.75   0.78      4.00      3.97    1.86          3.47
+ff_hot         -10.55  18.07    5.69   3.26      3.69      3.92    1.91          4.78
+ss_low_hot_lv  -11.38  18.54    6.45   6.46      2.96      3.34    1.96          8.16
+ss_low_hot_hv  -11.43  18.75    6.37   6.32      2.97      3.46    2.20          7.88
+ff_low_hot_lv  -10.27  17.56    5.81   1.59      3.71      3.69    1.58          5.23
+=============  ======  =======  =====  ========  ========  ======  ============  ===============
+
+Both headroom rows hold with at least 0.358 V (``vdd - V(ibcg)`` at ss_cold) and 0.899 V (``vdd - V(ibcs)``, also at ss_cold). Over the 40 mismatch samples at tt, NF reads 4.71 to 4.78 dB and gain 19.99 to 20.17 dB. The figures are those of the clean-clone run of commit 18cf21e to the printed digits, because the block has not changed since.
+
+NF misses the 5 dB row at five corners, by 1.45 dB at ``ss_low_hot_lv`` (``lna:spec:nf`` in ``signoff/pending``). Of the stretch rows, NF misses its 4 dB at every corner but ff_cold, and the gain imbalance misses its 1 dB at every corner (1.58 to 2.20 dB), because the CS stage must give more gain than the CG stage for the noise to cancel. The phase error holds its 10 degree stretch row at every corner, worst at ss_hot with 9.51 degrees. The redraw of the ``g`` net brought it there from 15.5 degrees, so that row was dropped from the pending list as met. IIP3 holds its 0 dBm stretch row with 0.78 dBm at ff_cold, and the bounding box is 45,359 um² against 50,000.
+
 Current density
 ---------------
 
