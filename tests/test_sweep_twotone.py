@@ -39,8 +39,10 @@ def same(found: dict, expected: dict, rel: float, where: str):
 
 
 def records_hold_1024_samples(outcome):
-    for level in twotone.LEVELS_DBM:
-        path = outcome.log.parent / twotone.record_name(level)
+    paths = [outcome.log.parent / twotone.record_name(level) for level in twotone.LEVELS_DBM]
+    present = [path for path in paths if path.exists()]
+    assert len(present) >= len(twotone.BASE_DBM), f"{outcome.log.parent}: records {[path.name for path in present]}"
+    for path in present:
         table = np.loadtxt(path, skiprows=1)
         assert table.shape == (1024, 2), f"{path}: {table.shape[0]} samples"
 
@@ -64,7 +66,7 @@ def test_twotone_sweep_gives_the_figures_of_fresh_runs(tmp_path):
             same(outcome.figures, figures, 1e-6, f"{how} at {outcome.values}")
             records_hold_1024_samples(outcome)
 
-    # pin_dbm is left at -20 dBm by the narrow point's last level and must not reach the wide one
+    # pin_dbm and the bench's level decision are left over from the narrow point and must not reach the wide one
     same(one[1].figures, two[1].figures, 1e-9, "the wide point after the narrow one")
     same(one[0].figures, two[0].figures, 1e-9, "the narrow point")
 

@@ -7,7 +7,12 @@ import numpy as np
 from . import MeasureError
 from .data import read
 
-LEVELS_DBM = (-30, -25, -20)
+# -30 and -25 dBm always run, -20 dBm when the product at -30 dBm is near the floor,
+# -40 and -35 dBm when its slope from -30 to -25 dBm is off
+BASE_DBM = (-30, -25)
+UPPER_DBM = -20
+LOWER_DBM = (-40, -35)
+LEVELS_DBM = (*BASE_DBM, UPPER_DBM, *LOWER_DBM)
 SAMPLES = 1024
 STEP_S = 97.65625e-12
 TONES = (89, 91)
@@ -50,10 +55,13 @@ def spectrum_db(time: np.ndarray, signal: np.ndarray) -> np.ndarray:
         return 20 * np.log10(amplitude)
 
 
+def centres() -> list[int]:
+    return [abs(k * 90 - SAMPLES * round(k * 90 / SAMPLES)) for k in range(MULTIPLES)]
+
+
 def clear_bins() -> np.ndarray:
     bins = np.arange(1, SAMPLES // 2)
-    centres = [abs(k * 90 - SAMPLES * round(k * 90 / SAMPLES)) for k in range(MULTIPLES)]
-    near = np.min(np.abs(bins[:, None] - np.array(centres)[None, :]), axis=1)
+    near = np.min(np.abs(bins[:, None] - np.array(centres())[None, :]), axis=1)
     return bins[near > KEEP_OUT]
 
 
@@ -74,38 +82,76 @@ def intercept_dbm(level_dbm: float, spectrum: np.ndarray, product: int) -> float
     return level_dbm + (spectrum[fundamental] - spectrum[product]) / 2
 
 
-def iip3(spectra: dict[int, np.ndarray]) -> dict[str, float]:
-    """IIP3 at -30 dBm with the slope to -25 dBm, or at -25 dBm with the slope to -20 dBm
-    when the larger product at -30 dBm stands less than 20 dB above the floor."""
-    for level in LEVELS_DBM[:2]:
+def clearance_db(spectrum: np.ndarray) -> float:
+    return float(spectrum[worse_product(spectrum)] - floor_db(spectrum))
+
+
+def slope_db(spectra: dict[int, np.ndarray], level: int, other: int) -> tuple[int, float]:
+    """The larger product at level and its rise in dB/dB from level to other."""
+    product = worse_product(spectra[level])
+    for at in (level, other):
+        if not np.isfinite(spectra[at][product]):
+            raise MeasureError(f"no signal at {product * 10} MHz at {at} dBm")
+    return product, float((spectra[other][product] - spectra[level][product]) / (other - level))
+
+
+def slope_fits(slope: float) -> bool:
+    return SLOPE_DB[0] <= slope <= SLOPE_DB[1]
+
+
+def plan(spectra: dict[int, np.ndarray]) -> tuple[tuple[int, int], tuple[int, ...]]:
+    """The pair of levels that gives IIP3, and every level that the bench must have run.
+
+    The bench makes the same decision in its own control block. Both read the same records,
+    so they can only part within about 1e-5 dB of a limit, where ngspice's FFT and numpy's differ.
+    """
+    for level in BASE_DBM:
         if level not in spectra:
             raise MeasureError(f"no record at {level} dBm")
+    if clearance_db(spectra[BASE_DBM[0]]) < CLEARANCE_DB:
+        return (BASE_DBM[1], UPPER_DBM), (*BASE_DBM, UPPER_DBM)
+    if slope_fits(slope_db(spectra, *BASE_DBM)[1]):
+        return BASE_DBM, BASE_DBM
+    return LOWER_DBM, (*BASE_DBM, *LOWER_DBM)
 
-    first = spectra[LEVELS_DBM[0]]
-    clearance = first[worse_product(first)] - floor_db(first)
-    if clearance >= CLEARANCE_DB:
-        level, other = LEVELS_DBM[0], LEVELS_DBM[1]
-    else:
-        level, other = LEVELS_DBM[1], LEVELS_DBM[2]
-        if other not in spectra:
-            raise MeasureError(f"the product at {LEVELS_DBM[0]} dBm is {clearance:.1f} dB above the floor "
-                               f"and there is no record at {other} dBm")
 
-    product = worse_product(spectra[level])
+def iip3(spectra: dict[int, np.ndarray]) -> dict[str, float]:
+    """IIP3 at the lower level of the pair that plan() picks, with the slope to the upper one."""
+    (level, other), needed = plan(spectra)
+    clearance = clearance_db(spectra[BASE_DBM[0]])
+    for missing in sorted(set(needed) - set(spectra), reverse=True):
+        if missing == UPPER_DBM:
+            raise MeasureError(f"the product at {BASE_DBM[0]} dBm is {clearance:.1f} dB above the floor "
+                               f"and there is no record at {missing} dBm")
+        _, slope = slope_db(spectra, *BASE_DBM)
+        raise MeasureError(f"the product rises {slope:.2f} dB/dB from {BASE_DBM[0]} to {BASE_DBM[1]} dBm "
+                           f"and there is no record at {missing} dBm")
+    if extra := sorted(set(spectra) - set(needed), reverse=True):
+        raise MeasureError(f"a record at {extra[0]} dBm, which the bench runs only when it is needed, and the "
+                           f"records at {BASE_DBM[0]} and {BASE_DBM[1]} dBm call for "
+                           f"{', '.join(f'{at}' for at in needed)} dBm")
+
+    if level == LOWER_DBM[0]:
+        below = clearance_db(spectra[level])
+        if below < CLEARANCE_DB:
+            raise MeasureError(f"the product at {BASE_DBM[0]} dBm rises off slope to {BASE_DBM[1]} dBm, and at "
+                               f"{level} dBm it is only {below:.1f} dB above the floor")
+
+    product, slope = slope_db(spectra, level, other)
     figure = intercept_dbm(level, spectra[level], product)
-    if not np.isfinite(spectra[other][product]):
-        raise MeasureError(f"no signal at {product * 10} MHz at {other} dBm")
-    slope = (spectra[other][product] - spectra[level][product]) / (other - level)
-    if not SLOPE_DB[0] <= slope <= SLOPE_DB[1]:
+    if not slope_fits(slope):
         raise MeasureError(f"the product at {product * 10} MHz rises {slope:.2f} dB/dB from {level} to {other} dBm, "
                            f"outside {SLOPE_DB[0]:g} to {SLOPE_DB[1]:g}")
     return {"iip3_dbm": float(figure), "iip3_slope_db": float(slope), "iip3_level_dbm": float(level)}
 
 
 def spectra_from(folder: str | Path) -> dict[int, np.ndarray]:
+    """Every record the bench wrote. The base levels must be there, the others only when present."""
     spectra = {}
     for level in LEVELS_DBM:
         path = Path(folder) / record_name(level)
+        if level not in BASE_DBM and not path.exists():
+            continue
         columns = read(path, ("time", "vout"))
         try:
             spectra[level] = spectrum_db(columns["time"], columns["vout"])
