@@ -248,6 +248,52 @@ def test_failure_names_its_log(tmp_path):
     assert f"ac at far, nf_cs 25, nf_cg 10: printed no a (log {tmp_path}/runs/ac-far/worker1.log)" in text
 
 
+# logs named relative to the report's folder
+
+def failing_field(folder):
+    fake = Fake(failing={("ac", "near", 30, 14)})
+    return window.run(study.read(CASES / "study_field.toml"), fake, folder=folder)
+
+
+@pytest.mark.parametrize("given", ["relative", "absolute"])
+def test_report_names_logs_relative_to_its_folder(tmp_path, monkeypatch, given):
+    monkeypatch.chdir(tmp_path)
+    folder = Path("out") if given == "relative" else tmp_path / "out"
+    text = report.write(failing_field(folder), folder)
+    line = "ac at near, nf_cs 30, nf_cg 14: no convergence, see runs/ac-near/worker1.log"
+    assert f"  {line}\n" in text
+    assert (tmp_path / "out/report.txt").read_text() == text
+    assert (tmp_path / "out/failures.txt").read_text() == f"{line}\n"
+    assert str(tmp_path) not in text
+
+
+def test_report_in_a_subfolder_climbs_to_the_runs(tmp_path, monkeypatch):
+    # lauwin window --vary and lauwin moves write each window below the folder that holds the runs
+    monkeypatch.chdir(tmp_path)
+    text = report.write(failing_field(tmp_path / "out"), Path("out/R_CG=400"))
+    assert "no convergence, see ../runs/ac-near/worker1.log\n" in text
+
+
+def test_log_missing_from_the_error_is_named_relative(tmp_path, monkeypatch):
+    def fields(u, v, corner, point):
+        return {"b": 40.0} if (u, v, corner) == (25, 10, "far") else {"a": 1.0, "b": 40.0}
+
+    monkeypatch.chdir(tmp_path)
+    result = window.run(with_rows(tmp_path, ["line_a"]), Fake({"ac": fields}), folder=tmp_path / "out")
+    text = report.write(result, "out")
+    assert "ac at far, nf_cs 25, nf_cg 10: printed no a (log runs/ac-far/worker1.log)\n" in text
+
+
+def test_paths_outside_the_runs_stay_as_they_are(tmp_path):
+    log = tmp_path / "out/runs/ac-near/worker1.log"
+    error = f"{tmp_path}/out/runs/ac-near/walk.sp: cannot open /opt/pdk/nokit/models.spice (see {log})"
+    failure = window.Failure("ac", "near", {"nf_cs": 30.0, "nf_cg": 14.0}, error, log, (0, 20, 10))
+    plan = study.read(CASES / "study_field.toml")
+    text = report.failure_text(plan, failure, tmp_path / "out")
+    assert text == ("ac at near, nf_cs 30, nf_cg 14: runs/ac-near/walk.sp: cannot open "
+                    "/opt/pdk/nokit/models.spice (see runs/ac-near/worker1.log)")
+
+
 @pytest.mark.parametrize("figures, words", [
     ({"b": 40.0}, "printed no a"),
     ({"a": float("nan"), "b": 40.0}, "a = nan"),
@@ -314,13 +360,20 @@ def test_runner_gets_every_bench_corner_and_point(tmp_path):
 
 # output
 
+def table_of(path):
+    """The CSV's table, below the lines that describe the study for lauwin plot."""
+    lines = path.read_text().splitlines()
+    described = [line.partition(":")[0] for line in lines if line.startswith("#")]
+    assert described == [f"# {key}" for key in report.DESCRIBED]
+    return list(csv.DictReader(lines[len(described):]))
+
+
 def test_outputs(tmp_path, field):
     text = report.write(field, tmp_path / "out")
     for name in ("window_near.png", "window_far.png", "window_all.png"):
         assert (tmp_path / "out" / name).read_bytes()[:4] == b"\x89PNG"
     assert (tmp_path / "out/report.txt").read_text() == text
-    with (tmp_path / "out/window.csv").open() as stream:
-        table = list(csv.DictReader(stream))
+    table = table_of(tmp_path / "out/window.csv")
     assert len(table) == 2 * 861
     line = next(line for line in table if (line["corner"], line["nf_cs"], line["nf_cg"]) == ("far", "30", "14"))
     assert float(line["ac.a"]) == 10 and float(line["noise.r"]) == 0
@@ -333,9 +386,8 @@ def test_failed_point_in_the_csv(tmp_path):
     result = window.run(study.read(CASES / "study_field.toml"), Fake(failing={("noise", "far", 30, 14)}),
                         folder=tmp_path)
     report.write(result, tmp_path / "out")
-    with (tmp_path / "out/window.csv").open() as stream:
-        line = next(line for line in csv.DictReader(stream)
-                    if (line["corner"], line["nf_cs"], line["nf_cg"]) == ("far", "30", "14"))
+    line = next(line for line in table_of(tmp_path / "out/window.csv")
+                if (line["corner"], line["nf_cs"], line["nf_cg"]) == ("far", "30", "14"))
     assert (line["failed"], line["noise.r"], line["d_circle"], line["window"]) == ("noise", "", "", "0")
 
 
@@ -776,3 +828,13 @@ def test_one_point_in_both_axis_modes_and_in_signoff(tmp_path):
         assert width_mode == pytest.approx(theirs[name], rel=2e-4), figure
     # and a point off the nominal one does move
     assert by_width.figures["op.idd_ma"][0, 0, 0] != pytest.approx(by_width.figures["op.idd_ma"][0, 1, 0], rel=1e-3)
+
+
+def test_relative_log_inside_its_absolute_form(tmp_path, monkeypatch):
+    # the log as the runner was given it, and the error naming it absolute
+    monkeypatch.chdir(tmp_path)
+    log = Path("out/runs/ac-near/worker1.log")
+    error = f"no convergence (see {tmp_path}/out/runs/ac-near/worker1.log), and {log} again"
+    failure = window.Failure("ac", "near", {"nf_cs": 30.0, "nf_cg": 14.0}, error, log, (0, 20, 10))
+    text = report.failure_text(study.read(CASES / "study_field.toml"), failure, "out")
+    assert text.endswith(": no convergence (see runs/ac-near/worker1.log), and runs/ac-near/worker1.log again")
