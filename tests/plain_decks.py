@@ -36,8 +36,11 @@ Coutn outn 0 50f
 Xlna in outp outn ibcg ibcs vdd 0 lna
 """
 
-# IIP3 from one level, low enough that the products still rise 3 dB/dB
+# IIP3 at -30 dBm, or at -40 dBm where the products do not rise 2.5 to 3.5 dB/dB from -30 to -25 dBm
 TONE_DBM = -30
+NEXT_DBM = -25
+LOW_DBM = (-40, -35)
+SLOPE_DB = (2.5, 3.5)
 
 # one control block a figure, each ending in 'NAME = value'
 CONTROL = {
@@ -102,12 +105,14 @@ let samples = 2 * (length(frequency) - 1)
 echo "samples = $&samples"
 let step = frequency[1]
 {bin_amplitude("im3_low", 870)}{bin_amplitude("tone_low", 890)}{bin_amplitude("tone_high", 910)}{bin_amplitude("im3_high", 930)}
-if im3_low ge im3_high
-  let iip3 = {TONE_DBM} + (db(tone_low) - db(im3_low)) / 2
-else
-  let iip3 = {TONE_DBM} + (db(tone_high) - db(im3_high)) / 2
-end
-echo "iip3_dbm = $&iip3"
+let im3_low_db = db(im3_low)
+let im3_high_db = db(im3_high)
+let tone_low_db = db(tone_low)
+let tone_high_db = db(tone_high)
+echo "im3_low_db = $&im3_low_db"
+echo "im3_high_db = $&im3_high_db"
+echo "tone_low_db = $&tone_low_db"
+echo "tone_high_db = $&tone_high_db"
 """
 
 
@@ -134,6 +139,46 @@ def typed_in(text: str, values: dict[str, float]) -> str:
     return text
 
 
+def spectrum_lines(folder: Path, deck: str) -> dict[str, float]:
+    (folder / "deck.sp").write_text(deck)
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=300,
+                          env=os.environ | {"SPICE_USERINIT_DIR": str(folder), "OMP_NUM_THREADS": "1"})
+    (folder / "deck.log").write_text(done.stdout + done.stderr)
+    assert done.returncode == 0, f"{folder / 'deck.log'}: ngspice exited {done.returncode}"
+    return dict((match[1], float(match[2])) for match in re.finditer(r"^(\w+) = (\S+)$", done.stdout, re.M))
+
+
+def two_tones(corner, params: str, netlist: str, level_dbm: float, folder: Path) -> dict[str, float]:
+    """Tone and product levels in dB at one tone power."""
+    folder.mkdir(parents=True, exist_ok=True)
+
+    # available power A^2 / (8 * 50 ohm) of a tone whose EMF has amplitude A
+    amplitude = (8 * 50 * 1e-3 * 10 ** (level_dbm / 10)) ** 0.5
+    circuit = TWO_TONES.replace("AMPLITUDE", f"{amplitude:.10g}")
+    deck = "\n".join([f"Plain deck for iip3_dbm at {level_dbm} dBm", header(corner), params, netlist, circuit,
+                      ".control", CONTROL["iip3_dbm"], ".endc", ".end", ""])
+    found = spectrum_lines(folder, deck)
+
+    # a padded record would put the tones between bins
+    assert found.get("samples") == 1024, f"{folder / 'deck.log'}: the spectrum is of {found.get('samples')} samples"
+    names = ("im3_low_db", "im3_high_db", "tone_low_db", "tone_high_db")
+    assert all(name in found for name in names), f"{folder / 'deck.log'}: no tone or product level"
+    return found
+
+
+def intercept(corner, params: str, netlist: str, folder: Path) -> float:
+    """IIP3 from the larger product and the tone beside it, at the lower level of a pair that rises 3 dB/dB."""
+    for level, other in ((TONE_DBM, NEXT_DBM), LOW_DBM):
+        first = two_tones(corner, params, netlist, level, folder / f"m{-level}dbm")
+        second = two_tones(corner, params, netlist, other, folder / f"m{-other}dbm")
+        side = "low" if first["im3_low_db"] >= first["im3_high_db"] else "high"
+        slope = (second[f"im3_{side}_db"] - first[f"im3_{side}_db"]) / (other - level)
+        if SLOPE_DB[0] <= slope <= SLOPE_DB[1]:
+            return level + (first[f"tone_{side}_db"] - first[f"im3_{side}_db"]) / 2
+    raise AssertionError(f"{folder}: the products rise {slope:.2f} dB/dB from {level} to {other} dBm")
+
+
 def figure(name: str, corner, values: dict[str, float], folder: Path) -> float:
     """One figure of the LNA at one corner and point, from a deck of its own."""
     folder.mkdir(parents=True, exist_ok=True)
@@ -141,13 +186,11 @@ def figure(name: str, corner, values: dict[str, float], folder: Path) -> float:
     biases = {key: value for key, value in values.items() if key.startswith("i_")}
     netlist = typed_in((ROOT / "build/netlist/lna.spice").read_text(), sizes)
     params = typed_in((ROOT / "designs/lna/lna.param").read_text(), biases)
-    control = CONTROL[name].replace("TEMPERATURE", f"{corner.temp}")
-    circuit = CIRCUIT
     if name == "iip3_dbm":
-        # available power A^2 / (8 * 50 ohm) of a tone whose EMF has amplitude A
-        amplitude = (8 * 50 * 1e-3 * 10 ** (TONE_DBM / 10)) ** 0.5
-        circuit = TWO_TONES.replace("AMPLITUDE", f"{amplitude:.10g}")
-    deck = "\n".join([f"Plain deck for {name}", header(corner), params, netlist, circuit,
+        return intercept(corner, params, netlist, folder)
+
+    control = CONTROL[name].replace("TEMPERATURE", f"{corner.temp}")
+    deck = "\n".join([f"Plain deck for {name}", header(corner), params, netlist, CIRCUIT,
                       ".control", control, ".endc", ".end", ""])
     (folder / "deck.sp").write_text(deck)
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
@@ -156,8 +199,4 @@ def figure(name: str, corner, values: dict[str, float], folder: Path) -> float:
     (folder / "deck.log").write_text(done.stdout + done.stderr)
     found = re.findall(rf"^{name} = (\S+)$", done.stdout, re.M)
     assert done.returncode == 0 and len(found) == 1, f"{folder / 'deck.log'}: no single {name}"
-    if name == "iip3_dbm":
-        # a padded record would put the tones between bins
-        samples = re.findall(r"^samples = (\S+)$", done.stdout, re.M)
-        assert samples == ["1024"], f"{folder / 'deck.log'}: the spectrum is of {samples} samples, not 1024"
     return float(found[0])

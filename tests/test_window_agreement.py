@@ -5,6 +5,7 @@ import pytest
 
 import plain_decks
 from lauwin import study, window
+from lauwin.bench_window import fresh
 
 ROOT = Path(__file__).resolve().parents[1]
 JOBS = 2
@@ -126,3 +127,19 @@ def test_straddle_leaves_out_failed_points():
     mask = np.array([[1, 0], [1, 1]], dtype=bool)
     assert straddle(mask, np.zeros((2, 2), dtype=bool)) == ((0, 0), (0, 1))
     assert straddle(mask, np.array([[0, 1], [0, 0]], dtype=bool)) is None
+
+
+# At this point of the candidate's grid the CS stage compresses by -25 dBm at ss_hot, so the
+# bench and the plain deck both read IIP3 at -40 dBm
+RERUN_POINT = {"nf_cs": 100, "nf_cg": 10}
+
+
+@pytest.mark.ngspice
+def test_lower_levels_agree_with_a_plain_deck(tmp_path):
+    lna = study.read(ROOT / "designs/lna/study_candidate.toml")
+    corner = next(corner for corner in lna.corners if corner.name == "ss_hot")
+    point = next(point for point in lna.points() if all(point[name] == value for name, value in RERUN_POINT.items()))
+    batch = fresh(lna.netlist, lna.bench("twotone"), corner, point, tmp_path / "bench")
+    plain = plain_decks.figure("iip3_dbm", corner, point, tmp_path / "plain")
+    assert batch["iip3_level_dbm"] == -40, batch
+    assert abs(batch["iip3_dbm"] - plain) <= CLOSE["dBm"], f"bench {batch['iip3_dbm']:.3f}, plain {plain:.3f} dBm"
