@@ -54,12 +54,12 @@ Speed
 
 The batch runner is 6 times faster here, well short of the 20 we aimed for (an earlier run the same morning gave 5.7). On this machine a fresh process costs about 0.3 s a run, not the 3.4 s we had expected. Of that, about 0.17 s goes into reading the model header and most of the rest into building the circuit. A ``reset`` costs 35 to 40 ms because ngspice evaluates the whole deck again, and nearly all of it goes into expanding the kit subcircuits of the block's twelve devices (the same header with a single resistor resets in about 4 ms). The analyses themselves take a few milliseconds. The ratio therefore cannot pass about 8 however large the grid, unless the cost of ``reset`` comes down. The benchmark is not a test, and no test checks a time.
 
-The same comparison on two points at ss_hot, with ``rcg_l`` swept as well, gave identical figures on the sparam and twotone benches. ``tests/test_sweep_twotone.py`` makes the twotone comparison a test. Two points at tt that differ in both widths and both bias currents, swept with one worker and with two, and one point at ff_cold must give the figures of fresh runs to 1e-6. Every stored record must hold exactly 1024 samples, and a point run after another in one worker must give the figures it gives alone, so the ``pin_dbm`` of -20 dBm that the bench's own loop leaves behind reaches no later point.
+The same comparison on two points at ss_hot, with ``rcg_l`` swept as well, gave identical figures on the sparam and twotone benches. ``tests/test_sweep_twotone.py`` makes the twotone comparison a test. Two points at tt that differ in both widths and both bias currents, swept with one worker and with two, and one point at ff_cold must give the figures of fresh runs to 1e-6. Every stored record must hold exactly 1024 samples, and a point run after another in one worker must give the figures it gives alone, so the ``pin_dbm`` that the bench's own loop leaves behind reaches no later point.
 
 Window run time with and without twotone
 ----------------------------------------
 
-A twotone run is a 520 ns transient at 10 ps steps for each of three tone levels, which costs far more than the small-signal benches. We ran the LNA's study as it stood at commit bdf9b7b (benches op, ac, sparam, noise and saturation, the rows s11, gain, nf, f3db and idd, limits from ``signoff/lna.limits.toml``) from a copy with its paths made absolute, and a second copy with the twotone bench added and the six binding rows, iip3 included. Both ran 31 by 31 points at the five corners with four workers::
+Until commit 8cbf40f a twotone run was a 520 ns transient at 10 ps steps for each of three tone levels, which cost far more than the small-signal benches. We ran the LNA's study as it stood at commit bdf9b7b (benches op, ac, sparam, noise and saturation, the rows s11, gain, nf, f3db and idd, limits from ``signoff/lna.limits.toml``) from a copy with its paths made absolute, and a second copy with the twotone bench added and the six binding rows, iip3 included. Both ran 31 by 31 points at the five corners with four workers::
 
     $ nice -n 5 /usr/bin/time -v .venv/bin/lauwin window /tmp/a2/study_plain.toml -j 4 --out /tmp/a2/out_plain
     $ nice -n 5 /usr/bin/time -v .venv/bin/lauwin window /tmp/a2/study_twotone.toml -j 4 --out /tmp/a2/out_twotone
@@ -88,3 +88,40 @@ ff_hot   1.18               420 um, 90 um        1.18 dBm
 =======  =================  ===================  ======================
 
 Note that 14 twotone points at ff_hot failed, all at W_CS 120 to 160 um and W_CG 115 to 135 um, outside the window. The product at 930 MHz there rises 3.50 to 3.84 dB/dB from -30 to -25 dBm, past the extractor's 3.5, so these points have no IIP3 (the ff_hot figure above is over the other 947). That report counted a failed point against every row, so every row's share at ff_hot read 98.5 %. Since commit f2f5fe6 a failed run voids only the rows of its own testbench, so only IIP3 loses those points, and they stay out of the window. The slope check is the extractor's and is kept, so a window with these widths at ff_hot shows them as failed runs, not as an IIP3 figure.
+
+Twotone bench cost
+------------------
+
+The twotone bench runs -30 and -25 dBm a tone at every point. It adds -20 dBm only when the larger product at -30 dBm stands less than 20 dB above the floor, and -40 and -35 dBm only when that product rises outside 2.5 to 3.5 dB/dB from -30 to -25 dBm. Each level is a 520 ns transient with a 10 ps maximum step, recorded from 420 ns. Before commit 8cbf40f every point ran -30, -25 and -20 dBm, so a corner whose slope holds now costs two transients instead of three.
+
+We also tried a maximum step of 13.950892857 ps, a seventh of the sample step, and did not keep it. Both steps ran on the extracted netlist, each under signoff's own header for the corner. ``doc/study/twotone_check.py`` writes the bench, or a single level of it with another start, into a copy of the run folder that ``signoff sim`` left for the op bench, runs ngspice there in one thread and reads the records with ``lauwin.measure.twotone``::
+
+    signoff extract signoff/lna.toml
+    signoff sim signoff/lna.toml op --corner C --samples 0
+    .venv/bin/python doc/study/twotone_check.py HEADER BENCH OUT
+    .venv/bin/python doc/study/twotone_check.py HEADER BENCH OUT --level 40 --start 420 --step 10p
+    .venv/bin/python doc/study/twotone_check.py HEADER BENCH OUT --level 40 --start 1680 --step 10p
+
+``HEADER`` is a copy of ``build/signoff/lna.sim.op/spec/op/C/run.sp`` with its ``cells.spice``, and ``BENCH`` is main's ``designs/lna/benches/twotone.sp`` (commit 6ef248b) or this branch's. For the 13.95 ps rows this branch's bench carried that step in its ``tran`` line, and the single-level runs took it from there without ``--step``. They ran on Thu Dec 24 2026 from 04:06 to 05:03 UTC, on the working tree over commit 1a0d3b3 (the merge of main at 6ef248b into this branch, whose schematic, layout and ``lna.param`` are main's), two at a time, on a machine where ``nproc`` prints 8 and other jobs kept the load average at 7 to 8.
+
+Each cell gives IIP3 in dBm and, in parentheses, how far the larger product stands above the floor in dB:
+
+=========  ========  =========  ================  ================
+Level      Start     Max step   ff_cold           ss_hot
+=========  ========  =========  ================  ================
+-30 dBm    420 ns    10 ps      0.775 (63.2)      5.857 (49.9)
+-30 dBm    420 ns    13.95 ps   0.793 (58.2)      5.839 (44.3)
+-30 dBm    1680 ns   10 ps      not run           5.844 (46.9)
+-25 dBm    420 ns    10 ps      0.603 (68.9)      5.827 (58.0)
+-25 dBm    420 ns    13.95 ps   0.585 (65.6)      5.844 (54.5)
+-40 dBm    420 ns    10 ps      0.823 (43.1)      5.984 (28.8)
+-40 dBm    420 ns    13.95 ps   0.818 (38.3)      6.060 (23.4)
+-40 dBm    1680 ns   10 ps      0.734 (40.1)      5.818 (26.9)
+-40 dBm    1680 ns   13.95 ps   0.758 (32.7)      5.690 (19.6)
+=========  ========  =========  ================  ================
+
+The longer step keeps IIP3 at -30 and -25 dBm within 0.02 dB of the 10 ps bench, but it raises the floor by 3 to 6 dB at every level, and the floor rises about 1 dB/dB with the tones while the products rise 3. At -40 dBm at ss_hot, where this sizing's products sit lowest, it moves IIP3 by 0.076 dB at 420 ns and by 0.128 dB at 1680 ns, past the 0.05 dB we allowed, and at 1680 ns its product is only 19.6 dB above the floor, so the extractor would refuse the figure. The lower levels run where IIP3 is hardest to read, so the step stays at 10 ps.
+
+With the 10 ps step, recording from 1680 ns instead of 420 ns moves IIP3 at -40 dBm by 0.089 dB at ff_cold and by 0.166 dB at ss_hot, and at -30 dBm at ss_hot by only 0.014 dB. At ss_hot the product at -40 dBm stands 27 to 29 dB above the floor, which alone can move IIP3 by up to 0.2 dB. At ff_cold it stands 40 dB above, which can move IIP3 by no more than 0.043 dB, so part of that shift is settling. The plan's probe point had 420 ns within 0.04 dB of 1680 ns at -40 dBm, and on this extracted netlist at the sizes of ``lna.param`` it is not. We have left the settling as it was, because a longer one costs time at every level, and the lower levels run only where the slope is off at -30 and -25 dBm, which neither of these corners is.
+
+The bench's records at -30 and -25 dBm are the same with and without the levels that it now leaves out, so its figures at these two corners are those of main's bench to the last digit. One corner's twotone run took 577 s at ff_cold and 619 s at ss_hot with main's bench, and 373 s at ff_cold with this branch's (282 s and 291 s with the 13.95 ps step). A corner whose slope is off runs four levels, about a third more than main's three.
