@@ -56,7 +56,7 @@ Findings of the first review
      - The two-tone bench gave a wrong IIP3 (1025 samples, no maximum step, short settling).
      - high
      - 10 ps maximum step, 400 ns settling, exactly 1024 samples, median floor, two levels with a slope check, a retry at -20 dBm.
-     - ``tests/test_measure_twotone.py`` runs a cubic stand-in behind an RC through the twotone testbench itself and holds the 1024-sample record, the median floor, the slope limits and the move to -25 and -20 dBm. The planted patches ``iip3_factor_two`` and ``iip3_1025_samples`` must be caught (``[[fault]]`` entries). Scratch runs of the twotone testbench under signoff's tt header on the extracted netlist of b42ee89's sources read 4.29, 4.26 and 4.17 dBm at -30, -25 and -20 dBm, with slopes of 3.01 and 3.02 dB/dB.
+     - ``tests/test_measure_twotone.py`` runs a cubic stand-in behind an RC through the twotone testbench itself and holds the 1024-sample record, the median floor, the slope limits, the move to -20 dBm for a product near the floor and, since commit 8cbf40f, the move to -40 and -35 dBm where the slope from -30 to -25 dBm is off (a stand-in with a seventh-order term is read at -40 dBm, and one with a fifth-order term alone is off slope at every level and must fail). The planted patches ``iip3_factor_two`` and ``iip3_1025_samples`` must be caught (``[[fault]]`` entries). Scratch runs of the twotone testbench under signoff's tt header on the extracted netlist of b42ee89's sources read 4.29, 4.26 and 4.17 dBm at -30, -25 and -20 dBm, with slopes of 3.01 and 3.02 dB/dB.
      - yes
    * - 8
      - The model's equations were used outside their assumptions (eq. 6 misprinted, eq. 9 drops R_B, eq. 7 holds only at an exact match).

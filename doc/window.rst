@@ -128,7 +128,7 @@ Checks
 
 ``tests/test_window_agreement.py`` runs the 7 by 7 window of ``tests/cases/study_agreement.toml`` at tt and ss_hot with two workers. That study reads ``signoff/lna.toml`` and runs the twotone testbench, so its window is formed from all eight binding rows. For every row and corner whose isoline crosses the grid, the test writes plain decks with their own analyses and ``meas`` lines (``tests/plain_decks.py``, which shares no code with the runner or the extractors) at the two grid points on either side of it. Each plain figure must match the window's figure within a tolerance by unit (0.05 dB, 0.1 dBm, 0.02 GHz, 0.005 mA, 1 mV) and give the same verdict. A second test runs the plain deck of every row at each corner at the grid point nearest its limit, so a row whose isoline stays off the grid still has its figure checked once a corner. A test also shows that one point gives the same figures with width axes, with current axes and in ``signoff sim --schematic``.
 
-The plain IIP3 deck runs a two-tone transient at -30 and at -25 dBm a tone, takes 1024 samples from 520 to 620 ns with steps of at most 5 ps, and reads the tone and IM3 bins of ngspice's own ``fft`` (rectangular window) with ``meas`` lines. It gives P_in + (P_fund - P_IM3) / 2 at -30 dBm on the differential output, from the larger IM3 product and the tone beside it. Where that product does not rise 2.5 to 3.5 dB/dB from -30 to -25 dBm, the deck runs -40 and -35 dBm as well and gives the figure at -40 dBm, as the bench does. It has no rerun at -20 dBm for a product near the floor. ``test_lower_levels_agree_with_a_plain_deck`` takes both at W_CS 500 um, W_CG 50 um of ``designs/lna/study_candidate.toml`` at ss_hot, where the larger product rises 4.01 dB/dB from -30 to -25 dBm. There the bench read -4.115 dBm at -40 dBm (3.07 dB/dB to -35 dBm) and the plain deck -4.071 dBm, against -5.119 dBm that the bench would have read at -30 dBm (the plain deck read -4.851 dBm there, so the two part by 0.27 dB at a level whose slope is off). This was the run of ``.venv/bin/python -m pytest -q -s tests/test_window_agreement.py -k lower_levels`` on the schematic netlist, on the working tree over commit 1a0d3b3 (this branch with main merged in). The bench steps at 10 ps, and at W_CS 270 um, W_CG 115 um at tt the plain deck gave 4.844 dBm at 10 ps, 4.811 dBm at 5 ps and 4.796 dBm at 2.5 ps, so the bench reads IIP3 a few hundredths of a dB high. The 0.1 dBm tolerance covers that with room. The headroom decks are an ``op`` with their own ``let`` and ``echo``.
+The plain IIP3 deck runs a two-tone transient at -30 and at -25 dBm a tone, takes 1024 samples from 520 to 620 ns with steps of at most 5 ps, and reads the tone and IM3 bins of ngspice's own ``fft`` (rectangular window) with ``meas`` lines. It gives P_in + (P_fund - P_IM3) / 2 at -30 dBm on the differential output, from the larger IM3 product and the tone beside it. Where that product does not rise 2.5 to 3.5 dB/dB from -30 to -25 dBm, the deck runs -40 and -35 dBm as well and gives the figure at -40 dBm, as the bench does. It has no rerun at -20 dBm for a product near the floor. ``test_lower_levels_agree_with_a_plain_deck`` takes both at W_CS 500 um, W_CG 50 um of ``designs/lna/study_candidate.toml`` at ss_hot, where the larger product rises 4.01 dB/dB from -30 to -25 dBm. There the bench read -4.115 dBm at -40 dBm (3.07 dB/dB to -35 dBm) and the plain deck -4.071 dBm, against -5.119 dBm that the bench would have read at -30 dBm (the plain deck read -4.851 dBm there, so the two part by 0.27 dB at a level whose slope is off). This was the run of ``.venv/bin/python -m pytest -q -s tests/test_window_agreement.py -k lower_levels`` on the schematic netlist, on the working tree over commit 1a0d3b3 (6ef248b merged into the twotone work). The bench steps at 10 ps, and at W_CS 270 um, W_CG 115 um at tt the plain deck gave 4.844 dBm at 10 ps, 4.811 dBm at 5 ps and 4.796 dBm at 2.5 ps, so the bench reads IIP3 a few hundredths of a dB high. The 0.1 dBm tolerance covers that with room. The headroom decks are an ``op`` with their own ``let`` and ``echo``.
 
 Most rows never cross a grid this small, and the test prints each row and corner that it could not check on both sides of an isoline, with the reason. The run of ``taskset -c 0,1 .venv/bin/python -m pytest -q -s tests/test_window_agreement.py`` on the working tree over commit b6df8d8 (3 minutes on two cores) checked the isolines of NF at tt and of S11 and NF at ss_hot, and all six points agreed to 0.0001 dB. The other 13 pairs went unchecked:
 

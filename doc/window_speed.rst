@@ -102,7 +102,7 @@ We also tried a maximum step of 13.950892857 ps, a seventh of the sample step, a
     .venv/bin/python doc/study/twotone_check.py HEADER BENCH OUT --level 40 --start 420 --step 10p
     .venv/bin/python doc/study/twotone_check.py HEADER BENCH OUT --level 40 --start 1680 --step 10p
 
-``HEADER`` is a copy of ``build/signoff/lna.sim.op/spec/op/C/run.sp`` with its ``cells.spice``, and ``BENCH`` is main's ``designs/lna/benches/twotone.sp`` (commit 6ef248b) or this branch's. For the 13.95 ps rows this branch's bench carried that step in its ``tran`` line, and the single-level runs took it from there without ``--step``. They ran on Thu Dec 24 2026 from 04:06 to 05:20 UTC, on the working tree over commit 1a0d3b3 (the merge of main at 6ef248b into this branch, whose schematic, layout and ``lna.param`` are main's), two at a time, on a machine where ``nproc`` prints 8 and other jobs kept the load average at 7 to 8.
+``HEADER`` is a copy of ``build/signoff/lna.sim.op/spec/op/C/run.sp`` with its ``cells.spice``, and ``BENCH`` is ``designs/lna/benches/twotone.sp`` as it was at commit 6ef248b (three levels) or as it is since the merge dd1dce4 (the levels above). For the 13.95 ps rows the new bench carried that step in its ``tran`` line, and the single-level runs took it from there without ``--step``. They ran on Thu Dec 24 2026 from 04:06 to 05:20 UTC, on the working tree over commit 1a0d3b3 (6ef248b merged into the twotone work, with the schematic, layout and ``lna.param`` of 6ef248b), two at a time, on a machine where ``nproc`` prints 8 and other jobs kept the load average at 7 to 8.
 
 Each cell gives IIP3 in dBm and, in parentheses, how far the larger product stands above the floor in dB:
 
@@ -125,4 +125,4 @@ The longer step keeps IIP3 at -30 and -25 dBm within 0.02 dB of the 10 ps bench,
 
 With the 10 ps step, recording from 1680 ns instead of 420 ns moves IIP3 at -30 dBm at ss_hot by only 0.014 dB. At -40 dBm it moves IIP3 by 0.089 dB at ff_cold and by 0.166 dB at ss_hot, but not steadily: from 840 ns IIP3 reads 0.078 dB and 0.413 dB above its figure from 420 ns, and the product's clearance goes from 43 to 32 to 40 dB at ff_cold and from 29 to 18 to 27 dB at ss_hot. A floor 18 dB below the product can move IIP3 by up to 0.5 dB and one 32 dB below by up to 0.1 dB, so at these corners and the sizes of ``lna.param`` the -40 dBm figure is set by the floor, not by the settling, and the settling cannot be judged from it. The plan's probe point had 420 ns within 0.04 dB of 1680 ns at -40 dBm. The headers set no ``reltol``, so ngspice runs at its default of 1e-3, and the floor of these records stands 115 to 125 dB below the tones. We have left the settling and the tolerances as they were. Note that neither corner runs the lower levels, because the slope holds at -30 and -25 dBm at both.
 
-The bench's records at -30 and -25 dBm are the same with and without the levels that it now leaves out, so its figures at these two corners are those of main's bench to the last digit. One corner's twotone run took 577 s at ff_cold and 619 s at ss_hot with main's bench, and 373 s at ff_cold with this branch's (282 s and 291 s with the 13.95 ps step). A corner whose slope is off runs four levels, about a third more than main's three.
+The bench's records at -30 and -25 dBm are the same with and without the levels that it now leaves out, so its figures at these two corners are those of the three-level bench to the last digit. One corner's twotone run took 577 s at ff_cold and 619 s at ss_hot with the three-level bench, and 373 s at ff_cold with the new one (282 s and 291 s with the 13.95 ps step). A corner whose slope is off runs four levels, about a third more than the three-level bench.
