@@ -125,12 +125,12 @@ Step  Variable   Old       New      Points  S11 (dB)   NF (dB)    idd (mA)   Sco
 
 Its start reproduces the candidate's score, +2.225. It kept i_cs_bias 270 uA, which raises the score to +2.760 with the supply current at ``ff_cold`` now the tightest row (0.19 mA at best over the window). The window shrinks to 6 points, and NF's best margin over it falls from 0.167 to 0.079 dB, because the supply row takes the widest points. So the score grows while the NF margin does not, and the supply current now binds. The pass was cut at three moves for the time of this session, so the moves have still not converged. The candidate below stays the second pass's final scenario, the one whose crossings and Monte Carlo were run.
 
-The candidate's window touches the W_CG upper end (250 um), so the grid has not found that side of it. Above W_CG 150 um the NF and S11 isolines run almost parallel to the W_CG axis in every window of this page (the plots below). In the candidate's window at W_CS 350 um (its ``window.csv``), NF at ``ss_low_hot_lv`` falls by less than 0.01 dB a step above W_CG 175 um and rises again from 225 to 250 um (4.959 to 4.962 dB), while S11 at ``ff_high_hot_lv`` is best at W_CG 175 um (-10.28 dB) and worsens to -10.18 dB at 250 um. A wider W_CG axis therefore closes that side with NF and S11 together, and it was not run. The other three sides are closed by NF (``ss_low_hot_lv``) at small W_CS and by S11 (``ff_high_hot_lv``) at large W_CS and at small W_CG.
+The candidate's window touches the W_CG upper end (250 um), so the grid has not found that side of it. Above W_CG 150 um the NF and S11 isolines run almost parallel to the W_CG axis in every window of this page (the plots below). In the candidate's window at W_CS 350 um (``doc/study/window_w_final.csv``), NF at ``ss_low_hot_lv`` falls by less than 0.01 dB a step above W_CG 175 um and rises again from 225 to 250 um (4.959 to 4.962 dB), while S11 at ``ff_high_hot_lv`` is best at W_CG 175 um (-10.28 dB) and worsens to -10.18 dB at 250 um. A wider W_CG axis therefore closes that side with NF and S11 together, and it was not run. The other three sides are closed by NF (``ss_low_hot_lv``) at small W_CS and by S11 (``ff_high_hot_lv``) at large W_CS and at small W_CG.
 
 Windows
 -------
 
-Each plot is the window over every corner: each row's isoline is the zero contour of its least distance over the corners, with ticks on the side where it fails, the label naming the corner that sets it, a green dot at each window point and a red cross at each point where a run failed. The open diamond marks ``lna.param``'s own sizes or currents. The reports beside the plots give each row's best margin, the share of the grid that each row holds at each corner, and every failed run with its log.
+Each plot is the window over every corner: each row's isoline is the zero contour of its least distance over the corners, with ticks on the side where it fails, the label naming the corner that sets it, a green dot at each window point and a red cross at each point where a run failed. The open diamond marks ``lna.param``'s own sizes or currents. The reports beside the plots give each row's best margin, the share of the grid that each row holds at each corner, and every failed run with its log. The six windows were rerun on their own for their CSVs (``doc/study/window_*.csv``), and every rerun gave the figures of the run named here. ``doc/study/README.rst`` names each rerun.
 
 Over W_CS and W_CG
 ~~~~~~~~~~~~~~~~~~
