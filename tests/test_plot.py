@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 from matplotlib.image import imread
 
-from lauwin import cli, report, study, window
+from lauwin import cli, margin, report, study, window
 from test_window import CASES, Fake
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -218,3 +218,15 @@ def test_committed_window_redraws_as_its_report(name, tmp_path):
     assert figure.axes[0].get_title() == (f"every corner: {again.points} of {grid} points" if again.points
                                           else "every corner: empty window")
     assert np.array_equal(imread(tmp_path / "all.png"), imread(STUDY / f"{name}.png"))
+
+
+@pytest.mark.parametrize("name", WINDOWS)
+def test_committed_window_gives_its_report_tables(name):
+    # the CSV keeps no failure logs and no rows outside the study, so the tables of the window are compared
+    again = report.read_csv(STUDY / f"{name}.csv")
+    spreads = margin.read_spreads(STUDY / "spreads_start.csv", again.study.rows)
+    tables = report.report(again, spreads).split("\n\n", 1)[1]
+    committed = {" ".join(line.split()) for line in (STUDY / f"{name}.txt").read_text().splitlines()}
+    lines = [line for line in tables.splitlines() if line.strip()]
+    assert any(line.startswith("best margin") for line in lines) and len(lines) > 20
+    assert [line for line in lines if " ".join(line.split()) not in committed] == []
