@@ -350,6 +350,10 @@ def main(argv=None) -> int:
     except (model.ModelError, spice.SpiceError, study.StudyError, window.WindowError) as error:
         print(f"lauwin: {error}", file=sys.stderr)
         return 1
+    except OSError as error:
+        # a file that can't be read or written, such as an output in a folder that is a file
+        print(f"lauwin: {error}", file=sys.stderr)
+        return 1
     except KeyboardInterrupt:
         # one line in place of the traceback, below the progress line on a terminal
         stored = STORED.get(args.command)

@@ -570,3 +570,16 @@ def test_an_interrupted_run_resumes(tmp_path, command):
     assert code == 0, err
     assert command.fake.computed == 12 * 441 and (folder / "moves.txt").is_file()
     assert "window 01-cc_n=5: 1764/1764 points, 882 resumed" in err
+
+
+def test_command_that_cannot_write_its_tables_fails_in_one_line(tmp_path, command):
+    path = moves_file(tmp_path, ["cc_n = 3"])
+    code, out, err, folder = command(path, "-j", "2")
+    assert code == 0, err
+    (folder / "moves.txt").unlink()
+    (folder / "moves.txt").mkdir()
+    (folder / "moves.txt/kept").write_text("a folder where the table goes\n")
+    code, out, err, folder = command(path, "-j", "2")
+    last = err.splitlines()[-1]
+    assert code == 1 and last.startswith("lauwin: ") and "moves.txt" in last and "Traceback" not in err
+    assert not list(folder.glob("*.tmp"))
