@@ -347,11 +347,8 @@ def main(argv=None) -> int:
         if args.command == "plot":
             return run_plot(args)
         return run_model(args)
-    except (model.ModelError, spice.SpiceError, study.StudyError, window.WindowError) as error:
-        print(f"lauwin: {error}", file=sys.stderr)
-        return 1
-    except OSError as error:
-        # a file that can't be read or written, such as an output in a folder that is a file
+    # OSError: a file that can't be read or written, such as an output in a folder that is a file
+    except (model.ModelError, spice.SpiceError, study.StudyError, window.WindowError, OSError) as error:
         print(f"lauwin: {error}", file=sys.stderr)
         return 1
     except KeyboardInterrupt:
