@@ -9,14 +9,17 @@ SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3
             "p": 1e-12, "f": 1e-15}
 
 LNA_NAMES = (
-    "l_gate", "w_finger", "nf_cg", "nf_cs", "nf_bg", "nf_bs",
+    "l_gate", "w_finger", "nf_cg", "nf_cs", "nf_bg", "nf_bs", "nf_kg", "nf_kc", "nf_kbs",
     "rcg_w", "rcg_l", "rcs_w", "rcs_l", "rb_w", "rb_l", "rg_w", "rg_l", "rbr_w", "rbr_l",
+    "rkg1_w", "rkg1_l", "rkg2_w", "rkg2_l", "rkc1_w", "rkc1_l", "rkc2_w", "rkc2_l",
     "cin_w", "cin_l", "cin_n", "cc_w", "cc_l", "cc_n", "cb_w", "cb_l", "cb_n",
+    "ckg_w", "ckg_l", "ckg_n", "ckc_w", "ckc_l", "ckc_n",
     "i_cg_bias", "i_cs_bias",
 )
 
 # finger counts and MIM unit counts, which the netlist uses as multipliers
-COUNTS = ("nf_cg", "nf_cs", "nf_bg", "nf_bs", "cin_n", "cc_n", "cb_n")
+COUNTS = ("nf_cg", "nf_cs", "nf_bg", "nf_bs", "nf_kg", "nf_kc", "nf_kbs", "cin_n", "cc_n", "cb_n", "ckg_n",
+          "ckc_n")
 CURRENTS = ("i_cg_bias", "i_cs_bias")
 
 # ngspice skips any letters after a number, so it reads 4O as 4 and 1F as 1e-15. We take
