@@ -121,8 +121,8 @@ def test_configuration_adds_its_own_rows():
     locked = limits.read(ROOT / "signoff/lna.limits.toml")
     # the configuration adds the crossings where a row missed (designs/lna/crossings.toml)
     assert spec.corners[:len(locked.corners)] == locked.corners
-    assert [corner.name for corner in spec.corners[len(locked.corners):]] == ["ss_low_hot_lv", "ss_low_hot_hv",
-                                                                             "ff_low_hot_lv"]
+    assert [corner.name for corner in spec.corners[len(locked.corners):]] == [
+        "ss_low_hot_lv", "ss_low_hot_hv", "ff_low_hot_lv", "ff_high_hot_lv", "ff_high_hot_hv"]
     assert spec.rows[:len(locked.rows)] == locked.rows
     headroom = {row.name: row for row in spec.rows[len(locked.rows):]}
     assert sorted(headroom) == ["ibcg_headroom", "ibcs_headroom"]

@@ -33,14 +33,20 @@ def plain_figures(folder: Path) -> dict[str, float]:
     return {name: float(value) for name, value in re.findall(r"^(\S+) = (\S+)$", text, re.M)}
 
 
+DEVICES = ("mcg", "mcs", "mbg", "mbs", "mkg", "mkc", "mkbs")
+
+# drain and source node of each device in the plain deck's print names
+NODES = {"mcg": ("v(xlna.dg)", "v(xlna.x)"), "mcs": ("v(xlna.dc)", None), "mbg": ("v(ibcg)", "v(xlna.sbg)"),
+         "mbs": ("v(xlna.dbs)", None), "mkg": ("v(outp)", "v(xlna.dg)"), "mkc": ("v(outn)", "v(xlna.dc)"),
+         "mkbs": ("v(ibcs)", "v(xlna.dbs)")}
+
+
 @pytest.mark.ngspice
 @pytest.mark.parametrize("corner", ["tt", "ss_hot"])
-def test_saturation_margin_reads_the_devices(tmp_path, corner):
+def test_saturation_margin_reads_every_device(tmp_path, corner):
     figures = bench_figures(tmp_path, corner)
-    for device in ("mcg", "mcs"):
+    for device in DEVICES:
         vds, margin = figures[f"{device}_vds_v"], figures[f"{device}_saturation_v"]
-        # the model's own drain and source resistance takes a few mV off the node voltages
-        assert vds == pytest.approx(figures[f"{device}_nodes_v"], abs=0.01), f"{device} V_DS is not its nodes'"
         assert 0 < margin < vds, f"{device}: V_DS - V_DSAT of {margin} V against V_DS of {vds} V"
 
 
@@ -51,18 +57,19 @@ def test_saturation_margin_agrees_with_a_plain_deck(tmp_path):
     bench = bench_figures(tmp_path / "bench", "tt")
     plain = plain_figures(tmp_path / "plain")
 
-    # each device is the one between its own nodes, so the deck can't have them swapped
-    nodes = {"mcg": plain["v(outp)"] - plain["v(xlna.x)"], "mcs": plain["v(outn)"]}
-    assert abs(nodes["mcg"] - nodes["mcs"]) > 0.03
     margins = {}
-    for device in ("mcg", "mcs"):
+    for device in DEVICES:
+        drain, source = NODES[device]
+        nodes = plain[drain] - (plain[source] if source else 0.0)
         vds, vdsat = plain[DEVICE.format(device, "vds")], plain[DEVICE.format(device, "vdsat")]
-        assert vds == pytest.approx(nodes[device], abs=0.01), f"{device} of the plain deck is not between its nodes"
+        # the model's own drain and source resistance takes a few mV off the node voltages
+        assert vds == pytest.approx(nodes, abs=0.01), f"{device} of the plain deck is not between its nodes"
         assert vdsat > 10 * TOLERANCE_V
         margins[device] = vds - vdsat
         assert abs(bench[f"{device}_saturation_v"] - margins[device]) < TOLERANCE_V, \
             f"{device}: bench V_DS - V_DSAT {bench[f'{device}_saturation_v']} V against {vds} - {vdsat} V"
         assert abs(bench[f"{device}_vds_v"] - vds) < TOLERANCE_V
 
-    # the two margins differ, or a swap in the bench would pass
-    assert abs(margins["mcg"] - margins["mcs"]) > 10 * TOLERANCE_V
+    # every margin differs from every other, or a swap of two in the bench would pass
+    values = sorted(margins.values())
+    assert min(b - a for a, b in zip(values, values[1:])) > 10 * TOLERANCE_V
