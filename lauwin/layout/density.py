@@ -37,27 +37,40 @@ NAMES = {layers.LI: "li1", layers.MET1: "met1", layers.MET2: "met2", layers.MET3
 
 # the pins that name the nets without a port label, and the device currents
 TRANSISTORS = {
-    "mcg": {"channel": {"outp", "x"}, "gate": "ibcg"},
-    "mcs": {"channel": {"outn", "vss"}, "gate": "g"},
+    "mkg": {"channel": {"outp", "dg"}, "gate": "vkg"},
+    "mcg": {"channel": {"dg", "x"}, "gate": "ibcg"},
+    "mkc": {"channel": {"outn", "dc"}, "gate": "vkc"},
+    "mcs": {"channel": {"dc", "vss"}, "gate": "g"},
     "mbg": {"channel": {"ibcg", "sbg"}, "gate": "ibcg"},
-    "mbs": {"channel": {"ibcs", "vss"}, "gate": "ibcs"},
+    "mkbs": {"channel": {"ibcs", "dbs"}, "gate": "vkc"},
+    "mbs": {"channel": {"dbs", "vss"}, "gate": "ibcs"},
 }
 
 # which simulated current each net and device carries
-NET_CURRENT = {"vdd": "idd", "vss": "idd", "outp": "mcg", "x": "mcg", "outn": "mcs",
-               "ibcg": "mbg", "sbg": "mbg", "ibcs": "mbs", "g": None, "in": None}
-DEVICES = ("mcg", "mcs", "mbg", "mbs")
+NET_CURRENT = {"vdd": "idd", "vss": "idd", "outp": "mkg", "dg": "mcg", "x": "mcg", "outn": "mkc", "dc": "mcs",
+               "ibcg": "mbg", "sbg": "mbg", "ibcs": "mkbs", "dbs": "mbs", "vkg": "rkg1", "vkc": "rkc1",
+               "g": None, "in": None}
+DEVICES = ("mcg", "mcs", "mbg", "mbs", "mkg", "mkc", "mkbs")
 FIGURES = ("idd_ma", "vdd_pin_ma", "vss_pin_ma", "ibcg_pin_ma", "ibcs_pin_ma",
-           "mcg_ma", "mcs_ma", "mbg_ma", "mbs_ma")
+           "mcg_ma", "mcs_ma", "mbg_ma", "mbs_ma", "mkg_ma", "mkc_ma", "mkbs_ma", "rkg1_ma", "rkc1_ma")
 NAMES_MA = tuple(name.removesuffix("_ma") for name in FIGURES)
+
+# The simulated currents obey Kirchhoff's law to a few parts per million (junction leakage at
+# 125 C and the 6-digit file). We allow 1e-3, which stays under the share of either divider in
+# the vdd pin (0.50 % at ss_hot), so a divider probe that reads nothing still fails.
+KIRCHHOFF = 1e-3
 
 # the replicas and the finger counts that set each branch from its pin
 MIRRORS = {"cg": ("ibcg_pin", "nf_cg", "nf_bg"), "cs": ("ibcs_pin", "nf_cs", "nf_bs")}
 
-# At tt on lna.param (16/2 and 48/6 fingers) Mcg runs 1.014 times its replica ratio times its pin
-# current and Mcs 1.236 times, because both sit at a larger V_DS than their diode-connected replicas.
-# A branch is accepted from 0.8 to 1.6 times. Both measured ratios then sit at least 1.25 times
-# inside the band, and a swap of the branches or a factor of 2 in either lands at least 1.25 times outside.
+# The dividers have no replica. Their sum is held against the vdd pin by agree() instead.
+DIVIDERS = {"vkg": "rkg1", "vkc": "rkc1"}
+
+# At tt on lna.param (45/5 and 70/5 fingers) Mcg runs 0.960 times its replica ratio times its pin
+# current and Mcs 1.014 times. The cascodes hold both drains near the replicas' V_DS, and Mkbs gives
+# Mbs the V_DS of Mcs. The other corners sit from 0.94 to 1.06. A branch is accepted from 0.8 to 1.6
+# times, so Mcg sits 1.20 times inside the band and Mcs 1.27 times. A factor of 2 in either branch
+# lands at least 1.20 times outside, and a swap of the branches reads 4.0 on outp and 0.24 on outn.
 MIRROR_BAND = (0.8, 1.6)
 REPLICA_CORNER = "tt"
 
@@ -104,13 +117,17 @@ def agree(values: dict[str, float], where: str) -> None:
     for name, value in values.items():
         if value < 0:
             raise DensityError(f"{where}: {name} is {value:.5g} mA, flowing the wrong way")
-    pairs = [("vdd pin", values["vdd_pin"], "mcg + mcs", values["mcg"] + values["mcs"]),
+    pairs = [("vdd pin", values["vdd_pin"], "mkg + mkc + rkg1 + rkc1",
+              values["mkg"] + values["mkc"] + values["rkg1"] + values["rkc1"]),
              ("vss pin", values["vss_pin"], "idd", values["idd"]),
              ("idd", values["idd"], "vdd pin + mbg + mbs", values["vdd_pin"] + values["mbg"] + values["mbs"]),
+             ("mkg", values["mkg"], "mcg", values["mcg"]),
+             ("mkc", values["mkc"], "mcs", values["mcs"]),
+             ("mkbs", values["mkbs"], "mbs", values["mbs"]),
              ("ibcg pin", values["ibcg_pin"], "mbg", values["mbg"]),
-             ("ibcs pin", values["ibcs_pin"], "mbs", values["mbs"])]
+             ("ibcs pin", values["ibcs_pin"], "mkbs", values["mkbs"])]
     for name, value, other, expected in pairs:
-        if not math.isclose(value, expected, rel_tol=1e-3, abs_tol=1e-6):
+        if not math.isclose(value, expected, rel_tol=KIRCHHOFF, abs_tol=1e-6):
             raise DensityError(f"{where}: {name} {value:.5g} mA against {other} {expected:.5g} mA")
 
 
@@ -141,28 +158,42 @@ def replica_sizes(netlist: str | Path) -> dict[str, float]:
 
 
 def from_pins(values: dict[str, float], sizes: dict[str, float]) -> tuple[dict, dict]:
-    """Each net's and device's current from the pin currents and the replica ratios alone."""
+    """Each net's and device's current from the pin currents and the replica ratios alone.
+
+    The divider nets are left out, because no pin and no replica sets their current.
+    """
     branch = {name: sizes[fingers] / sizes[replica_fingers] * values[pin]
               for name, (pin, fingers, replica_fingers) in MIRRORS.items()}
     cg_pin, cs_pin = values["ibcg_pin"], values["ibcs_pin"]
     supply = branch["cg"] + branch["cs"] + cg_pin + cs_pin
-    nets = {"vdd": supply, "vss": supply, "outp": branch["cg"], "x": branch["cg"], "outn": branch["cs"],
-            "ibcg": cg_pin, "sbg": cg_pin, "ibcs": cs_pin, "g": None, "in": None}
-    devices = {"mcg": branch["cg"], "mcs": branch["cs"], "mbg": cg_pin, "mbs": cs_pin}
+    nets = {"vdd": supply, "vss": supply, "outp": branch["cg"], "dg": branch["cg"], "x": branch["cg"],
+            "outn": branch["cs"], "dc": branch["cs"], "ibcg": cg_pin, "sbg": cg_pin, "ibcs": cs_pin, "dbs": cs_pin,
+            "g": None, "in": None}
+    devices = {"mcg": branch["cg"], "mcs": branch["cs"], "mbg": cg_pin, "mbs": cs_pin,
+               "mkg": branch["cg"], "mkc": branch["cs"], "mkbs": cs_pin}
     return nets, devices
 
 
 def replica(values: dict[str, float], sizes: dict[str, float], where: str) -> list[str]:
     """Every net and device current against its value from the pins, one line each."""
     nets, devices = from_pins(values, sizes)
-    if set(nets) != set(NET_CURRENT):
-        raise DensityError(f"{where}: the nets from the pins ({', '.join(sorted(nets))}) are not those "
-                           f"of the bench ({', '.join(sorted(NET_CURRENT))})")
+    if set(nets) | set(DIVIDERS) != set(NET_CURRENT) or set(nets) & set(DIVIDERS):
+        raise DensityError(f"{where}: the nets from the pins and the dividers ({', '.join(sorted(set(nets) | set(DIVIDERS)))}) "
+                           f"are not those of the bench ({', '.join(sorted(NET_CURRENT))})")
+    if set(devices) != set(DEVICES):
+        raise DensityError(f"{where}: the devices from the pins ({', '.join(sorted(devices))}) are not those "
+                           f"of the bench ({', '.join(sorted(DEVICES))})")
     low, high = MIRROR_BAND
-    pairs = ([("net", net, NET_CURRENT[net], nets[net]) for net in NET_CURRENT]
+    pairs = ([("net", net, NET_CURRENT[net], nets.get(net)) for net in NET_CURRENT]
              + [("device", device, device, devices[device]) for device in DEVICES])
     lines = []
     for kind, name, source, value in pairs:
+        if name in DIVIDERS and kind == "net":
+            if source != DIVIDERS[name]:
+                have = "no DC" if source is None else f"{source}"
+                raise DensityError(f"{where}: net {name} takes {have}, not its divider current {DIVIDERS[name]}")
+            lines.append(f"net {name}: {source} {values[source]:.5g} mA, a divider, held only by the vdd pin sum")
+            continue
         if value is None or source is None:
             if value is not None or source is not None:
                 have = "no DC" if source is None else f"{source} ({values[source]:.5g} mA)"
@@ -470,6 +501,7 @@ class Block:
         # transistor pins: the channel's unlabelled side and the gate take their expected names
         found = {instance.cell.name: instance for instance in self.top.each_inst()}
         self.devices = {}
+        pending = []
         for name, pins in self.transistors.items():
             if name not in found:
                 raise DensityError(f"{self.path}: no transistor cell {name} in {self.top.name}")
@@ -480,16 +512,26 @@ class Block:
             if len(channel) != 2 or len(gate) != 1:
                 raise DensityError(f"{self.path}: {name} has {len(channel)} channel nets and {len(gate)} gate nets, "
                                    "not 2 and 1")
-            known = {names[group] for group in channel if group in names}
-            if known - pins["channel"]:
-                raise DensityError(f"{self.path}: the channel of {name} reaches {', '.join(sorted(known - pins['channel']))}, "
-                                   f"not {' and '.join(sorted(pins['channel']))}")
-            if not known:
-                raise DensityError(f"{self.path}: neither channel net of {name} has a label, so neither can be named")
-            for group in channel:
-                if group not in names:
-                    give(group, (pins["channel"] - known).pop(), f"{name} channel")
-            give(gate.pop(), pins["gate"], f"{name} gate")
+            pending.append((name, pins, channel, gate.pop()))
+
+        # A channel with no label on either side waits until another device names one, as dg
+        # and dc are named by the cascodes.
+        while pending:
+            ready = [item for item in pending if any(group in names for group in item[2])]
+            if not ready:
+                raise DensityError(f"{self.path}: neither channel net of {pending[0][0]} has a label, "
+                                   "so neither can be named")
+            for name, pins, channel, gate in ready:
+                known = {names[group] for group in channel if group in names}
+                if known - pins["channel"]:
+                    raise DensityError(f"{self.path}: the channel of {name} reaches "
+                                       f"{', '.join(sorted(known - pins['channel']))}, "
+                                       f"not {' and '.join(sorted(pins['channel']))}")
+                for group in channel:
+                    if group not in names:
+                        give(group, (pins["channel"] - known).pop(), f"{name} channel")
+                give(gate, pins["gate"], f"{name} gate")
+            pending = [item for item in pending if item not in ready]
 
         unnamed = [key for key, group in self.group.items() if group not in names and key[0] != layers.LI]
         if unnamed:

@@ -26,6 +26,14 @@ let mcg = @m.xlna.xmcg.msky130_fd_pr__nfet_01v8[id] * 1e3
 let mcs = @m.xlna.xmcs.msky130_fd_pr__nfet_01v8[id] * 1e3
 let mbg = @m.xlna.xmbg.msky130_fd_pr__nfet_01v8[id] * 1e3
 let mbs = @m.xlna.xmbs.msky130_fd_pr__nfet_01v8[id] * 1e3
+let mkg = @m.xlna.xmkg.msky130_fd_pr__nfet_01v8[id] * 1e3
+let mkc = @m.xlna.xmkc.msky130_fd_pr__nfet_01v8[id] * 1e3
+let mkbs = @m.xlna.xmkbs.msky130_fd_pr__nfet_01v8[id] * 1e3
+
+* the upper resistor of each divider has its r0 head on the tap, so its body current is negated
+let rkg1 = -@r.xlna.xrkg1.rbody[i] * 1e3
+let rkc1 = -@r.xlna.xrkc1.rbody[i] * 1e3
+
 echo "idd_ma = $&idd"
 echo "vdd_pin_ma = $&vdd_pin"
 echo "vss_pin_ma = $&vss_pin"
@@ -35,5 +43,10 @@ echo "mcg_ma = $&mcg"
 echo "mcs_ma = $&mcs"
 echo "mbg_ma = $&mbg"
 echo "mbs_ma = $&mbs"
+echo "mkg_ma = $&mkg"
+echo "mkc_ma = $&mkc"
+echo "mkbs_ma = $&mkbs"
+echo "rkg1_ma = $&rkg1"
+echo "rkc1_ma = $&rkc1"
 .endc
 .end
