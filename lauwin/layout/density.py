@@ -177,8 +177,9 @@ def from_pins(values: dict[str, float], sizes: dict[str, float]) -> tuple[dict, 
 def replica(values: dict[str, float], sizes: dict[str, float], where: str) -> list[str]:
     """Every net and device current against its value from the pins, one line each."""
     nets, devices = from_pins(values, sizes)
-    if set(nets) | set(DIVIDERS) != set(NET_CURRENT) or set(nets) & set(DIVIDERS):
-        raise DensityError(f"{where}: the nets from the pins and the dividers ({', '.join(sorted(set(nets) | set(DIVIDERS)))}) "
+    covered = set(nets) | set(DIVIDERS)
+    if covered != set(NET_CURRENT) or set(nets) & set(DIVIDERS):
+        raise DensityError(f"{where}: the nets from the pins and the dividers ({', '.join(sorted(covered))}) "
                            f"are not those of the bench ({', '.join(sorted(NET_CURRENT))})")
     if set(devices) != set(DEVICES):
         raise DensityError(f"{where}: the devices from the pins ({', '.join(sorted(devices))}) are not those "
@@ -190,8 +191,8 @@ def replica(values: dict[str, float], sizes: dict[str, float], where: str) -> li
     for kind, name, source, value in pairs:
         if name in DIVIDERS and kind == "net":
             if source != DIVIDERS[name]:
-                have = "no DC" if source is None else f"{source}"
-                raise DensityError(f"{where}: net {name} takes {have}, not its divider current {DIVIDERS[name]}")
+                raise DensityError(f"{where}: net {name} takes {source or 'no DC'}, "
+                                   f"not its divider current {DIVIDERS[name]}")
             lines.append(f"net {name}: {source} {values[source]:.5g} mA, a divider, held only by the vdd pin sum")
             continue
         if value is None or source is None:
