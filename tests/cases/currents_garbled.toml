@@ -1,5 +1,5 @@
 # a currents file cut off in the middle of its [net] table
 netlist = "build/netlist/lna.spice"
 [net]
-vdd = { ma = 3.98, corner = "ff_cold" }
-vss = { ma = 3.98, corner =
+vdd = { ma = 5.61, corner = "ff_hot" }
+vss = { ma = 5.61, corner =
