@@ -115,3 +115,43 @@ def test_bad_arguments(arguments):
     layout.dbu = 0.001
     with pytest.raises(ValueError):
         mos(layout, "nfet", **arguments)
+
+
+def pins_of(part):
+    return {name: [pin.box for pin in part.pins if pin.name == name] for name in ("d", "g", "s")}
+
+
+@pytest.mark.parametrize("finger_width", [5.0, 2.5, 2.0])
+def test_bars_grow_to_the_height_asked(finger_width):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    plain = pins_of(mos(layout, "plain", finger_width, 0.15, 6, both_ends=True))
+    tall = pins_of(mos(layout, "tall", finger_width, 0.15, 6, both_ends=True, bar=2.31))
+    for name in ("d", "s"):
+        assert tall[name][0].height() >= 2.31 - 1e-9
+        assert tall[name][0].height() == pytest.approx(max(2.31, plain[name][0].height()), abs=0.005)
+
+    # gate bars stay clear of the taller drain and source bars, and the device stays symmetric about its split
+    drain, source = tall["d"][0], tall["s"][0]
+    upper, lower = tall["g"]
+    assert upper.bottom >= drain.top + 0.2 - 1e-9 and lower.top <= source.bottom - 0.2 + 1e-9
+    axis = (source.top + drain.bottom) / 2
+    assert drain.top - axis == pytest.approx(axis - source.bottom) and upper.top - axis == pytest.approx(axis - lower.bottom)
+
+
+def test_bar_just_under_the_natural_height_changes_nothing():
+    layout = db.Layout()
+    layout.dbu = 0.001
+    natural = pins_of(mos(layout, "plain", 5.0, 0.15, 6, both_ends=True))
+    assert pins_of(mos(layout, "under", 5.0, 0.15, 6, both_ends=True, bar=natural["d"][0].height())) == natural
+    over = pins_of(mos(layout, "over", 5.0, 0.15, 6, both_ends=True, bar=natural["d"][0].height() + 0.005))
+    assert over["d"][0].height() == pytest.approx(natural["d"][0].height() + 0.005)
+
+
+@pytest.mark.parametrize("arguments, message", [(dict(bar=1.0), "contacted at both ends"),
+                                                 (dict(bar=-1.0, both_ends=True), "negative")])
+def test_bad_bar(arguments, message):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    with pytest.raises(ValueError, match=message):
+        mos(layout, "nfet", 5.0, 0.15, 4, **arguments)

@@ -44,7 +44,7 @@ SIDE = 400
 
 
 def mos(layout: db.Layout, name: str, finger_width: float, length: float = 0.15, fingers: int = 1,
-        dummies: bool = False, both_ends: bool = False) -> Part:
+        dummies: bool = False, both_ends: bool = False, bar: float = 0.0) -> Part:
     """An nfet_01v8 of `fingers` gates of `finger_width` by `length` um, with pins d, g and s.
 
     The lower left corner of the diffusion is the origin. Source straps run down to a met1 bus
@@ -53,7 +53,9 @@ def mos(layout: db.Layout, name: str, finger_width: float, length: float = 0.15,
     body is the p substrate, so a guard ring around the device must tie it.
 
     With `both_ends` the fingers are contacted below the diffusion as well, the sources reach a
-    met2 bar over the lower half of the channel and the drains one over the upper half.
+    met2 bar over the lower half of the channel and the drains one over the upper half. Each bar
+    is at least `bar` um tall, reaching out past the diffusion where the channel is narrower, and
+    the gate contact rows move out with it.
     """
     if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
         raise ValueError(f"fingers must be a whole number of at least 1, not {fingers!r}")
@@ -63,7 +65,12 @@ def mos(layout: db.Layout, name: str, finger_width: float, length: float = 0.15,
         raise ValueError(f"length {length} um is under the kit's {MIN_LENGTH / 1000} um")
     if both_ends and dummies:
         raise ValueError("dummies tie to the source bus, which a device contacted at both ends has not")
+    if bar and not both_ends:
+        raise ValueError("only a device contacted at both ends has source and drain bars")
+    if bar < 0:
+        raise ValueError(f"bar height {bar} um is negative")
     width, gate = nm(finger_width, "finger width"), nm(length, "length")
+    least_bar = up(round(bar * 1000))
 
     # columns, fingers and dummies along x
     pitch = gate + COLUMN
@@ -98,6 +105,9 @@ def mos(layout: db.Layout, name: str, finger_width: float, length: float = 0.15,
     drain_top = max(width, vias[-1] + VIA + MET2_OVER_VIA)
     drain_bottom -= up(max(0, PIN - (drain_top - drain_bottom)) // 2)
     drain_top = max(drain_top, drain_bottom + PIN)
+    middle = (strap_bottom + strap_top) // 2 // GRID * GRID
+    if both_ends:
+        drain_top = max(drain_top, middle + SPLIT // 2 + least_bar)
     gate_bottom = max(strap_top, drain_top) + METAL_GAP
     gate_cut = max(width + POLY_CONTACT_TO_DIFF, li_top + LI_SPACE + LI_OVER_CONTACT, gate_bottom + MET1_OVER_MCON)
     row_bottom, row_top = gate_cut - POLY_OVER_CONTACT, gate_cut + CUT + POLY_OVER_CONTACT
@@ -109,9 +119,8 @@ def mos(layout: db.Layout, name: str, finger_width: float, length: float = 0.15,
     source_box = (left, source_top - COLLECTOR, right, source_top)
     source_vias = drain_vias = vias
     if both_ends:
-        middle = (strap_bottom + strap_top) // 2 // GRID * GRID
-        source_box = (left, min(0, strap_bottom), right, middle - SPLIT // 2)
-        drain_box = (left, middle + SPLIT // 2, right, max(width, strap_top))
+        source_box = (left, min(0, strap_bottom, middle - SPLIT // 2 - least_bar), right, middle - SPLIT // 2)
+        drain_box = (left, middle + SPLIT // 2, right, max(width, strap_top, middle + SPLIT // 2 + least_bar))
         source_vias = [y for y in vias if y + VIA + MET2_OVER_VIA <= source_box[3] and y - MET2_OVER_VIA >= source_box[1]]
         drain_vias = [y for y in vias if y - MET2_OVER_VIA >= drain_box[1] and y + VIA + MET2_OVER_VIA <= drain_box[3]]
         if min(source_box[3] - source_box[1], drain_box[3] - drain_box[1]) < PIN or not source_vias or not drain_vias:
