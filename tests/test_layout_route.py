@@ -35,6 +35,53 @@ def test_short_is_found_in_either_order(first, second):
 
 def test_same_net_may_touch():
     assert two_wires(-0.2, first="a", second="a") == []
+    assert two_wires(0.0, first="a", second="a") == []
+
+
+@pytest.mark.parametrize("layer", [layers.MET1, layers.MET2, layers.MET3, layers.MET4])
+def test_same_net_spacing_just_inside_and_just_outside(layer):
+    assert two_wires(SPACE[layer], layer, "a", "a") == []
+    faults = two_wires(SPACE[layer] - 0.005, layer, "a", "a")
+    assert len(faults) == 1 and "a closer than" in faults[0] and "to itself" in faults[0]
+
+
+def test_same_net_route_near_its_own_part_pin():
+    def near(gap):
+        test = board()
+        test.place(part_with_loose_metal(test.layout), db.DCplxTrans(), {"p": "a"})
+        test.wire("a", layers.MET1, db.DPoint(-5, 1.4 + gap), db.DPoint(1, 1.4 + gap))
+        return test.check()
+
+    assert near(SPACE[layers.MET1]) == []
+    faults = near(SPACE[layers.MET1] - 0.005)
+    assert len(faults) == 1 and "to itself" in faults[0]
+
+
+def test_same_net_metal_of_parts_alone_is_left_to_drc():
+    test = board()
+    cell = test.layout.create_cell("pads")
+    shape(cell, layers.MET1, db.DBox(0, 0, 1, 1))
+    shape(cell, layers.MET1, db.DBox(1.1, 0, 2, 1))
+    part = Part(cell, [Pin("p", layers.MET1, db.DBox(0, 0, 1, 1)), Pin("m", layers.MET1, db.DBox(1.1, 0, 2, 1))])
+    test.place(part, db.DCplxTrans(), {"p": "a", "m": "a"})
+    test.wire("b", layers.MET1, db.DPoint(0, 5), db.DPoint(2, 5))
+    assert test.check() == []
+
+
+@pytest.mark.parametrize("garble, message", [
+    (("", layers.MET3, db.DBox(0, 0, 1, 1)), "no net name"),
+    ((None, layers.MET3, db.DBox(0, 0, 1, 1)), "no net name"),
+    (("a", layers.LI, db.DBox(0, 0, 1, 1)), "no spacing rule"),
+    (("a", layers.MET3, db.DBox(0, 0, 0, 1)), "empty shape"),
+    (("a", layers.MET3, db.DBox()), "empty shape"),
+    (("a", layers.MET3, "0,0;1,1"), "empty shape"),
+])
+def test_garbled_shapes_are_refused(garble, message):
+    test = board()
+    test.wire("a", layers.MET3, db.DPoint(0, 0), db.DPoint(10, 0))
+    test.shapes.append(garble)
+    with pytest.raises(ValueError, match=message):
+        test.check()
 
 
 def test_bent_wire_is_refused():

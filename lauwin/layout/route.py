@@ -140,8 +140,13 @@ class Board:
             found[layer].setdefault(net, (db.Region(), db.Region()))[which].insert(shape)
 
         for net, layer, box in self.shapes:
-            if layer in found:
-                add(layer, net, 0, db.Box.from_dbox(box * (1 / self.layout.dbu)))
+            if not isinstance(net, str) or not net:
+                raise ValueError(f"shape {box} on {layer} has no net name ({net!r})")
+            if layer not in found:
+                raise ValueError(f"{net} has a shape on {layer}, which has no spacing rule here")
+            if not isinstance(box, db.DBox) or box.empty() or box.width() <= 0 or box.height() <= 0:
+                raise ValueError(f"{net} has an empty shape {box} on {layer}")
+            add(layer, net, 0, db.Box.from_dbox(box * (1 / self.layout.dbu)))
         for index, placed in enumerate(self.placed):
             trans = (db.CplxTrans(self.layout.dbu).inverted() * placed.transform * db.CplxTrans(self.layout.dbu)).s_trans()
             for layer in SPACE:
@@ -161,14 +166,30 @@ class Board:
         return found
 
     def check(self) -> list[str]:
-        """Shorts and spacing faults between nets on each routing layer, where routing is involved.
+        """Shorts and spacing faults on each routing layer, where routing is involved.
 
-        Parts are drawn to the rules on their own, so metal inside one part is left to DRC.
+        Two nets must keep apart. Shapes of one net must touch or keep apart as well, because
+        DRC measures the space between them the same way. Parts are drawn to the rules on their
+        own, so metal of parts alone is left to DRC.
         """
         faults = []
         for layer, nets in self.regions().items():
             space = round(SPACE[layer] / self.layout.dbu)
             names = sorted(nets)
+
+            # one net
+            for net in names:
+                routed = nets[net][0].merged()
+                if routed.is_empty():
+                    continue
+                whole = (nets[net][0] + nets[net][1]).merged()
+                involved, rest = whole.interacting(routed), whole.not_interacting(routed)
+                pairs = involved.isolated_check(space) + involved.separation_check(rest, space)
+                if pairs.count():
+                    box = pairs.bbox().to_dtype(self.layout.dbu)
+                    faults.append(f"{net} closer than {SPACE[layer]} um to itself on {layer} at {box}")
+
+            # two nets
             for i, first in enumerate(names):
                 for second in names[i + 1:]:
                     for a, b in ((nets[first][0], nets[second][0] + nets[second][1]), (nets[first][1], nets[second][0])):
