@@ -95,15 +95,29 @@ nets = {}
 end
 
 # The pair is found by connectivity and not by cell name or position: its devices are the
-# diffusions whose source or drain reaches the outp or outn label. The replicas drain to
-# ibcg and ibcs, so they are never taken for the pair, and a flattened or re-placed layout
-# is checked the same way.
+# diffusions whose source or drain reaches the outp or outn label, or where such a device is a
+# cascode, the diffusions that its other side reaches. The vss side is not followed, because
+# every source on vss would then count. The replicas drain to ibcg and ibcs, so they are never
+# taken for the pair, and a flattened or re-placed layout is checked the same way.
 diffusion = diff.data.merged
 devices = []
 %w[outp outn].each do |name|
-  found = diffusion.interacting(extraction.shapes_of_net(nets[name], source_drain.data, true))
+  output = extraction.shapes_of_net(nets[name], source_drain.data, true)
+  found = diffusion.interacting(output)
   stop("#{$input}: no transistor diffusion connects to #{name}") if found.is_empty?
-  found.each { |polygon| devices &lt;&lt; [name, polygon] }
+  found.each do |polygon|
+    device = RBA::Region.new(polygon)
+    behind = RBA::Region.new
+    seen = {}
+    ((source_drain.data &amp; device) - output).each do |side|
+      net = extraction.probe_net(source_drain.data, side.bbox.center)
+      stop("#{$input}: a source or drain of the #{name} device at #{where(polygon.bbox.to_dtype(source.layout.dbu))} is on no net") unless net
+      next if seen[net.cluster_id] || net.cluster_id == nets["vss"].cluster_id
+      seen[net.cluster_id] = true
+      behind += diffusion.interacting(extraction.shapes_of_net(net, source_drain.data, true)) - device
+    end
+    (behind.is_empty? ? [polygon] : behind.each.to_a).each { |pair| devices &lt;&lt; [name, pair] }
+  end
 end
 
 # closed rings: every merged p-tap polygon and the holes it encloses

@@ -8,6 +8,7 @@ import pytest
 from lauwin import params
 from lauwin.resistor import res_high_po_length
 from lauwin.layout import layers, lna
+from lauwin.layout.guard_ring import guard_ring
 from lauwin.layout.mos import mos
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -257,3 +258,26 @@ def test_both_ends_refusals(arguments, message):
     width, length, fingers, dummies = arguments
     with pytest.raises(ValueError, match=message):
         mos(layout, "bad", width, length, fingers, dummies=dummies, both_ends=True)
+
+
+# The rule deck must find Mcg and Mcs behind the cascodes that now sit on outp and outn, so a
+# ring around the cascodes alone leaves both of the input pair outside.
+def test_rule_deck_finds_the_input_pair_behind_the_cascodes(board, tmp_path):
+    layout = board.layout.dup()
+    top = layout.top_cell()
+    boxes = {instance.cell.name: instance.dbbox() for instance in top.each_inst()}
+    layout.delete_cell(layout.cell("ring_pair").cell_index())
+    ring = guard_ring(layout, "ring_cascodes", boxes["mkg"] + boxes["mkc"], lna.RING)
+    top.insert(db.DCellInstArray(ring.cell.cell_index(), db.DCplxTrans()))
+    for cell in layout.each_cell():
+        if not cell.shapes(layout.layer(*layers.CAPM)).is_empty():
+            cell.shapes(layout.layer(*layers.VIA3)).clear()
+    layout.write(str(tmp_path / "lna.gds"))
+
+    done = subprocess.run(["klayout", "-b", "-r", str(ROOT / "rules/lna.lydrc"), "-rd", f"input={tmp_path / 'lna.gds'}"],
+                          capture_output=True, text=True, timeout=120)
+    assert done.returncode == 1, done.stdout + done.stderr
+    for net, name in (("outp", "mcg"), ("outn", "mcs")):
+        box = boxes[name]
+        assert f"guard ring: {net} device at ({box.left + 0.6:.2f}, " in done.stdout
+    assert done.stdout.count("lies in no closed p-tap ring, no p-tap ring surrounds it") == 2
