@@ -56,7 +56,10 @@ def test_built_block_passes(tmp_path, capsys):
     board = lna.build(params.read(ROOT / "designs/lna/lna.param"))
     board.layout.write(str(tmp_path / "lna.gds"))
     assert heads.main([str(tmp_path / "lna.gds")]) == 0
-    assert "all 10 resistor heads full" in capsys.readouterr().out
+    out = capsys.readouterr().out
+    assert f"all {2 * len(lna.UPPER_RESISTORS | lna.LOWER_RESISTORS)} resistor heads full" in out
+    for name in ("rkg1", "rkg2", "rkc1", "rkc2"):
+        assert out.count(f"ok    {name} head at") == 2
 
 
 def test_missing_layout_fails(tmp_path, capsys):
