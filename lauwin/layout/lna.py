@@ -100,11 +100,6 @@ def placing(part, left: float, middle: float, rotation: int = 0, mirror: bool = 
     return shift(left - box.left, middle - box.center().y, rotation, mirror)
 
 
-def place_at(board: Board, part, nets: dict, left: float, middle: float, rotation: int = 0,
-             mirror: bool = False) -> Placed:
-    return board.place(part, placing(part, left, middle, rotation, mirror), nets)
-
-
 def place_in_row(board: Board, part, nets: dict, left: float, mirror: bool = False) -> Placed:
     """Place a transistor with its left edge at `left`, its diffusion on the row's.
 
@@ -214,6 +209,7 @@ class Resistors:
                 track_low, track_high = self.router.edges(net)
                 low, high = min(box.bottom, track_low), max(box.top, track_high)
             else:
+                # vdd, whose track is laid above the finished row
                 low, high = box.bottom, box.top
             boxes.append(db.DBox(box.left, low, box.right, high))
         return boxes
