@@ -3,7 +3,11 @@ CG-CS balun LNA
 
 The LNA is the classical noise-cancelling balun of "Design-Window Methodology for Inductorless Noise-Cancelling CMOS LNAs", Section II. A common-gate stage (``Mcg``) matches the 50 ohm source and drives ``outp`` in phase with the input. A common-source stage (``Mcs``) senses the same input node ``x`` through ``Cc`` and drives ``outn`` inverted. The channel noise of ``Mcg`` appears in phase at both outputs, so it cancels in the differential output when g_mCS R_CS = R_CG (1/R_S + 1/R_B).
 
-Both stages are biased by diode-connected replicas with 1/8 of their widths. The receiver's reference sinks ``ibcg`` and ``ibcs`` into them, so the branch currents are about eight times the pin currents. ``Rbr`` is eight times ``Rb``, so the replica sees the same source degeneration as ``Mcg``.
+Both stages are cascoded. ``Mkg`` sits between the drain of ``Mcg`` (node ``dg``) and ``outp``, and ``Mkc`` between the drain of ``Mcs`` (node ``dc``) and ``outn``. The CG cascode lowers the input resistance of the CG stage toward 1/g_mCG, because the load no longer appears at the drain of ``Mcg`` through its output resistance. The CS cascode removes the Miller capacitance of ``Mcs`` from ``x``. Both help S11 at the hot ff corners, where the first circuit could not hold S11 and NF after extraction at any sizing (``doc/study.rst``).
+
+Each stage is biased by a diode-connected replica, and the receiver's reference sinks ``ibcg`` and ``ibcs`` into them. ``Mbg`` carries ``Rbr`` in its source, ``Rbr`` at the replica ratio times ``Rb``, so it sees the same source degeneration as ``Mcg``. The CS replica is a wide-swing cascode mirror. ``Mkbs`` sits between ``ibcs`` and the drain of ``Mbs`` (node ``dbs``) with its gate on ``vkc``, and the gate of ``Mbs`` is taken from ``ibcs``. The drain of ``Mbs`` then sits at ``vkc`` less the V_GS of ``Mkbs``, as the drain of ``Mcs`` sits at ``vkc`` less the V_GS of ``Mkc``, so the mirror holds its ratio although ``Mcs`` no longer sees ``outn``.
+
+The cascode gates come from ``res_high_po`` dividers across the supply (``Rkg1`` over ``Rkg2`` for ``vkg``, ``Rkc1`` over ``Rkc2`` for ``vkc``), each bypassed to ``vss`` by two MIM units (``Ckg``, ``Ckc``). A divider tracks ``vdd`` and not the threshold voltage, so the saturation margin of every transistor is a design row of every study, from ``designs/lna/benches/saturation.sp``. The dividers draw about 30 uA each from ``vdd``, which counts in ``idd``. ``vkc`` sits near 0.65 vdd. A higher ``vkc`` puts ``Mkbs`` in triode at the fast corners, because its drain is only one V_GS of ``Mbs`` above ground, and a lower one leaves ``Mcs`` and ``Mbs`` too little V_DS at ss_cold.
 
 Ports
 -----
@@ -22,8 +26,46 @@ Pin           Direction  Function
 
 Every size lives in ``designs/lna/lna.param``, which the schematic netlist and the layout generator both read. The transistors are drawn and simulated finger by finger (``W`` of one finger with ``m`` fingers). A schematic device of the total width with ``nf`` fingers picks another model bin than the drawn fingers. Written that way (commit eb759ef), the schematic drew 2.83 mA at tt in ``signoff sim signoff/lna.toml op --schematic``, where ``signoff run signoff/lna.toml`` on the extracted layout of the same sizes drew 3.73 mA (commit 86fe048). Finger by finger, the schematic draws 3.73 mA as well.
 
+First sizing of the cascoded block
+----------------------------------
+
+==========  ==========================  ==========================
+Device      Size                        Value at tt
+==========  ==========================  ==========================
+``Mcg``     45 fingers of 5 by 0.15 um  0.95 mA
+``Mkg``     22 fingers                  gate at 0.9 vdd
+``Mcs``     70 fingers                  3.97 mA
+``Mkc``     70 fingers                  gate at 0.65 vdd
+``Mbg``     5 fingers                   110 uA from ``ibcg``
+``Mbs``     5 fingers                   280 uA from ``ibcs``
+``Mkbs``    5 fingers                   gate at ``vkc``
+``Rcg``     res_high_po 5.73 um         460 ohm
+``Rcs``     res_high_po 5.73 um         180 ohm
+``Rb``      res_high_po 2.85 um         400 ohm
+``Rbr``     res_high_po 0.69 um         3.6 kohm (9 ``Rb``)
+``Rg``      res_high_po 0.35 um         20 kohm
+``Rkg1/2``  res_high_po 0.35 um         6 and 54 kohm
+``Rkc1/2``  res_high_po 0.35 um         21 and 39 kohm
+``Cin``     35 MIM units of 28 um       55.6 pF
+``Cc``      16 MIM units of 22 um       15.8 pF
+``Cb``      4 MIM units of 25 um        5.1 pF
+``Ckg``     2 MIM units of 22 um        2.0 pF
+``Ckc``     2 MIM units of 22 um        2.0 pF
+==========  ==========================  ==========================
+
+The sizing starts from the design study's candidate (``W_CS`` 350 um, ``W_CG`` 225 um, 35 units of ``Cin``, 250 and 110 uA, R_CS 270 and R_CG 380 ohm). With the cascodes in, a few ``lauwin crossings`` runs on the schematic over the ten sign-off corners and the other crossings moved it as follows. The first ``vkc`` of 0.55 vdd left ``Mcs`` and ``Mbs`` in triode at ss_cold and ss_hot (V_DS - V_DSAT of -0.001 to 0.02 V), and 0.65 vdd gives them at least 0.14 V. NF then read 5.36 dB at ``ss_low_hot_lv``. Because the CS load has lost the shunt of ``Mcs``'s output resistance, the cancellation wants a lower R_CS, and 180 ohm took NF down by about 0.15 dB. R_CG from 380 to 460 ohm gave another 0.15 dB, as eq. (9) of the paper suggests, but only after ``Mkg`` was cut from 45 to 22 fingers. With 45 fingers the capacitance on ``dg`` took f3db under 1.5 GHz at ss_hot at 420 ohm, and the phase error rose to 10 to 19 degrees. 280 uA into ``ibcs`` gave the last 0.1 dB for 0.5 mA of ``idd``. A 16-unit ``Cc`` keeps the divider that it forms with the gate capacitance of ``Mcs`` near unity, and 24 units gained only 0.03 dB more.
+
+The candidate kept ``Rbr`` at 8 ``Rb`` with 45 over 2 fingers, a replica ratio of 22.5. The first sizing sets ``nf_bg`` to 5 and ``Rbr`` to 9 ``Rb``, one ratio again. With 110 uA into ``ibcg``, the CG branch then carries 0.93 to 0.99 mA over the ten corners (``Mcg`` in ``designs/lna/benches/currents.sp``), against 0.91 to 1.03 mA with the broken ratio. The spread falls from 12 % to 6 % of the tt current, because the degeneration of the replica now follows that of ``Mcg`` over the resistor corners. The change is largest at the hot corners with low passives (0.99 to 1.03 mA before, 0.95 to 0.99 mA now).
+
+On the schematic, ``lauwin crossings designs/lna/study_cascode.toml -j 1 --out build/crossings/cascode_first`` (``doc/study/crossings_cascode_first.txt``, commit 611447e) holds every binding and design row at the ten corners and the seven other crossings. The least margins are NF 4.666 dB at ``ss_low_hot_lv`` (0.33 dB), S11 -12.24 dB at ``ff_high_hot_lv`` (2.24 dB), f3db 2.04 GHz at ss_hot, idd 5.61 mA at ff_hot, and 0.13 V of V_DS - V_DSAT at ``Mcg`` at ss_hot. IIP3 is least at the ``ss_high_cold_hv`` crossing (-0.09 dBm), where only the 0 dBm stretch row misses.
+
+The first circuit
+-----------------
+
+The sections below describe the block before the cascodes. Its figures are history, kept for the layout lessons that they carry.
+
 First cut
----------
+~~~~~~~~~
 
 ==========  ==========================  ====================
 Device      Size                        Value at tt
