@@ -1,4 +1,5 @@
 import os
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -9,6 +10,18 @@ from lauwin import params
 
 ROOT = Path(__file__).resolve().parents[1]
 PARAM = ROOT / "designs/lna/lna.param"
+
+# each value as lna.param writes it, so the cases below follow the block's sizing
+WRITTEN = dict(re.findall(r"^\.param (\w+) = (\S+)$", PARAM.read_text(), re.M))
+
+
+def line(name):
+    return f".param {name} = {WRITTEN[name]}"
+
+
+def microamps(name):
+    """A current's count of uA with no suffix, as a value missing its u would be written."""
+    return f"{params.number(WRITTEN[name]) * 1e6:g}"
 
 
 def garbled(tmp_path, old, new):
@@ -105,15 +118,17 @@ def test_garbled_file_names_the_line(tmp_path, old, new, words):
 
 
 @pytest.mark.parametrize("old, new, words", [
-    (".param nf_cs = 48", ".param nf_cs = 4O", "'4O' is not a number (write digits with at most a SPICE scale suffix"),
-    (".param i_cg_bias = 125u", ".param i_cg_bias = 125uA", "'125uA' is not a number"),
-    (".param nf_cs = 48", ".param nf_cs = 16.5", "nf_cs = 16.5 is a device count"),
-    (".param cb_n = 4", ".param cb_n = 0", "cb_n = 0 is a device count"),
-    (".param w_finger = 5", ".param w_finger = -5", "w_finger = -5 must be above zero"),
-    (".param rb_l = 2.23", ".param rb_l = 0", "rb_l = 0 must be above zero"),
-    (".param i_cs_bias = 215u", ".param i_cs_bias = -215u", "i_cs_bias = -215u must be above zero"),
-    (".param l_gate = 0.15", ".param l_gate = 0.15u", "sizes are in um"),
-    (".param i_cs_bias = 215u", ".param i_cs_bias = 215", "i_cs_bias = 215 is read in amperes"),
+    (line("nf_cs"), ".param nf_cs = 4O", "'4O' is not a number (write digits with at most a SPICE scale suffix"),
+    (line("i_cg_bias"), f"{line('i_cg_bias')}A", f"'{WRITTEN['i_cg_bias']}A' is not a number"),
+    (line("nf_cs"), ".param nf_cs = 16.5", "nf_cs = 16.5 is a device count"),
+    (line("cb_n"), ".param cb_n = 0", "cb_n = 0 is a device count"),
+    (line("w_finger"), ".param w_finger = -5", "w_finger = -5 must be above zero"),
+    (line("rb_l"), ".param rb_l = 0", "rb_l = 0 must be above zero"),
+    (line("i_cs_bias"), f".param i_cs_bias = -{WRITTEN['i_cs_bias']}",
+     f"i_cs_bias = -{WRITTEN['i_cs_bias']} must be above zero"),
+    (line("l_gate"), f"{line('l_gate')}u", "sizes are in um"),
+    (line("i_cs_bias"), f".param i_cs_bias = {microamps('i_cs_bias')}",
+     f"i_cs_bias = {microamps('i_cs_bias')} is read in amperes"),
 ])
 def test_bad_value_names_the_file_line_and_reason(tmp_path, old, new, words):
     path = garbled(tmp_path, old, new)
@@ -124,8 +139,9 @@ def test_bad_value_names_the_file_line_and_reason(tmp_path, old, new, words):
 
 
 def test_whole_count_written_with_a_point_reads(tmp_path):
-    values = params.read(garbled(tmp_path, ".param nf_cs = 48", ".param nf_cs = 48.0"))
-    assert values["nf_cs"] == 48
+    assert "." not in WRITTEN["nf_cs"]
+    values = params.read(garbled(tmp_path, line("nf_cs"), f"{line('nf_cs')}.0"))
+    assert values["nf_cs"] == int(WRITTEN["nf_cs"])
 
 
 def test_missing_file_fails(tmp_path):
@@ -154,10 +170,10 @@ def test_render_without_include_fails(tmp_path):
 # make netlist and make layout must both stop on a garbled file, naming its line
 @pytest.mark.parametrize("target", ["netlist", "layout"])
 @pytest.mark.parametrize("old, new, words", [
-    (".param nf_cs = ", ".param nf_cs = x", "'x48' is not a number"),
-    (".param nf_cs = 48", ".param nf_cs = 4O", "'4O' is not a number"),
-    (".param nf_cs = 48", ".param nf_cs = 16.5", "nf_cs = 16.5 is a device count, so it must be a whole number"),
-    (".param w_finger = 5", ".param w_finger = -5", "w_finger = -5 must be above zero"),
+    (".param nf_cs = ", ".param nf_cs = x", f"'x{WRITTEN['nf_cs']}' is not a number"),
+    (line("nf_cs"), ".param nf_cs = 4O", "'4O' is not a number"),
+    (line("nf_cs"), ".param nf_cs = 16.5", "nf_cs = 16.5 is a device count, so it must be a whole number"),
+    (line("w_finger"), ".param w_finger = -5", "w_finger = -5 must be above zero"),
 ])
 def test_make_stops_on_garbled_file(tmp_path, target, old, new, words):
     copy = project_copy(tmp_path)
