@@ -16,7 +16,7 @@ from lauwin.resistor import res_high_po_length
 # Widths are finger counts of one kit device repeated, so they stay whole. The bias
 # currents are those of the bench's own sources into ibcg and ibcs.
 MAIN = ("nf_cs", "nf_cg", "i_cs_bias", "i_cg_bias")
-WHOLE = ("nf_cg", "nf_cs", "nf_bg", "nf_bs", "cin_n", "cc_n", "cb_n")
+WHOLE = params.COUNTS
 CURRENTS = ("i_cg_bias", "i_cs_bias")
 
 # scenario resistors given in ohms, and the parameters that carry them

@@ -139,6 +139,17 @@ def test_bad_study_fails(tmp_path, old, new, words):
         study.read(edited(tmp_path, old, new))
 
 
+# every device and MIM unit count, those of the cascodes too, is a whole number in a scenario
+@pytest.mark.parametrize("name", [name for name in params.COUNTS if name not in ("nf_cs", "nf_cg")])
+def test_every_count_of_lna_param_is_whole_in_a_scenario(tmp_path, name):
+    plan = study.read(edited(tmp_path, r"^cc_n = 4", f"{name} = 5"))
+    assert plan.scenario[name] == 5 and isinstance(plan.scenario[name], int)
+    with pytest.raises(study.StudyError, match=f"{name} = 5.5 is not a whole number"):
+        study.read(edited(tmp_path, r"^cc_n = 4", f"{name} = 5.5"))
+    with pytest.raises(study.StudyError, match=f"{name} = 4.5 is not a whole number"):
+        study.scenario_values(plan, name, 4.5, "test")
+
+
 def test_missing_study_fails(tmp_path):
     with pytest.raises(study.StudyError, match="No such file"):
         study.read(tmp_path / "none.toml")
