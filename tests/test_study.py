@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import shutil
@@ -12,6 +13,10 @@ from lauwin.resistor import GRID, res_high_po_length, res_high_po_ohms
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases"
 
+# the block as drawn, and its replica ratio N, which a study takes where its scenario sets neither width
+NOMINAL = params.read(ROOT / "designs/lna/lna.param")
+RATIO = NOMINAL["nf_cg"] / NOMINAL["nf_bg"]
+
 
 def edited(tmp_path, old, new, case="study_field.toml"):
     """A copy of a case study with one edit, its relative paths made absolute."""
@@ -25,6 +30,14 @@ def edited(tmp_path, old, new, case="study_field.toml"):
     return path
 
 
+# the y axis of study_field.toml, and a current axis in its place
+WIDTH_AXIS = r'param = "nf_cg"\n(.*\n){3}from = 4\nto = 24\nsteps = 21'
+
+
+def current_axis(scale):
+    return f'param = "i_cg_bias"\nlabel = "I_CG"\nunit = "mA"\nscale = {scale!r}\nfrom = 1e-4\nto = 1.5e-4\nsteps = 3'
+
+
 def test_lna_study_reads():
     plan = study.read(CASES / "study_lna.toml")
     assert [row.name for row in plan.rows] == ["s11", "gain", "nf", "f3db", "idd"]
@@ -33,7 +46,7 @@ def test_lna_study_reads():
     assert plan.x.values.tolist() == list(range(24, 73, 4))
     assert plan.y.values[0] == pytest.approx(100e-6) and plan.y.values[-1] == pytest.approx(150e-6)
     assert plan.y.axis[0] == pytest.approx(0.8)
-    assert plan.scenario == {"rcg_l": 5.78, "i_cs_bias": pytest.approx(215e-6)}
+    assert plan.scenario == {"rcg_l": 5.78, "i_cs_bias": pytest.approx(215e-6), "nf_cg": 16, "nf_bg": 2}
 
 
 def test_points_carry_the_scenario_and_whole_fingers():
@@ -63,8 +76,7 @@ def test_rows_and_corners_as_given(tmp_path):
 
 
 def test_current_axis_is_not_rounded(tmp_path):
-    path = edited(tmp_path, r'param = "nf_cg"\n(.*\n){3}from = 4\nto = 24\nsteps = 21',
-                  'param = "i_cg_bias"\nlabel = "I_CG"\nunit = "mA"\nscale = 8000\nfrom = 1e-4\nto = 1.5e-4\nsteps = 3')
+    path = edited(tmp_path, WIDTH_AXIS, current_axis(RATIO * 1000))
     plan = study.read(path)
     assert plan.y.values == pytest.approx([1e-4, 1.25e-4, 1.5e-4])
     assert isinstance(plan.points()[1]["i_cg_bias"], float)
@@ -130,7 +142,8 @@ def test_current_axis_is_not_rounded(tmp_path):
     (r"^cc_n = 4", "rbr_l = 6\nR_B = 400", "R_B in ohms sets rb_l and rbr_l, so give R_B or rbr_l, not both"),
     (r"^cc_n = 4", "R_CG = 400\nrcg_l = 6", "R_CG in ohms sets rcg_l, so give R_CG or rcg_l, not both"),
     (r"^cc_n = 4", "R_CS = 10", "R_CS = 10 ohm: .*under the 0.51 um minimum"),
-    (r"^cc_n = 4", "R_B = 400\nnf_bg = 16", "R_B = 400 ohm, its replica Rbr = 1 R_B = 400 ohm: .*under the 0.51 um"),
+    (r"^cc_n = 4", f"R_B = 400\nnf_bg = {NOMINAL['nf_cg']:g}",
+     "R_B = 400 ohm, its replica Rbr = 1 R_B = 400 ohm: .*under the 0.51 um"),
     (r"^cc_n = 4", "R_B = -400", "R_B = -400 ohm must be above zero"),
     (r"^cc_n = 4", 'R_B = "many"', "R_B: 'many' is not a number"),
 ])
@@ -159,10 +172,10 @@ def test_resistor_in_ohms_sets_the_length():
     plan = study.read(CASES / "study_field.toml")
     width = plan.nominal["rcg_w"]
     assert study.scenario_values(plan, "R_CG", 250, "test") == {"rcg_l": res_high_po_length(width, 250)}
-    # R_B takes its replica Rbr along at N = nf_cg / nf_bg = 8
+    # R_B takes its replica Rbr along at N = nf_cg / nf_bg of lna.param
     assert study.scenario_values(plan, "R_B", "1k", "test") == {
         "rb_l": res_high_po_length(plan.nominal["rb_w"], 1000),
-        "rbr_l": res_high_po_length(plan.nominal["rbr_w"], 8000)}
+        "rbr_l": res_high_po_length(plan.nominal["rbr_w"], RATIO * 1000)}
 
 
 @pytest.mark.parametrize("name, value, words", [
@@ -205,7 +218,7 @@ def test_scenario_takes_resistors_in_ohms(tmp_path):
         "rcs_l": res_high_po_length(nominal["rcs_w"], 300),
         "rcg_l": res_high_po_length(nominal["rcg_w"], 450),
         "rb_l": res_high_po_length(nominal["rb_w"], 500),
-        "rbr_l": res_high_po_length(nominal["rbr_w"], 4000),
+        "rbr_l": res_high_po_length(nominal["rbr_w"], RATIO * 500),
     }
     assert plan.ohms == {"R_CS": 300, "R_B": 500, "R_CG": 450}
     assert all(point["rbr_l"] == plan.scenario["rbr_l"] for point in plan.points()[:5])
@@ -215,7 +228,7 @@ def test_scenario_takes_resistors_in_ohms(tmp_path):
 def test_r_b_keeps_rbr_at_the_replica_ratio(ohms):
     plan = study.read(CASES / "study_field.toml")
     ratio = plan.nominal["nf_cg"] / plan.nominal["nf_bg"]
-    assert ratio == 8
+    assert ratio == RATIO and ratio > 1
     values = study.scenario_values(plan, "R_B", ohms, "test")
     assert values["rb_l"] == res_high_po_length(plan.nominal["rb_w"], ohms)
     found, tolerance = ratio_tolerance(plan, values["rb_l"], values["rbr_l"])
@@ -225,10 +238,10 @@ def test_r_b_keeps_rbr_at_the_replica_ratio(ohms):
 
 def test_replica_ratio_comes_from_the_scenario(tmp_path):
     # the y axis sweeps a current here, so the scenario may set nf_cg too
-    current = 'param = "i_cg_bias"\nlabel = "I_CG"\nunit = "mA"\nscale = 8000\nfrom = 1e-4\nto = 1.5e-4\nsteps = 3'
-    axis = r'param = "nf_cg"\n(.*\n){3}from = 4\nto = 24\nsteps = 21'
-    for extra, ratio in (("nf_bg = 4", 4), ("nf_cg = 24", 12), ("nf_cg = 24\nnf_bg = 4", 6)):
-        path = edited(tmp_path, axis, current.replace("scale = 8000", f"scale = {ratio * 1000}"))
+    for extra, ratio in (("nf_bg = 4", NOMINAL["nf_cg"] / 4), ("nf_cg = 24", 24 / NOMINAL["nf_bg"]),
+                         ("nf_cg = 24\nnf_bg = 4", 6)):
+        assert not math.isclose(ratio, RATIO), f"lna.param has the ratio of {extra} already"
+        path = edited(tmp_path, WIDTH_AXIS, current_axis(ratio * 1000))
         path.write_text(path.read_text().replace("cc_n = 4", f"{extra}\nR_B = 400"))
         plan = study.read(path)
         found, tolerance = ratio_tolerance(plan, plan.scenario["rb_l"], plan.scenario["rbr_l"])
@@ -238,9 +251,10 @@ def test_replica_ratio_comes_from_the_scenario(tmp_path):
 
 def test_moving_n_moves_rbr_of_a_scenario_r_b(tmp_path):
     plan = study.read(edited(tmp_path, r"^cc_n = 4", "cc_n = 4\nR_B = 400"))
+    assert plan.nominal["nf_bg"] != 4
     assert study.scenario_values(plan, "nf_bg", 4, "--vary nf_bg") == {
         "nf_bg": 4, "rb_l": res_high_po_length(plan.nominal["rb_w"], 400),
-        "rbr_l": res_high_po_length(plan.nominal["rbr_w"], 1600)}
+        "rbr_l": res_high_po_length(plan.nominal["rbr_w"], plan.nominal["nf_cg"] / 4 * 400)}
     assert study.scenario_values(plan, "cc_n", 2, "--vary cc_n") == {"cc_n": 2}
     with pytest.raises(study.StudyError, match="R_B in ohms sets rb_l and rbr_l, so give R_B or rbr_l, not both"):
         study.scenario_values(plan, "rbr_l", 6, "--vary rbr_l")
@@ -347,23 +361,32 @@ def design(tmp_path):
     return folder
 
 
+def set_param(path, name, value):
+    """Give one .param line of a copy of lna.param another value."""
+    text, count = re.subn(rf"^\.param {name} = \S+$", f".param {name} = {value}", path.read_text(), flags=re.M)
+    assert count == 1, f"{path} sets no {name}"
+    path.write_text(text)
+
+
 def test_fresh_netlist_passes(design):
     study.read(design / "study.toml").check_netlist()
 
 
 def test_netlist_of_other_values_is_stale(design):
-    param = design / "lna.param"
-    param.write_text(param.read_text().replace(".param rcg_l = 5.78", ".param rcg_l = 6.1"))
+    old = NOMINAL["rcg_l"]
+    new = round(old + 0.3, 3)
+    set_param(design / "lna.param", "rcg_l", new)
     plan = study.read(design / "study.toml")
     words = (rf"^{design}/lna.spice is stale, its values differ from {design}/lna.param: "
-             rf"{design}/lna.spice:\d+: rcg_l = 5.78 where {design}/lna.param has 6.1; make netlist renders it again$")
+             rf"{design}/lna.spice:\d+: rcg_l = {re.escape(f'{old:g}')} where {design}/lna.param has "
+             rf"{re.escape(f'{new:g}')}; make netlist renders it again$")
     with pytest.raises(study.StudyError, match=words):
         plan.check_netlist()
 
 
 def test_netlist_that_misses_a_value_is_stale(design):
     netlist = design / "lna.spice"
-    netlist.write_text(netlist.read_text().replace(".param cb_n = 4\n", ""))
+    netlist.write_text(re.sub(r"^\.param cb_n = \S+\n", "", netlist.read_text(), count=1, flags=re.M))
     with pytest.raises(study.StudyError, match="sets no cb_n; make netlist"):
         study.read(design / "study.toml").check_netlist()
 
@@ -390,8 +413,8 @@ def test_stand_in_without_a_circuit_passes():
 
 
 def test_stale_netlist_stops_window_and_monte_carlo_before_any_run(design, tmp_path):
-    param = design / "lna.param"
-    param.write_text(param.read_text().replace(".param nf_bg = 2", ".param nf_bg = 4"))
+    old = int(NOMINAL["nf_bg"])
+    set_param(design / "lna.param", "nf_bg", old + 2)
     plan = study.read(design / "study.toml")
     calls = []
 
@@ -399,9 +422,9 @@ def test_stale_netlist_stops_window_and_monte_carlo_before_any_run(design, tmp_p
         calls.append(args)
         raise AssertionError("the sweep was reached")
 
-    with pytest.raises(study.StudyError, match="nf_bg = 2 where .* has 4"):
+    with pytest.raises(study.StudyError, match=f"nf_bg = {old} where .* has {old + 2}"):
         window.run(plan, sweep, folder=tmp_path / "window")
-    with pytest.raises(montecarlo.MonteCarloError, match="nf_bg = 2 where .* has 4"):
+    with pytest.raises(montecarlo.MonteCarloError, match=f"nf_bg = {old} where .* has {old + 2}"):
         montecarlo.samples(plan, montecarlo.nominal_point(plan), 4, folder=tmp_path / "mc", corner="near",
                            sweep=sweep)
     assert not calls and not (tmp_path / "window").exists() and not (tmp_path / "mc").exists()
@@ -409,43 +432,43 @@ def test_stale_netlist_stops_window_and_monte_carlo_before_any_run(design, tmp_p
 
 # a current axis reads the branch current at tt
 
-CURRENT_AXIS = 'param = "i_cg_bias"\nlabel = "I_CG"\nunit = "mA"\nscale = 8000\nfrom = 1e-4\nto = 1.5e-4\nsteps = 3'
-WIDTH_AXIS = r'param = "nf_cg"\n(.*\n){3}from = 4\nto = 24\nsteps = 21'
-
-
 @pytest.mark.parametrize("scale, unit, holds", [
-    (8000, "mA", True), (8e6, "uA", True), (8, "A", True),
-    (7999.9, "mA", False), (8000.1, "mA", False), (1000, "mA", False), (8000, "uA", False),
+    (RATIO * 1000, "mA", True), (RATIO * 1e6, "uA", True), (RATIO, "A", True),
+    (RATIO * 1000 - 0.1, "mA", False), (RATIO * 1000 + 0.1, "mA", False), (1000, "mA", False),
+    (RATIO * 1000, "uA", False),
 ])
 def test_current_axis_scale_is_the_replica_ratio(tmp_path, scale, unit, holds):
-    # lna.param has nf_cg = 16 and nf_bg = 2, so N = 8
-    path = edited(tmp_path, WIDTH_AXIS, CURRENT_AXIS.replace("scale = 8000", f"scale = {scale}")
-                  .replace('unit = "mA"', f'unit = "{unit}"'))
+    # N = nf_cg / nf_bg of lna.param, which must not be 1 for the scale of 1000 to be wrong
+    assert RATIO != 1
+    path = edited(tmp_path, WIDTH_AXIS, current_axis(scale).replace('unit = "mA"', f'unit = "{unit}"'))
     if holds:
         assert study.read(path).y.scale == scale
     else:
-        with pytest.raises(study.StudyError, match="N = nf_cg / nf_bg = 8 times the pin current"):
+        with pytest.raises(study.StudyError, match=re.escape(f"N = nf_cg / nf_bg = {RATIO:g} times the pin current")):
             study.read(path)
 
 
 def test_current_axis_follows_a_scenario_replica_ratio(tmp_path):
-    path = edited(tmp_path, WIDTH_AXIS, CURRENT_AXIS.replace("scale = 8000", "scale = 12000"))
-    path.write_text(path.read_text().replace("cc_n = 4", "nf_cg = 24"))
-    assert study.read(path).y.scale == 12000
-    path.write_text(path.read_text().replace("nf_cg = 24", "nf_cg = 20"))
-    with pytest.raises(study.StudyError, match="= 10 times the pin current, so an axis in mA takes scale = 10000"):
+    # nf_cg of 6 and 5 times lna.param's nf_bg, with the scale of the first
+    bias = int(NOMINAL["nf_bg"])
+    assert NOMINAL["nf_cg"] not in (6 * bias, 5 * bias)
+    path = edited(tmp_path, WIDTH_AXIS, current_axis(6000))
+    path.write_text(path.read_text().replace("cc_n = 4", f"nf_cg = {6 * bias}"))
+    assert study.read(path).y.scale == 6000
+    path.write_text(path.read_text().replace(f"nf_cg = {6 * bias}", f"nf_cg = {5 * bias}"))
+    with pytest.raises(study.StudyError, match="= 5 times the pin current, so an axis in mA takes scale = 5000"):
         study.read(path)
 
 
 def test_current_axis_refuses_its_width_on_the_other_axis(tmp_path):
     path = edited(tmp_path, r'param = "nf_cs"\n(.*\n){3}from = 10\nto = 50\nsteps = 41',
-                  CURRENT_AXIS.replace("i_cg_bias", "i_cs_bias").replace("I_CG", "I_CS").replace("scale = 8000", "scale = 3000"))
+                  current_axis(3000).replace("i_cg_bias", "i_cs_bias").replace("I_CG", "I_CS"))
     path.write_text(path.read_text().replace('param = "nf_cg"', 'param = "nf_cs"'))
     with pytest.raises(study.StudyError, match="nf_cs is swept on the other axis"):
         study.read(path)
 
 
 def test_current_axis_refuses_a_unit_that_is_not_a_current(tmp_path):
-    path = edited(tmp_path, WIDTH_AXIS, CURRENT_AXIS.replace('unit = "mA"', 'unit = "mV"'))
+    path = edited(tmp_path, WIDTH_AXIS, current_axis(RATIO * 1000).replace('unit = "mA"', 'unit = "mV"'))
     with pytest.raises(study.StudyError, match="unit 'mV' is not a current"):
         study.read(path)

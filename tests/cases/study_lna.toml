@@ -22,6 +22,9 @@ from = "100u"
 to = "150u"
 steps = 6
 
+# N = nf_cg / nf_bg = 8 is set here, so the current axis's scale of 8000 holds at any sizing of lna.param
 [scenario]
 rcg_l = 5.78
 i_cs_bias = "215u"
+nf_cg = 16
+nf_bg = 2
