@@ -188,6 +188,7 @@ def test_vary_r_b_moves_rbr_at_the_replica_ratio(tmp_path, lauwin):
     code, text, error = lauwin("window", FIELD, "--out", tmp_path / "out", "--vary", "R_B=0.5k,800")
     assert code == 0, error
     plan = study.read(FIELD)
+    ratio = plan.nominal["nf_cg"] / plan.nominal["nf_bg"]
     pairs = sorted({(point["rb_l"], point["rbr_l"]) for _, _, _, points in lauwin.fake.calls for point in points})
     assert len(pairs) == 2
     half = GRID / 2000
@@ -195,7 +196,7 @@ def test_vary_r_b_moves_rbr_at_the_replica_ratio(tmp_path, lauwin):
         rb, rbr = res_high_po_ohms(plan.nominal["rb_w"], rb_l), res_high_po_ohms(plan.nominal["rbr_w"], rbr_l)
         rounding = (res_high_po_ohms(plan.nominal["rb_w"], rb_l + half) - rb) / rb \
             + (res_high_po_ohms(plan.nominal["rbr_w"], rbr_l + half) - rbr) / rbr
-        assert abs(rbr / rb - 8) <= 8 * rounding
+        assert abs(rbr / rb - ratio) <= ratio * rounding
     assert re.search(r"^R_B \(ohm\)\s+rb_l\s+rbr_l\s+points", text, re.M)
 
 
