@@ -265,14 +265,18 @@ def test_bias_crossing_agrees_with_an_edited_deck(tmp_path):
     point = {"nf_cs": plan.nominal["nf_cs"], "nf_cg": plan.nominal["nf_cg"]}
     outcome, = spice.sweep(plan.netlist, plan.bench("op"), low, [plan.at_corner(point, low)], tmp_path / "sweep", jobs=1)
 
+    # the same deck at the pin currents of lna.param, and with both scaled by hand
+    assert low.bias == 0.9
     header = spice.corner_header(limits.Corner("tt", "tt", 1.8, 27))
-    deck = spice.bench_deck(plan.bench("op"), header, netlist).replace(
-        ".control", f".param i_cg_bias = {0.9 * 125e-6:.6g}\n.param i_cs_bias = {0.9 * 215e-6:.6g}\n.control", 1)
-    (tmp_path / "plain").mkdir()
-    (tmp_path / "plain/op.sp").write_text(deck)
-    spice.run(tmp_path / "plain/op.sp", tmp_path / "plain")
+    deck = spice.bench_deck(plan.bench("op"), header, netlist)
+    low_currents = (f".param i_cg_bias = {0.9 * plan.nominal['i_cg_bias']:.6g}\n"
+                    f".param i_cs_bias = {0.9 * plan.nominal['i_cs_bias']:.6g}\n.control")
     from lauwin.measure import op
-    plain = op.figures(tmp_path / "plain")
-    assert plan.nominal["i_cg_bias"] == pytest.approx(125e-6) and plan.nominal["i_cs_bias"] == pytest.approx(215e-6)
-    assert outcome.figures["idd_ma"] == pytest.approx(plain["idd_ma"], rel=1e-6)
-    assert plain["idd_ma"] < 0.95 * 3.48
+    plain = {}
+    for name, text in (("nominal", deck), ("low", deck.replace(".control", low_currents, 1))):
+        (tmp_path / name).mkdir()
+        (tmp_path / name / "op.sp").write_text(text)
+        spice.run(tmp_path / name / "op.sp", tmp_path / name)
+        plain[name] = op.figures(tmp_path / name)
+    assert outcome.figures["idd_ma"] == pytest.approx(plain["low"]["idd_ma"], rel=1e-6)
+    assert plain["low"]["idd_ma"] < 0.95 * plain["nominal"]["idd_ma"]
