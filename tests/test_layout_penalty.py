@@ -128,6 +128,14 @@ def test_lna_net_just_past_its_budget_fails(tmp_path, capsys, element, value, pa
     assert printed.splitlines()[-1] == "1 of 6 paths over their budgets"
 
 
+def test_lna_without_its_cascodes_fails(tmp_path, capsys):
+    # the first circuit, Mcg and Mcs draining straight into outp and outn
+    netlist = tmp_path / "lna.spice"
+    netlist.write_text((CASES / "penalty_lna.spice").read_text().replace("dg__1", "outp__1").replace("dc__1", "outn__1"))
+    assert penalty.main(["nets", str(netlist)]) == 1
+    assert "no nfet_01v8 with terminals on dg, x" in capsys.readouterr().err
+
+
 def test_schematic_netlist_fails_with_the_command_that_extracts(capsys):
     assert penalty.main(["nets", str(CASES / "penalty_schematic.spice")]) == 1
     captured = capsys.readouterr()

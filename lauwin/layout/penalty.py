@@ -180,16 +180,18 @@ def lna_nets(path: str | Path, short_above: float | None = None) -> list[tuple[s
     if short_above is not None:
         resistors = {net: [(a, b, value * 1e-9 if value >= short_above else value, line) for a, b, value, line in pieces]
                      for net, pieces in resistors.items()}
+
+    # Mcg and Mcs drain into the cascodes Mkg and Mkc, on dg and dc
     channel = slice(0, 3, 2)
     cin = terminals(devices, MIM, {"in", "x"}, "x")
-    mcg_sources = terminals(devices, NFET, {"outp", "x"}, "x", channel)
+    mcg_sources = terminals(devices, NFET, {"dg", "x"}, "x", channel)
     rb = terminals(devices, POLY, {"x", "vss"}, "x", slice(0, 2))
     cc_bottom = terminals(devices, MIM, {"g", "x"}, "x")
     cc_top = terminals(devices, MIM, {"g", "x"}, "g")
-    mcs_gates = gates(devices, {"outn", "vss"})
-    mcs_sources = terminals(devices, NFET, {"outn", "vss"}, "vss", channel)
+    mcs_gates = gates(devices, {"dc", "vss"})
+    mcs_sources = terminals(devices, NFET, {"dc", "vss"}, "vss", channel)
     cb_top = terminals(devices, MIM, {"ibcg", "vss"}, "ibcg")
-    mcg_gates = gates(devices, {"outp", "x"})
+    mcg_gates = gates(devices, {"dg", "x"})
     rows = []
     for net, what, first, second in (
         ("x", "Cin bottom plates to the Mcg sources", cin, mcg_sources),
