@@ -1,4 +1,5 @@
 import math
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -9,7 +10,16 @@ from lauwin.layout import penalty
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases"
 CONFIG = ROOT / "signoff/lna.toml"
-EIGHT = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot", "ss_low_hot_lv", "ss_low_hot_hv", "ff_low_hot_lv"]
+
+
+def corner_names(path):
+    """The corners of a signoff configuration, those of the file it includes first, read apart from penalty."""
+    data = tomllib.loads(path.read_text())
+    included = corner_names(ROOT / data["include"]) if "include" in data else []
+    return included + [corner["name"] for corner in data.get("corner", [])]
+
+
+CORNERS = corner_names(CONFIG)
 
 
 @pytest.fixture(scope="module")
@@ -163,25 +173,50 @@ def test_netlist_without_the_lna_devices_fails(tmp_path, capsys):
     assert "no cap_mim_m3_1" in capsys.readouterr().err
 
 
+def made_up(folder: Path) -> tuple[Path, Path]:
+    """A values file and a sim log of made-up figures at every corner of the configuration.
+
+    Corner number i reads nf 4 + i/10, gain 20 - i/10, f3db 3 + i/10, s11 -12 + i/10 and idd 3 + i/10 on
+    the layout, and the schematic is off by -0.5, +0.25, +1, -1 and -0.01.
+    """
+    values = ["row,where,value,unit,netlist"]
+    log = ["signoff 1.6c: scratch (analog, sky130); made-up figures at the corners of signoff/lna.toml"]
+    for index, corner in enumerate(CORNERS):
+        step = index / 10
+        nf, gain, f3db, s11, idd = 4.0 + step, 20.0 - step, 3.0 + step, -12.0 + step, 3.0 + step
+        values += [f"s11,{corner},{s11:.2f},dB,layout", f"gain,{corner},{gain:.2f},dB,layout",
+                   f"nf,{corner},{nf:.2f},dB,layout", f"f3db,{corner},{f3db:.2f},GHz,layout",
+                   f"idd,{corner},{idd:.2f},mA,layout"]
+        log += [f"op {corner}: idd_ma={idd - 0.01:.2f}, ibcg_headroom_v=0.57, ibcs_headroom_v=1.06",
+                f"row idd, met on the schematic: {idd - 0.01:.2f} mA (at most 6) at {corner}",
+                f"ac {corner}: gain_db={gain + 0.25:.2f}, f3db_ghz={f3db + 1:.2f}, imbalance_db=2.1, imbalance_deg=5.6",
+                f"sparam {corner}: s11_db={s11 - 1:.2f}",
+                f"noise {corner}: nf_db={nf - 0.5:.2f}"]
+    (folder / "values.csv").write_text("\n".join(values) + "\n")
+    (folder / "sim.txt").write_text("\n".join(log) + "\n")
+    return folder / "values.csv", folder / "sim.txt"
+
+
 def test_penalty_table_from_run_and_sim(tmp_path):
-    extracted = penalty.run_figures(CASES / "penalty_extracted.csv", EIGHT)
-    schematic = penalty.sim_figures(CASES / "penalty_schematic.txt", EIGHT)
+    extracted = penalty.run_figures(CASES / "penalty_extracted.csv", CORNERS)
+    schematic = penalty.sim_figures(CASES / "penalty_schematic.txt", CORNERS)
     assert extracted[("nf", "tt")] == 4.5 and ("nf_mismatch", "tt sample 1") not in extracted
     assert schematic[("nf", "tt")] == 4.1 and schematic[("idd", "tt")] == 3.4
-    with pytest.raises(penalty.NetlistError, match="corner ss_cold, .*ff_low_hot_lv of the configuration is in neither"):
-        penalty.penalty_table(extracted, schematic, EIGHT)
+    with pytest.raises(penalty.NetlistError,
+                       match=f"corner {CORNERS[1]}, .*{CORNERS[-1]} of the configuration is in neither"):
+        penalty.penalty_table(extracted, schematic, CORNERS)
     table = penalty.penalty_table(extracted, schematic, ["tt"])
     assert table == [["tt", "4.50 / 4.10 / +0.40", "20.00 / 20.50 / -0.50", "3.00 / 4.00 / -1.00",
                       "-11.50 / -13.00 / +1.50", "3.50 / 3.40 / +0.10"]]
 
 
-def test_eight_corners_of_the_configuration(capsys):
-    assert [corner.name for corner in penalty.configured_corners(CONFIG)] == EIGHT
-    code = penalty.main(["table", str(CASES / "penalty_eight_values.csv"), str(CASES / "penalty_eight_sim.txt"),
-                         "--config", str(CONFIG)])
+def test_every_corner_of_the_configuration(tmp_path, capsys):
+    assert [corner.name for corner in penalty.configured_corners(CONFIG)] == CORNERS
+    values, log = made_up(tmp_path)
+    code = penalty.main(["table", str(values), str(log), "--config", str(CONFIG)])
     assert code == 0
     rows = [line.split("  ") for line in capsys.readouterr().out.splitlines()[2:]]
-    assert [row[0] for row in rows] == EIGHT
+    assert [row[0] for row in rows] == CORNERS
     for index, row in enumerate(rows):
         nf, gain, f3db, s11, idd = (value + index / 10 for value in (4.0, 20.0 - 2 * index / 10, 3.0, -12.0, 3.0))
         assert row[1:] == [f"{nf:.2f} / {nf - 0.5:.2f} / +0.50", f"{gain:.2f} / {gain + 0.25:.2f} / -0.25",
@@ -191,64 +226,72 @@ def test_eight_corners_of_the_configuration(capsys):
 
 def without(source: Path, folder: Path, corner: str) -> Path:
     """A copy of a case file with every line of one corner left out."""
+    folder.mkdir(exist_ok=True)
     copy = folder / source.name
     copy.write_text("".join(line for line in source.read_text().splitlines(keepends=True)
                             if f",{corner}," not in line and f" {corner}:" not in line))
     return copy
 
 
-@pytest.mark.parametrize("corner", ["ss_low_hot_hv", "tt"])
+# a corner late in the configuration and the first, then another pair
+@pytest.mark.parametrize("corner", [CORNERS[-2], CORNERS[0]])
 def test_values_corner_missing_from_sim_log_fails(tmp_path, capsys, corner):
-    log = without(CASES / "penalty_eight_sim.txt", tmp_path, corner)
-    assert penalty.main(["table", str(CASES / "penalty_eight_values.csv"), str(log), "--config", str(CONFIG)]) == 1
+    values, full_log = made_up(tmp_path)
+    log = without(full_log, tmp_path / "without", corner)
+    assert penalty.main(["table", str(values), str(log), "--config", str(CONFIG)]) == 1
     assert f"corner {corner} is in the values file but not in the sim log" in capsys.readouterr().err
 
 
-@pytest.mark.parametrize("corner", ["ff_low_hot_lv", "ss_cold"])
+@pytest.mark.parametrize("corner", [CORNERS[-1], CORNERS[1]])
 def test_sim_log_corner_missing_from_values_fails(tmp_path, capsys, corner):
-    values = without(CASES / "penalty_eight_values.csv", tmp_path, corner)
-    assert penalty.main(["table", str(values), str(CASES / "penalty_eight_sim.txt"), "--config", str(CONFIG)]) == 1
+    full_values, log = made_up(tmp_path)
+    values = without(full_values, tmp_path / "without", corner)
+    assert penalty.main(["table", str(values), str(log), "--config", str(CONFIG)]) == 1
     assert f"corner {corner} is in the sim log but not in the values file" in capsys.readouterr().err
 
 
 def test_corner_in_neither_fails(tmp_path, capsys):
-    values = without(CASES / "penalty_eight_values.csv", tmp_path, "ss_low_hot_lv")
-    log = without(CASES / "penalty_eight_sim.txt", tmp_path, "ss_low_hot_lv")
+    corner = CORNERS[len(CORNERS) // 2]
+    full_values, full_log = made_up(tmp_path)
+    values = without(full_values, tmp_path / "without", corner)
+    log = without(full_log, tmp_path / "without", corner)
     assert penalty.main(["table", str(values), str(log), "--config", str(CONFIG)]) == 1
-    assert "corner ss_low_hot_lv of the configuration is in neither" in capsys.readouterr().err
+    assert f"error: corner {corner} of the configuration is in neither" in capsys.readouterr().err
 
 
 def test_one_figure_missing_fails(tmp_path):
-    log = tmp_path / "sim.log"
-    log.write_text((CASES / "penalty_eight_sim.txt").read_text().replace("sparam ff_hot: s11_db=-12.60\n", ""))
-    with pytest.raises(penalty.NetlistError, match="s11 at ff_hot is missing from the sim log"):
-        penalty.penalty_table(penalty.run_figures(CASES / "penalty_eight_values.csv", EIGHT),
-                              penalty.sim_figures(log, EIGHT), EIGHT)
+    values, log = made_up(tmp_path)
+    corner = CORNERS[4]
+    line = f"sparam {corner}: s11_db={-12.0 + 0.4 - 1:.2f}\n"
+    assert line in log.read_text()
+    log.write_text(log.read_text().replace(line, ""))
+    with pytest.raises(penalty.NetlistError, match=f"s11 at {corner} is missing from the sim log"):
+        penalty.penalty_table(penalty.run_figures(values, CORNERS), penalty.sim_figures(log, CORNERS), CORNERS)
 
 
 def test_corner_outside_the_configuration_fails(tmp_path):
     log = tmp_path / "sim.log"
     log.write_text("noise tt: nf_db=4.1\nnoise ss_nowhere: nf_db=4.2\n")
     with pytest.raises(penalty.NetlistError, match=":2: 'ss_nowhere' is not a corner of the configuration"):
-        penalty.sim_figures(log, EIGHT)
+        penalty.sim_figures(log, CORNERS)
     values = tmp_path / "values.csv"
     values.write_text("row,where,value,unit,netlist\nnf,tt,4.5,dB,layout\nnf,ss_nowhere,4.6,dB,layout\n")
     with pytest.raises(penalty.NetlistError, match=":3: 'ss_nowhere' is not a corner of the configuration"):
-        penalty.run_figures(values, EIGHT)
+        penalty.run_figures(values, CORNERS)
 
 
 def test_sample_in_sim_log_fails(tmp_path):
     log = tmp_path / "sim.log"
     log.write_text("noise tt sample 1: nf_db=4.1\n")
     with pytest.raises(penalty.NetlistError, match="'tt sample 1' is not a corner"):
-        penalty.sim_figures(log, EIGHT)
+        penalty.sim_figures(log, CORNERS)
 
 
 def test_schematic_row_in_values_fails(tmp_path):
     values = tmp_path / "values.csv"
     values.write_text("row,where,value,unit,netlist\nnf,tt,4.1,dB,schematic\n")
     with pytest.raises(penalty.NetlistError, match=":2: nf at tt was simulated on the schematic netlist"):
-        penalty.run_figures(values, EIGHT)
+        penalty.run_figures(values, CORNERS)
 
 
 @pytest.mark.parametrize("text, message", [
@@ -262,12 +305,12 @@ def test_garbled_values_fail(tmp_path, text, message):
     values = tmp_path / "values.csv"
     values.write_text(text)
     with pytest.raises(penalty.NetlistError, match=message):
-        penalty.run_figures(values, EIGHT)
+        penalty.run_figures(values, CORNERS)
 
 
 def test_missing_config_fails(tmp_path, capsys):
-    code = penalty.main(["table", str(CASES / "penalty_eight_values.csv"), str(CASES / "penalty_eight_sim.txt"),
-                         "--config", str(tmp_path / "lna.toml")])
+    values, log = made_up(tmp_path)
+    code = penalty.main(["table", str(values), str(log), "--config", str(tmp_path / "lna.toml")])
     assert code == 1
     assert "lna.toml" in capsys.readouterr().err
 
@@ -276,14 +319,14 @@ def test_figure_printed_twice_fails(tmp_path):
     log = tmp_path / "sim.log"
     log.write_text("noise tt: nf_db=4.1\nnoise tt: nf_db=4.2\n")
     with pytest.raises(penalty.NetlistError, match="printed twice"):
-        penalty.sim_figures(log, EIGHT)
+        penalty.sim_figures(log, CORNERS)
 
 
 def test_garbled_figure_fails(tmp_path):
     log = tmp_path / "sim.log"
     log.write_text("noise tt: nf_db=four\n")
     with pytest.raises(penalty.NetlistError, match=":1: figure 'nf_db=four'"):
-        penalty.sim_figures(log, EIGHT)
+        penalty.sim_figures(log, CORNERS)
 
 
 # The short-study case: 50 ohm of wire on in (20 + 30) ahead of a 50 ohm series resistor into
@@ -418,4 +461,4 @@ def test_short_command_fails(tmp_path, capsys, arguments, message):
 def test_quoted_where_is_read(tmp_path):
     values = tmp_path / "values.csv"
     values.write_text('row,where,value,unit,netlist\nnf,tt,4.5,dB,layout\ngain,"tt vdd=1.7, cload=1p",19.0,dB,layout\n')
-    assert penalty.run_figures(values, EIGHT) == {("nf", "tt"): 4.5}
+    assert penalty.run_figures(values, CORNERS) == {("nf", "tt"): 4.5}
