@@ -9,14 +9,17 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from lauwin import cli, montecarlo, spice, study
+from lauwin import cli, montecarlo, params, spice, study
 from lauwin.montecarlo import MonteCarloError, Samples
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases"
 SYNTHETIC = study.read(CASES / "mc_study.toml")
 LNA = study.read(CASES / "mc_lna.toml")
-NOMINAL = {"nf_cs": 48, "nf_cg": 16}
+# a point of the synthetic study's own, and the widths of lna.param that a run takes by default
+POINT = {"nf_cs": 48, "nf_cg": 16}
+DRAWN = {name: int(value) for name, value in params.read(ROOT / "designs/lna/lna.param").items()
+         if name in ("nf_cs", "nf_cg")}
 
 
 class Fake:
@@ -46,7 +49,7 @@ class Fake:
 
 def synthetic(values: dict[str, list[float]], process=False) -> Samples:
     count = len(next(iter(values.values())))
-    return Samples({name: np.array(array, dtype=float) for name, array in values.items()}, NOMINAL, "tt", process,
+    return Samples({name: np.array(array, dtype=float) for name, array in values.items()}, POINT, "tt", process,
                    tuple(range(1, count + 1)))
 
 
@@ -150,13 +153,13 @@ def test_csv_holds_every_sample(tmp_path):
 
 def test_one_sweep_a_seed_and_bench_in_seed_order(tmp_path):
     fake = Fake(delay=0.05)
-    figures = montecarlo.samples(SYNTHETIC, NOMINAL, 4, jobs=3, folder=tmp_path, process=True, sweep=fake)
+    figures = montecarlo.samples(SYNTHETIC, POINT, 4, jobs=3, folder=tmp_path, process=True, sweep=fake)
     assert figures.seeds == (1, 2, 3, 4) and figures.corner == "tt" and figures.process
     assert figures["ac.a"].tolist() == [1, 2, 3, 4]
     assert figures["noise.r"].tolist() == [0.5, 1, 1.5, 2]
     assert sorted((call["seed"], call["bench"]) for call in fake.calls) == \
         [(seed, bench) for seed in (1, 2, 3, 4) for bench in ("ac", "noise")]
-    assert all(call["mismatch"] and call["process"] and call["jobs"] == 1 and call["points"] == [NOMINAL]
+    assert all(call["mismatch"] and call["process"] and call["jobs"] == 1 and call["points"] == [POINT]
                for call in fake.calls)
 
     # sweep locks its folder, so every call needs its own
@@ -166,13 +169,13 @@ def test_one_sweep_a_seed_and_bench_in_seed_order(tmp_path):
 def test_a_failed_sample_raises_with_its_seed_bench_and_log(tmp_path):
     fake = Fake(failing=[(3, "noise")])
     with pytest.raises(MonteCarloError, match=r"seed 3, noise at tt: timestep too small \(see .*point\.log\)$"):
-        montecarlo.samples(SYNTHETIC, NOMINAL, 4, jobs=1, folder=tmp_path, sweep=fake)
+        montecarlo.samples(SYNTHETIC, POINT, 4, jobs=1, folder=tmp_path, sweep=fake)
 
 
 def test_the_first_failure_by_seed_is_named(tmp_path):
     fake = Fake(failing=[(2, "ac"), (4, "noise")], delay=0.05)
     with pytest.raises(MonteCarloError, match=r"^seed 2, ac at tt: .*\(1 other sample run failed too\)$"):
-        montecarlo.samples(SYNTHETIC, NOMINAL, 4, jobs=8, folder=tmp_path, sweep=fake)
+        montecarlo.samples(SYNTHETIC, POINT, 4, jobs=8, folder=tmp_path, sweep=fake)
 
 
 def test_a_sample_without_a_needed_figure_or_with_a_nan_raises(tmp_path):
@@ -180,39 +183,40 @@ def test_a_sample_without_a_needed_figure_or_with_a_nan_raises(tmp_path):
         return {"ac": {"a": 1.0, "b": 40.0}, "noise": {"r": 1.0}}[bench]
 
     with pytest.raises(MonteCarloError, match=r"seed 1, ac at tt: printed no c \(log .*point\.log\)"):
-        montecarlo.samples(SYNTHETIC, NOMINAL, 2, jobs=1, folder=tmp_path, sweep=Fake(figures=missing))
+        montecarlo.samples(SYNTHETIC, POINT, 2, jobs=1, folder=tmp_path, sweep=Fake(figures=missing))
 
     def broken(seed, bench):
         return {"ac": {"a": 1.0, "b": 40.0, "c": 1.0}, "noise": {"r": float("nan") if seed == 2 else 1.0}}[bench]
 
     with pytest.raises(MonteCarloError, match="seed 2, noise at tt: r = nan"):
-        montecarlo.samples(SYNTHETIC, NOMINAL, 2, jobs=1, folder=tmp_path, sweep=Fake(figures=broken))
+        montecarlo.samples(SYNTHETIC, POINT, 2, jobs=1, folder=tmp_path, sweep=Fake(figures=broken))
 
 
 @pytest.mark.parametrize("count", [1, 0, -3, 2.5, True, "40"])
 def test_fewer_than_two_samples_or_a_count_that_is_no_number_fails_before_any_run(tmp_path, count):
     fake = Fake()
     with pytest.raises(MonteCarloError, match="no spread|not a whole number"):
-        montecarlo.samples(SYNTHETIC, NOMINAL, count, folder=tmp_path, sweep=fake)
+        montecarlo.samples(SYNTHETIC, POINT, count, folder=tmp_path, sweep=fake)
     assert not fake.calls
 
 
 def test_an_unknown_corner_or_no_worker_fails(tmp_path):
     with pytest.raises(MonteCarloError, match="no corner 'ff'"):
-        montecarlo.samples(SYNTHETIC, NOMINAL, 2, corner="ff", folder=tmp_path, sweep=Fake())
+        montecarlo.samples(SYNTHETIC, POINT, 2, corner="ff", folder=tmp_path, sweep=Fake())
     with pytest.raises(MonteCarloError, match="at least one"):
-        montecarlo.samples(SYNTHETIC, NOMINAL, 2, jobs=0, folder=tmp_path, sweep=Fake())
+        montecarlo.samples(SYNTHETIC, POINT, 2, jobs=0, folder=tmp_path, sweep=Fake())
 
 
 # the point
 
 def test_nominal_point_is_the_block_as_drawn():
-    assert montecarlo.nominal_point(study.read(ROOT / "designs/lna/study.toml")) == NOMINAL
+    assert montecarlo.nominal_point(study.read(ROOT / "designs/lna/study.toml")) == DRAWN
 
 
 def test_point_and_pick_go_over_the_nominal_point(tmp_path):
+    assert DRAWN["nf_cs"] != 40
     assert montecarlo.parse_point(SYNTHETIC, "nf_cs=40, i_cg_bias=110u") == \
-        {"nf_cs": 40, "nf_cg": 16, "i_cg_bias": pytest.approx(110e-6)}
+        {"nf_cs": 40, "nf_cg": DRAWN["nf_cg"], "i_cg_bias": pytest.approx(110e-6)}
     pick = tmp_path / "pick.toml"
     pick.write_text("nf_cs = 52\nnf_cg = 18\n")
     assert montecarlo.read_pick(SYNTHETIC, pick) == {"nf_cs": 52, "nf_cg": 18}
@@ -290,7 +294,8 @@ def test_the_command_runs_at_the_point_it_was_given(monkeypatch, tmp_path):
     study_file = str(CASES / "mc_study.toml")
     for extra in ([], ["--point", "nf_cg=20"], ["--pick", str(pick)]):
         assert cli.main(["mc", study_file, "--samples", "4", "--out", str(tmp_path / "out"), *extra]) == 1
-    assert refused.points == [NOMINAL, {"nf_cs": 48, "nf_cg": 20}, {"nf_cs": 52, "nf_cg": 18}]
+    assert DRAWN["nf_cg"] != 20 and DRAWN != {"nf_cs": 52, "nf_cg": 18}
+    assert refused.points == [DRAWN, DRAWN | {"nf_cg": 20}, {"nf_cs": 52, "nf_cg": 18}]
     with pytest.raises(SystemExit):
         cli.main(["mc", study_file, "--point", "nf_cg=20", "--pick", str(pick)])
 
