@@ -19,6 +19,10 @@ SPREADS = CASES / "moves_spreads.csv"
 NOMINAL = study.read(STUDY).nominal
 CENTRE = (10, 10)
 
+# the start's CS bias current and cb_n, which moves_study.toml takes from lna.param
+START_CURRENT = f"{NOMINAL['i_cs_bias'] * 1e6:.6g}u"
+CB_N = int(NOMINAL["cb_n"])
+
 
 def length(ohms):
     return res_high_po_length(NOMINAL["rcg_w"], ohms)
@@ -235,7 +239,8 @@ def test_resistor_old_values(tmp_path):
     r_cs, r_cg = result.steps[1:]
     # R_CS is not in the scenario, so its old value comes from lna.param's drawn body
     assert r_cs.old == pytest.approx(res_high_po_ohms(NOMINAL["rcs_w"], NOMINAL["rcs_l"]))
-    assert moves.value_text("R_CS", r_cs.old) == "350.3 ohm"
+    assert r_cs.old != 300 and moves.value_text("R_CS", r_cs.old) == f"{r_cs.old:.4g} ohm"
+    assert moves.value_text("R_CS", 350.26) == "350.3 ohm"
     assert r_cg.old == 400 and moves.value_text("R_CG", r_cg.old) == "400 ohm"
     assert moves.value_text("i_cs_bias", 240e-6) == "240 uA" and moves.value_text("rcg_w", 5.73) == "5.73 um"
 
@@ -296,8 +301,8 @@ def test_a_move_s_current_under_10_ma_or_with_a_suffix_reads(tmp_path, table, cu
 
 @pytest.mark.parametrize("tables, words", [
     (["cc_n = 4"], "move 1: cc_n = 4 is the value that the start already has"),
-    (["cb_n = 4"], "move 1: cb_n = 4 is the value that the start already has"),
-    (['i_cs_bias = "215u"'], "move 1: i_cs_bias = 215u is the value that the start already has"),
+    ([f"cb_n = {CB_N}"], f"move 1: cb_n = {CB_N} is the value that the start already has"),
+    ([f'i_cs_bias = "{START_CURRENT}"'], f"move 1: i_cs_bias = {START_CURRENT} is the value that the start already has"),
     (["R_CG = 400"], "move 1: R_CG = 400 is the value that the start already has"),
     (["cb_n = 3", "cc_n = 4.0"], "move 2: cc_n = 4 is the value that the start already has"),
     (["cc_n = 5", "cc_n = 5"], "move 2: cc_n = 5 repeats move 1"),
@@ -312,7 +317,8 @@ def test_a_move_that_changes_nothing_is_refused(tmp_path, tables, words):
 
 
 @pytest.mark.parametrize("tables", [
-    ["cc_n = 5"], ["cb_n = 5"], ['i_cs_bias = "216u"'], ["R_CG = 401"], ["cc_n = 5", "cc_n = 4"],
+    ["cc_n = 5"], [f"cb_n = {CB_N + 1}"], [f'i_cs_bias = "{NOMINAL["i_cs_bias"] * 1e6 + 1:.6g}u"'], ["R_CG = 401"],
+    ["cc_n = 5", "cc_n = 4"],
     ["cc_n = 5", "cb_n = 3", "cc_n = 5"], ["R_CG = 450", "rcg_l = 5"],
 ], ids=["count", "count from lna.param", "current", "resistor", "back to the start", "again after another move",
         "length after its resistor"])
@@ -401,6 +407,7 @@ def command(tmp_path, monkeypatch, capsys):
 
 
 def test_command_writes_the_table_and_the_final_scenario(tmp_path, command):
+    assert START_CURRENT != "240u"
     path = moves_file(tmp_path, ["cc_n = 3", "R_CG = 450", "i_cs_bias = \"240u\""])
     code, out, err, folder = command(path, "-j", "2")
     assert code == 0, err
@@ -418,7 +425,8 @@ def test_command_writes_the_table_and_the_final_scenario(tmp_path, command):
                         r"window\s+not kept\s+-\s+0", cc_n)
     assert re.fullmatch(r"02\s+R_CG\s+400 ohm\s+450 ohm\s+13\s+\+2\.385 fingers\s+\+10 fingers\s+"
                         r"\+2\.385 \(line_a at far\)\s+window\s+kept\s+-\s+0", r_cg)
-    assert re.fullmatch(r"03\s+i_cs_bias\s+215 uA\s+240 uA\s+13\s+.*\s+not kept\s+-\s+0", current)
+    start_current = re.escape(moves.value_text("i_cs_bias", NOMINAL["i_cs_bias"]))
+    assert re.fullmatch(rf"03\s+i_cs_bias\s+{start_current}\s+240 uA\s+13\s+.*\s+not kept\s+-\s+0", current)
     assert "kept: 02 R_CG=450" in text and "final score +2.385 (line_a at far) over the window" in text
 
     # the CSV
@@ -448,18 +456,21 @@ def test_command_writes_the_table_and_the_final_scenario(tmp_path, command):
 
 
 def test_final_scenario_keeps_a_current_and_a_length(tmp_path, command):
+    # 25 uA over the start's current, which the peak rewards from 15 uA over
+    raised = f"{NOMINAL['i_cs_bias'] * 1e6 + 25:.6g}u"
+
     def peak(point):
-        return 2.0 + (given(point, "i_cs_bias") > 230e-6) + (given(point, "rcg_l") > 6)
+        return 2.0 + (given(point, "i_cs_bias") > NOMINAL["i_cs_bias"] + 15e-6) + (given(point, "rcg_l") > 6)
 
     command.fake.peak = peak
-    code, out, err, folder = command(moves_file(tmp_path, ['i_cs_bias = "240u"', "rcg_l = 7"]))
+    code, out, err, folder = command(moves_file(tmp_path, [f'i_cs_bias = "{raised}"', "rcg_l = 7"]))
     assert code == 0, err
     text = (folder / "final.toml").read_text()
-    assert tomllib.loads(text)["scenario"] == {"cc_n": 4, "rcg_l": 7.0, "i_cs_bias": "240u"}
+    assert tomllib.loads(text)["scenario"] == {"cc_n": 4, "rcg_l": 7.0, "i_cs_bias": raised}
     copy = study_file(tmp_path).read_text()
     (tmp_path / "final_study.toml").write_text(copy[:copy.index("[scenario]")] + text)
     again = study.read(tmp_path / "final_study.toml")
-    assert again.scenario == {"cc_n": 4, "rcg_l": 7.0, "i_cs_bias": study.number("240u", "", scaled=True)}
+    assert again.scenario == {"cc_n": 4, "rcg_l": 7.0, "i_cs_bias": study.number(raised, "", scaled=True)}
 
 
 @pytest.mark.parametrize("tables, words", [
