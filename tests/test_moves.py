@@ -245,6 +245,21 @@ def test_resistor_old_values(tmp_path):
     assert moves.value_text("i_cs_bias", 240e-6) == "240 uA" and moves.value_text("rcg_w", 5.73) == "5.73 um"
 
 
+# a count is shown and written whole, the cascodes' and bypass units' too, and a size in um
+@pytest.mark.parametrize("name", ["nf_cs", "cb_n", "nf_kg", "nf_kc", "nf_kbs", "ckg_n", "ckc_n"])
+def test_a_count_is_written_whole(name):
+    assert moves.unit(name) == "" and moves.value_text(name, 22.0) == "22" and moves.toml_value(name, 22.0) == "22"
+    assert moves.unit("rkg1_l") == "um" and moves.value_text("rkg1_l", 5.06) == "5.06 um"
+    assert moves.toml_value("rkg1_l", 22.0) == "22.0"
+
+
+def test_a_cascode_move_reads_as_a_whole_count(tmp_path):
+    plan = moves.read(moves_file(tmp_path, [f"nf_kc = {int(NOMINAL['nf_kc']) + 2}"]))
+    assert moves.applied(plan.study, plan.moves[0])[1] == {"nf_kc": int(NOMINAL["nf_kc"]) + 2}
+    with pytest.raises(moves.MovesError, match="move 1: nf_kg = 22.5 is not a whole number"):
+        moves.read(moves_file(tmp_path, ["nf_kg = 22.5"]))
+
+
 def test_a_length_takes_over_from_a_resistor_in_ohms_and_back(tmp_path):
     plan = moves.read(moves_file(tmp_path, ["rcg_l = 6", "R_CG = 450"]))
     by_length, values = moves.applied(plan.study, plan.moves[0])
