@@ -113,27 +113,33 @@ def test_point_that_does_not_converge_fails(tmp_path):
 @pytest.mark.ngspice
 def test_extractor_failure_is_kept(tmp_path, monkeypatch):
     real = op.figures
+    points = [{"nf_cs": 40}, {"nf_cs": 48}]
+
+    # the fake's limit lies halfway between the two points' supply currents, from runs of their own
+    probe = spice.sweep(NETLIST, BENCHES / "op.sp", TT, points, tmp_path / "probe", jobs=1)
+    low, high = (outcome.figures["idd_ma"] for outcome in probe)
+    assert high > low + 0.1
+    limit = (low + high) / 2
 
     def picky(folder, environ=None):
         figures = real(folder, environ)
-        if figures["idd_ma"] > 3.4:
+        if figures["idd_ma"] > limit:
             raise MeasureError("idd past the fake's limit")
         return figures
 
-    points = [{"nf_cs": 40}, {"nf_cs": 48}]
     monkeypatch.setattr(op, "figures", picky)
-    first, second = spice.sweep(NETLIST, BENCHES / "op.sp", TT, points, tmp_path, jobs=1)
-    assert first.error is None and first.figures["idd_ma"] < 3.4
+    first, second = spice.sweep(NETLIST, BENCHES / "op.sp", TT, points, tmp_path / "sweep", jobs=1)
+    assert first.error is None and first.figures["idd_ma"] < limit
     assert second.figures is None
     assert second.error.startswith("op: idd past the fake's limit") and str(second.log) in second.error
 
     # figures are read again on every call, so a mended extractor needs no new run
     monkeypatch.setattr(op, "figures", real)
-    shutil.rmtree(tmp_path / "worker1")
-    outcomes = spice.sweep(NETLIST, BENCHES / "op.sp", TT, points, tmp_path, jobs=1)
+    shutil.rmtree(tmp_path / "sweep/worker1")
+    outcomes = spice.sweep(NETLIST, BENCHES / "op.sp", TT, points, tmp_path / "sweep", jobs=1)
     assert [outcome.error for outcome in outcomes] == [None, None]
-    assert outcomes[1].figures["idd_ma"] > 3.4
-    assert not (tmp_path / "worker1").exists()
+    assert outcomes[1].figures["idd_ma"] > limit
+    assert not (tmp_path / "sweep/worker1").exists()
 
 
 @pytest.mark.ngspice
