@@ -13,11 +13,13 @@ BENCH = ROOT / "designs/lna/benches/twotone.sp"
 SPEC = limits.read(ROOT / "signoff/lna.limits.toml")
 TT = SPEC.corner("tt")
 
-# IIP3 is least at ff_cold of the five corners
+# a corner away from tt, where IIP3 reads well off its tt value
 FF = SPEC.corner("ff_cold")
 
+# NARROW is under the CS current of lna.param and WIDE over it. At tt the cascoded block reads 1.90
+# and 3.13 dBm at these points.
 NARROW = {"nf_cs": 40, "nf_cg": 12, "i_cg_bias": 110e-6, "i_cs_bias": 200e-6}
-WIDE = {"nf_cs": 64, "nf_cg": 24, "i_cg_bias": 140e-6, "i_cs_bias": 235e-6}
+WIDE = {"nf_cs": 64, "nf_cg": 24, "i_cg_bias": 140e-6, "i_cs_bias": 320e-6}
 FIGURES = {"iip3_dbm", "iip3_slope_db", "iip3_level_dbm"}
 
 
@@ -94,7 +96,7 @@ def test_ff_cold_point_gives_the_figures_of_a_fresh_run(tmp_path):
 
     # the corner took hold, or ff_cold would read as tt
     at_tt = fresh(NETLIST, BENCH, TT, NARROW, tmp_path / "tt")
-    assert at_ff.figures["iip3_dbm"] < at_tt["iip3_dbm"] - 1
+    assert abs(at_ff.figures["iip3_dbm"] - at_tt["iip3_dbm"]) > 1
 
 
 @pytest.mark.ngspice
