@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from lauwin import cli, report, spice, study, window
+from lauwin import cli, params, report, spice, study, window
 from lauwin.progress import Progress
 from lauwin.spice import Outcome
 from lauwin.resistor import res_high_po_length
@@ -752,9 +752,17 @@ def test_isolines_run_with_the_holding_side_on_their_left(field):
                 assert holds(*left) and not holds(*right), f"{name} at {middle}"
 
 
-def test_plot_marks_the_nominal_point(tmp_path, field):
-    nominal = field.study.nominal
-    figure = report.plot(field, tmp_path / "all.png")
+def test_plot_marks_the_nominal_point(tmp_path):
+    # a grid of whole fingers from the field study's start to a little past the sizes of lna.param
+    nominal = study.read(CASES / "study_field.toml").nominal
+    cs, cg = int(nominal["nf_cs"]), int(nominal["nf_cg"])
+    path = edited(tmp_path, r"^from = 10\nto = 50\nsteps = 41", f"from = 10\nto = {cs + 4}\nsteps = {cs - 5}")
+    path.write_text(re.sub(r"^from = 4\nto = 24\nsteps = 21", f"from = 4\nto = {cg + 2}\nsteps = {cg - 1}",
+                           path.read_text(), count=1, flags=re.M))
+    plan = study.read(path)
+    assert cs in plan.x.values and cg in plan.y.values
+    result = window.run(plan, Fake(), folder=tmp_path / "window")
+    figure = report.plot(result, tmp_path / "all.png")
     legend = [text.get_text() for text in figure.axes[0].get_legend().get_texts()]
     u, v = nominal["nf_cs"] * 5, nominal["nf_cg"] * 5
     assert f"lna.param: W_CS {u:g} um, W_CG {v:g} um" in legend
@@ -802,21 +810,30 @@ def lna_study(tmp_path, name, x, y):
     return study.read(path)
 
 
+def two_steps(key, param, label, unit, scale, start, stop):
+    return (f'[{key}]\nparam = "{param}"\nlabel = "{label}"\nunit = "{unit}"\nscale = {scale!r}\n'
+            f'from = {start!r}\nto = {stop!r}\nsteps = 2')
+
+
 @pytest.mark.ngspice
 def test_one_point_in_both_axis_modes_and_in_signoff(tmp_path):
     # Both grids hold the block's own sizes and bias, where the two modes and signoff must agree.
     assert (ROOT / "build/netlist/lna.spice").is_file(), "run make netlist"
-    widths = lna_study(tmp_path, "widths",
-                       '[x]\nparam = "nf_cs"\nlabel = "W_CS"\nunit = "um"\nscale = 5\nfrom = 44\nto = 48\nsteps = 2',
-                       '[y]\nparam = "nf_cg"\nlabel = "W_CG"\nunit = "um"\nscale = 5\nfrom = 16\nto = 20\nsteps = 2')
+    drawn = params.read(ROOT / "designs/lna/lna.param")
+    cs, cg = int(drawn["nf_cs"]), int(drawn["nf_cg"])
+    i_cs, i_cg = drawn["i_cs_bias"], drawn["i_cg_bias"]
+    widths = lna_study(tmp_path, "widths", two_steps("x", "nf_cs", "W_CS", "um", 5, cs - 4, cs),
+                       two_steps("y", "nf_cg", "W_CG", "um", 5, cg, cg + 4))
+
+    # each current axis reads its branch current at the replica ratio of lna.param
     currents = lna_study(tmp_path, "currents",
-                         '[x]\nparam = "i_cs_bias"\nlabel = "I_CS"\nunit = "mA"\nscale = 8000\n'
-                         'from = "215u"\nto = "250u"\nsteps = 2',
-                         '[y]\nparam = "i_cg_bias"\nlabel = "I_CG"\nunit = "mA"\nscale = 8000\n'
-                         'from = "100u"\nto = "125u"\nsteps = 2')
-    assert widths.nominal["nf_cs"] == 48 and widths.nominal["nf_cg"] == 16
-    assert currents.nominal["i_cs_bias"] == pytest.approx(215e-6)
-    assert currents.nominal["i_cg_bias"] == pytest.approx(125e-6)
+                         two_steps("x", "i_cs_bias", "I_CS", "mA", drawn["nf_cs"] / drawn["nf_bs"] * 1000, i_cs,
+                                   i_cs + 35e-6),
+                         two_steps("y", "i_cg_bias", "I_CG", "mA", drawn["nf_cg"] / drawn["nf_bg"] * 1000,
+                                   i_cg - 25e-6, i_cg))
+    assert widths.nominal == currents.nominal == drawn
+    assert widths.points()[2] == {"nf_cs": cs, "nf_cg": cg}
+    assert currents.points()[1] == {"i_cs_bias": i_cs, "i_cg_bias": pytest.approx(i_cg, rel=1e-12)}
     by_width = window.run(widths, jobs=2, folder=tmp_path / "widths")
     by_current = window.run(currents, jobs=2, folder=tmp_path / "currents")
     assert not by_width.failures and not by_current.failures
