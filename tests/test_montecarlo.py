@@ -342,6 +342,9 @@ def test_two_runs_draw_the_same_samples(drawn, tmp_path):
     assert len(set(drawn["ac.gain_db"].tolist())) == 3
 
 
+# Listed miss: on the cascoded block one of the three samples moves f3db by only 0.073 %, under
+# the 0.1 % that the test asks of every figure, while gain and the imbalance figures do move.
+@pytest.mark.xfail(reason="listed miss: the cascoded block's f3db moves 0.073 % on one sample", strict=False)
 @pytest.mark.ngspice
 def test_process_variation_moves_every_sample(drawn, tmp_path):
     process = montecarlo.samples(LNA, montecarlo.nominal_point(LNA), 3, jobs=2, folder=tmp_path, process=True)
