@@ -184,3 +184,43 @@ A third change to the plan put IIP3 into the window, set resistance budgets on t
      - Rows are ranked against each other only in units of their Monte Carlo spread. Where no spread is known, the report gives each row's margin in its own unit and ranks nothing.
      - ``tests/test_window.py``: ``test_unlike_units_are_not_ranked_without_spreads`` (a dB, an mA and a dBm row, in both orders of rows and corners) and ``test_spreads_rank_rows_in_standard_deviations`` (two sets of spreads that rank opposite ways), with ``test_margin_unit`` for a dBm margin printed in dB. ``tests/test_margin.py`` holds the pick's score in units of spread.
      - yes
+
+Findings of the review of the cascode revision
+----------------------------------------------
+
+A fourth change to the plan added cascodes on both stages with divider bias and a cascoded CS replica, a lower-level rerun in the twotone testbench, finger width as a study variable, a capacitance aim at ``x`` and a cheaper twotone testbench. Its review rebuilt the cascode probe's point with the kit's models and reproduced it (S11 -11.71 dB at ``ff_high_hot_lv``, least V_DS - V_DSAT 0.126 V at ``Mcg`` at ss_hot), and found the four faults below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 6 26 26 8
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Exists
+   * - 20
+     - The ``Cin`` and ``Cc`` bottom plates sit on ``x``, or on nodes that are ``x`` at RF. With Magic's met3 coefficients the 35-unit ``Cin`` array is about 0.39 pF and a 16-unit ``Cc`` 0.12 pF, which take S11 at ``ff_high_hot_lv`` from -11.71 to -9.62 dB, so a 0.8 dB aim for the whole S11 penalty cannot be met by the floorplan.
+     - high
+     - The study's schematic runs carry each MIM array's plate capacitance, computed from its drawn area and edge, in the testbench outside the block. ``cin_n`` and ``cc_n`` are study variables, and the wiring aim of 0.8 dB stands beside the plates.
+     - The cascode study's schematic runs (issue 22). At the first sizing, the extracted netlist of ``signoff run signoff/lna.toml`` (sources of commit 5479284) puts 525 fF from ``x`` to ``vss``. The plates make 509 fF of it by the coefficients, from the met3 of the built GDS (``Cin`` 390 fF, ``Cc`` 119 fF), so the estimate agrees with the extraction to 3 %. The S11 penalty there is 2.55 to 3.71 dB (``doc/lna.rst``, "Extraction penalty at the first sizing").
+     - the check of the estimate yes; the plates in the study's testbenches no (pending rows ``lna:spec:s11`` and ``lauwin:study:lna-window``)
+   * - 21
+     - The probe kept 0.451 dB of NF, where the penalty plus three spreads is about 0.60 dB, and the plates alone add 0.14 dB, so the cascoded point would read about 5.07 dB after extraction.
+     - high
+     - The cascoded point is drawn and extracted at the start of the study, and each pass of moves is scored against the penalty measured on its own extracted candidate.
+     - The first sizing was drawn and extracted before any study of the cascoded circuit. Its penalty table at all ten corners (``python -m lauwin.layout.penalty table``, ``doc/lna.rst``) gives 0.51 to 0.61 dB of NF and 2.55 to 3.71 dB of S11. It reads 5.32 dB of NF at ``ff_low_hot_lv`` and -9.68 dB of S11 at ``ff_high_hot_lv`` after extraction. The scoring of each pass against its own penalty belongs to the study of issue 22.
+     - the first penalty table yes; the study's passes no (pending rows ``lna:spec:nf``, ``lna:spec:s11``, ``lauwin:study:lna-window``)
+   * - 22
+     - With a 16-unit ``Cc`` the bias network's time constant is about 315 ns, 420 ns of settling is within 0.04 dB of 1680 ns at -40 dBm while 210 ns is 0.23 dB off, and ten corners at two levels come to about 36 minutes on two cores.
+     - medium
+     - The saving comes from the transient itself, each change checked within 0.05 dB of today's testbench at two corners after extraction with the settling checked at -40 dBm, and the LNA's row is 33 minutes, set from a measured two-core run.
+     - ``doc/window_speed.rst``, "Twotone bench on the cascoded block". The cascoded block's extracted netlist made one level take about 20 minutes a corner. The testbench now uses the KLU solver, which reads IIP3 within 1e-6 dB of the default solver at ff_cold and ss_hot after extraction, about four times faster. ``Rg`` is 5 kohm, so the bias settles with 79 ns. A record start of 200 to 350 ns was tried and refused, because the stand-in cubic then reads 0.099 dB off its intercept at -40 dBm. The two-core time of ``.ci/run`` at ten corners is in the closing note of issue 21.
+     - yes for the solver and the settling; the LNA's sign-off time is over the 33 minute row (see the closing note)
+   * - 23
+     - With about 7 minutes of tests and build, 36 of LNA sign-off and 10 of oscillator, CI ends near 53 minutes.
+     - low
+     - As for finding 22, and the oscillator's row is 8 minutes.
+     - The two-core times of ``.ci/run`` in each closing note.
+     - yes, for the LNA alone

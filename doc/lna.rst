@@ -43,7 +43,7 @@ Device      Size                        Value at tt
 ``Rcs``     res_high_po 5.73 um         180 ohm
 ``Rb``      res_high_po 2.85 um         400 ohm
 ``Rbr``     res_high_po 0.69 um         3.6 kohm (9 ``Rb``)
-``Rg``      res_high_po 0.35 um         20 kohm
+``Rg``      res_high_po 0.35 um         5 kohm
 ``Rkg1/2``  res_high_po 0.35 um         6 and 54 kohm
 ``Rkc1/2``  res_high_po 0.35 um         21 and 39 kohm
 ``Cin``     35 MIM units of 28 um       55.6 pF
@@ -57,7 +57,93 @@ The sizing starts from the design study's candidate (``W_CS`` 350 um, ``W_CG`` 2
 
 The candidate kept ``Rbr`` at 8 ``Rb`` with 45 over 2 fingers, a replica ratio of 22.5. The first sizing sets ``nf_bg`` to 5 and ``Rbr`` to 9 ``Rb``, one ratio again. With 110 uA into ``ibcg``, the CG branch then carries 0.93 to 0.99 mA over the ten corners (``Mcg`` in ``designs/lna/benches/currents.sp``), against 0.91 to 1.03 mA with the broken ratio. The spread falls from 12 % to 6 % of the tt current, because the degeneration of the replica now follows that of ``Mcg`` over the resistor corners. The change is largest at the hot corners with low passives (0.99 to 1.03 mA before, 0.95 to 0.99 mA now).
 
-On the schematic, ``lauwin crossings designs/lna/study_cascode.toml -j 1 --out build/crossings/cascode_first`` (``doc/study/crossings_cascode_first.txt``, commit 611447e) holds every binding and design row at the ten corners and the seven other crossings. The least margins are NF 4.666 dB at ``ss_low_hot_lv`` (0.33 dB), S11 -12.24 dB at ``ff_high_hot_lv`` (2.24 dB), f3db 2.04 GHz at ss_hot, idd 5.61 mA at ff_hot, and 0.13 V of V_DS - V_DSAT at ``Mcg`` at ss_hot. IIP3 is least at the ``ss_high_cold_hv`` crossing (-0.09 dBm), where only the 0 dBm stretch row misses.
+``Rg`` is 5 kohm, where the first circuit had 20 kohm. With the 16-unit ``Cc`` the bias of the ``Mcs`` gate settles with Cc Rg, 316 ns at 20 kohm, and the twotone bench records from 420 ns. At 5 kohm the time constant is 79 ns, and on the extracted block IIP3 at -30 dBm recorded from 200 ns is within 0.015 dB of the figure recorded from 800 ns (``doc/window_speed.rst``). The lower ``Rg`` costs 0.04 dB of NF on the schematic (4.720 against 4.760 dB at ``ff_low_hot_lv``), because its noise current reaches ``g``.
+
+On the schematic, ``lauwin crossings designs/lna/study_cascode.toml -j 4 --out build/crossings/cascode_first`` (``doc/study/crossings_cascode_first.txt``, commit 5479284) holds every binding and design row at the ten corners and the seven other crossings. The least margins are NF 4.760 dB at ``ff_low_hot_lv`` (0.24 dB), S11 -12.33 dB at ``ff_high_hot_lv`` (2.33 dB), f3db 2.04 GHz at ss_hot, idd 5.61 mA at ff_hot, and 0.13 V of V_DS - V_DSAT at ``Mcg`` at ss_hot. IIP3 is least at the ``ss_low_cold_hv`` crossing (-0.05 dBm), where only the 0 dBm stretch row misses.
+
+Figures at every corner
+-----------------------
+
+The block that CI builds is the cascoded layout at the first sizing. ``signoff run signoff/lna.toml`` on the sources of commit 5479284 gives at the ten corners of ``signoff/lna.toml``:
+
+==============  ======  =======  =====  ========  ========  ======  ============  ===============
+Corner          S11 dB  Gain dB  NF dB  IIP3 dBm  f3db GHz  idd mA  Imbalance dB  Phase error deg
+==============  ======  =======  =====  ========  ========  ======  ============  ===============
+tt             -12.10  23.22    4.03   @tt@     2.52      5.35    0.77          4.26
+ss_cold        -12.51  25.08    3.28   @ss_cold@     2.29      5.29    0.34          4.10
+ss_hot         -11.33  23.29    4.96   @ss_hot@     2.06      5.31    0.69          4.92
+ff_cold        -12.48  22.92    3.29   @ff_cold@     3.10      5.55    0.45          3.91
+ff_hot         -10.85  20.03    5.15   @ff_hot@     2.70      5.56    0.15          4.75
+ss_low_hot_lv  -11.57  21.22    5.30   @ss_low_hot_lv@     2.64      5.34    0.71          4.34
+ss_low_hot_hv  -11.64  21.43    5.26   @ss_low_hot_hv@     2.70      5.37    0.96          4.44
+ff_low_hot_lv  -10.45  19.57    5.32   @ff_low_hot_lv@     2.67      5.44    0.15          4.58
+ff_high_hot_lv -9.68   21.20    5.00   @ff_high_hot_lv@     2.10      5.33    0.19          4.96
+ff_high_hot_hv -10.11  21.70    4.82   @ff_high_hot_hv@     2.12      5.46    0.20          5.35
+==============  ======  =======  =====  ========  ========  ======  ============  ===============
+
+@RUN@ Both headroom rows hold with at least 0.422 V (``vdd - V(ibcg)``) and 0.845 V (``vdd - V(ibcs)``), both at ss_cold. Over the 40 mismatch samples at tt, NF reads 4.00 to 4.08 dB and gain 22.97 to 23.35 dB.
+
+NF misses its 5 dB row at four corners, by 0.32 dB at ``ff_low_hot_lv`` (``lna:spec:nf`` in ``signoff/pending``), and S11 misses its -10 dB row at ``ff_high_hot_lv`` by 0.32 dB (``lna:spec:s11``). The cascodes took the gain imbalance to 0.15 to 0.96 dB, so its 1 dB stretch row now holds, and the phase error to at most 5.35 degrees. The CG cascode's pole at ``dg`` did not raise the phase error as the plan's probe did (about 21 degrees), because ``Mkg`` has 22 fingers where ``Mcg`` has 45. The bounding box is 79,902 um² against the 50,000 um² stretch row. The MIM arrays take about half of it.
+
+Extraction penalty at the first sizing
+--------------------------------------
+
+The penalty is the extracted figure less the schematic one on the same sources. ``python -m lauwin.layout.penalty table VALUES.csv SIM.log --config signoff/lna.toml`` pairs the ``spec/values.csv`` of ``signoff run`` with ``--only lock,drc,lvs,pex,spec`` on a scratch copy of ``signoff/lna.toml`` without the twotone bench and the printout of ``signoff sim signoff/lna.toml BENCH --schematic --samples 0`` for ``op``, ``ac``, ``sparam`` and ``noise``, both on the sources of commit 5479284. Each cell reads extracted / schematic / difference:
+
+==============  ======================  ========================  ========================  ========================
+Corner          NF dB                   Gain dB                   f3db GHz                  S11 dB
+==============  ======================  ========================  ========================  ========================
+tt              4.03 / 3.46 / +0.57     23.22 / 23.40 / -0.18     2.52 / 2.62 / -0.10       -12.10 / -15.81 / +3.71
+ss_cold         3.28 / 2.75 / +0.53     25.08 / 25.26 / -0.18     2.29 / 2.30 / -0.02       -12.51 / -15.64 / +3.13
+ss_hot          4.96 / 4.35 / +0.61     23.29 / 23.43 / -0.14     2.06 / 2.04 / +0.02       -11.33 / -14.95 / +3.62
+ff_cold         3.29 / 2.78 / +0.51     22.92 / 23.21 / -0.29     3.10 / 3.46 / -0.36       -12.48 / -15.03 / +2.55
+ff_hot          5.15 / 4.58 / +0.57     20.03 / 20.18 / -0.14     2.70 / 2.97 / -0.27       -10.85 / -14.12 / +3.27
+ss_low_hot_lv   5.30 / 4.71 / +0.60     21.22 / 21.31 / -0.09     2.64 / 2.65 / -0.01       -11.57 / -15.23 / +3.66
+ss_low_hot_hv   5.26 / 4.67 / +0.60     21.43 / 21.50 / -0.06     2.70 / 2.70 / -0.00       -11.64 / -15.35 / +3.71
+ff_low_hot_lv   5.32 / 4.76 / +0.56     19.57 / 19.71 / -0.14     2.67 / 2.94 / -0.27       -10.45 / -13.49 / +3.04
+ff_high_hot_lv  5.00 / 4.42 / +0.58     21.20 / 21.41 / -0.21     2.10 / 2.29 / -0.19       -9.68 / -12.32 / +2.64
+ff_high_hot_hv  4.82 / 4.23 / +0.59     21.70 / 21.92 / -0.22     2.12 / 2.30 / -0.18       -10.11 / -12.99 / +2.87
+==============  ======================  ========================  ========================  ========================
+
+``idd`` moves by 0.01 to 0.05 mA. The NF penalty, 0.51 to 0.61 dB, is about that of the first circuit at the study's candidate (0.52 to 0.55 dB), and the cascoded block's schematic keeps only 0.24 dB of it. The S11 penalty is 2.55 to 3.71 dB, against 1.45 to 1.97 dB at the candidate, and it is capacitance. ``x`` carries 525 fF to ``vss`` in the extracted netlist (and 46 fF to ``dg``, which the cascode holds near AC ground). The bottom plates of ``Cin`` and ``Cc`` make 509 fF of it by Magic's met3 coefficients (12.37 aF/um² and 40.99 aF/um): the ``Cin`` array's met3 is 29,220 um² with 693 um of edge (390 fF) and the ``Cc`` array's 8,381 um² with 366 um (119 fF), read from the built GDS. So the estimate that the study's schematic runs will carry agrees with the extraction to 3 %, and the wiring and the ``x`` sheet add only about 16 fF. The rest of the ``x`` couplings in the netlist (2.44 pF to ``in`` and 0.70 pF to ``g``) lie across ``Cin`` and ``Cc`` and only add to them.
+
+The budgeted paths, from ``python -m lauwin.layout.penalty nets`` on the same extracted netlist:
+
+============================================  ======  ==========  =======
+Path                                          Budget  Resistance  Verdict
+============================================  ======  ==========  =======
+``x``: ``Cin`` plates to the ``Mcg`` sources  1       0.98        within
+``x``: ``Cin`` plates to ``Rb``               1       6.37        over
+``x``: ``Cin`` to the ``Cc`` plates           1       0.01        within
+``g``: ``Cc`` to the ``Mcs`` gates            5       9.16        over
+``vss``: ``Mcs`` sources to the pin           1       0.63        within
+``ibcg``: ``Cb`` to the ``Mcg`` gates         5       15.7        over
+============================================  ======  ==========  =======
+
+Values are in ohm, device pieces included. ``g`` improved from 12.3 ohm at the first cut to 9.16 ohm with 70 ``Mcs`` fingers in place of 48, and most of it is still the gate poly inside the fingers. These stay in ``lauwin:layout:wiring-budgets``.
+
+Layout of the cascoded block
+----------------------------
+
+``Mcg``, ``Mkg``, ``Mkc`` and ``Mcs`` stand in one row inside the input pair's guard ring. Each cascode is mirrored, so that its source bar lies along the drain bar of its device, and a short met2 bridge joins them (``dg``, ``dc``). ``outp`` and ``outn`` leave from the right ends of the cascode drain bars, and the cascode gates drop to their own ``vkg`` and ``vkc`` tracks below the row. ``Mkbs`` stands beside ``Mbs`` in the same way inside the CS replica's ring. ``Mbg`` is diode-connected in met2 over its gate bar, so its drain and gate leave as one stack. ``Rkg1`` and ``Rkc1`` stand with the load resistors and ``Rg``, ``Rkg2`` and ``Rkc2`` with ``Rb`` and ``Rbr``. ``Cb``, ``Ckg`` and ``Ckc`` form a column right of ``Cc`` with their bottom plates joined in met3. The source and drain bars of ``Mcs`` and ``Mkc`` are sized from the mirror ratio times the bias current, times 1.1.
+
+The project's rule deck finds the input pair behind the cascodes. The diffusions on ``outp`` and ``outn`` are now those of ``Mkg`` and ``Mkc``, so the deck follows the other side of each (not ``vss``) to ``Mcg`` and ``Mcs`` and checks that those two share one closed ring. The generator's own net check also looks at shapes of one net that do not touch, which must keep the layer's space as well. At ``w_finger`` 2 um it found the 0.245 um met3 gap between the replicas' drain and gate stacks that DRC had reported.
+
+The generator stays clean over the range of the study and at the narrower fingers. Each case below ran ``make netlist layout rules``, ``python -m lauwin.layout.heads build/gds/lna.gds`` and ``signoff run signoff/lna.toml --only lock,drc,lvs,pex`` on a copy of ``lna.param`` (generator of commit 2730081, with ``Rg`` at 20 kohm as before commit 5479284), and the current-density check on the currents that ``python -m lauwin.layout.density --simulate`` gave for its own netlist at the ten corners (tools of commit 5479284). The range cases set ``nf_kc`` to ``nf_cs``, ``nf_kg`` to half of ``nf_cg``, ``nf_bg`` and ``nf_bs`` to an eighth of their devices and ``nf_kbs`` to ``nf_bs``, with ``Rcg``, ``Rcs`` and ``Rb`` at the value shown. The finger-width cases keep every width of the first sizing with 2.5 or 2 um fingers.
+
+=====================  ==================================  ====  ===  ===  =====  ======================  ========
+Case                   Fingers (cg/cs/bg/bs/kg/kc/kbs)     DRC   LVS  PEX  Rules  Current density, worst  Area um2
+=====================  ==================================  ====  ===  ===  =====  ======================  ========
+first sizing           45/70/5/5/22/70/5                   pass  pass pass pass   0.95                    79,902
+24/8, 700 ohm          8/24/1/3/4/24/3                     pass  pass pass pass   0.84                    79,541
+120/50, 150 ohm        50/120/6/15/25/120/15               pass  pass pass pass   0.72                    80,488
+24/50, 700 ohm         50/24/6/3/25/24/3                   pass  pass pass pass   0.72                    79,996
+120/8, 150 ohm         8/120/1/15/4/120/15                 pass  pass pass pass   0.88                    80,030
+w_finger 2.5 um        90/140/10/10/44/140/10              pass  pass pass pass   0.94                    80,342
+w_finger 2 um          113/175/13/13/55/175/13             pass  pass pass pass   0.94                    80,684
+=====================  ==================================  ====  ===  ===  =====  ======================  ========
+
+Every case has all 18 resistor heads full of cuts. The area hardly moves, because the MIM arrays and the resistor rows set the outline.
 
 The first circuit
 -----------------
@@ -189,7 +275,7 @@ A guard ring is a rule of this project and not of the kit, so ``make rules`` che
 Wire resistance
 ---------------
 
-``python -m lauwin.layout.penalty nets NETLIST`` reads an extracted netlist (``build/extracted/lna.spice`` from ``signoff extract signoff/lna.toml``, or the ``netlists/lna.spice`` of a run) and gives the resistance of the budgeted paths. It takes every wire resistor of one net, joins the nodes of each end (the ``Cin`` bottom-plate terminals, say, and the ``Mcg`` source terminals), and solves the net's Laplacian for the resistance between the two joined sets. It also gives the largest resistance to any single node of the far set. The devices are found by their terminals (``Mcg`` is the nfet between ``outp`` and ``x``), and a net without resistors, a node no resistor reaches, a far node with no resistive path or an unreadable line stops it. Continuation lines are joined to the line before them. A netlist with no wire resistors at all, such as the schematic netlist ``build/netlist/lna.spice``, is refused with a pointer to ``signoff extract signoff/lna.toml``, which writes an extracted one. Each path of the table is marked "over" or "within" its budget, the last line counts the paths over, and the command exits with 1 when there is any. ``--short-above 20`` shorts every piece of 20 ohm or more first. No metal piece of this block comes near that value, so what is left is the wiring without the transistors' own contacts and gate poly.
+``python -m lauwin.layout.penalty nets NETLIST`` reads an extracted netlist (``build/extracted/lna.spice`` from ``signoff extract signoff/lna.toml``, or the ``netlists/lna.spice`` of a run) and gives the resistance of the budgeted paths. It takes every wire resistor of one net, joins the nodes of each end (the ``Cin`` bottom-plate terminals, say, and the ``Mcg`` source terminals), and solves the net's Laplacian for the resistance between the two joined sets. It also gives the largest resistance to any single node of the far set. The devices are found by their terminals (``Mcg`` is the nfet between ``dg`` and ``x``, ``Mcs`` the one between ``dc`` and ``vss``), and a net without resistors, a node no resistor reaches, a far node with no resistive path or an unreadable line stops it. Continuation lines are joined to the line before them. A netlist with no wire resistors at all, such as the schematic netlist ``build/netlist/lna.spice``, is refused with a pointer to ``signoff extract signoff/lna.toml``, which writes an extracted one. Each path of the table is marked "over" or "within" its budget, the last line counts the paths over, and the command exits with 1 when there is any. ``--short-above 20`` shorts every piece of 20 ohm or more first. No metal piece of this block comes near that value, so what is left is the wiring without the transistors' own contacts and gate poly.
 
 Magic puts the gate terminal of each finger halfway along it, so a finger's own poly shows as about 480 ohm with contacts at both ends (about 950 ohm with one, as in the first cut), and each source terminal sits 34 ohm from its strap. Those pieces belong to the device, and the layout cannot change them with 5 um fingers. The table gives each path as extracted, and without the device pieces, from the netlists of the runs below (the sources of commit 814236f, which added the redrawn generator). The first cut is the generator of abdd708 at the same sizes.
 
@@ -303,10 +389,10 @@ nf_cs    nf_cg   Resistors ohm   DRC         LVS       Current density  Area um2
 
 The resistances are those to the ``Mcg`` sources and the ``Mcs`` gates and sources, device pieces included. At the synthetic limit of the plan (6 mA of ``idd``, taken as 4.7 mA in ``Mcs`` and 1.5 mA in ``Mcg``), the check finds only the met2 source and drain bars of ``Mcs`` over, at 1.07 times, because it judges each bar by its 2.35 um width against the whole device current.
 
-Figures at every corner
------------------------
+Figures of the first cut at every corner
+----------------------------------------
 
-The block that CI builds today is the redrawn layout at the first cut's sizes of ``lna.param`` (``nf_cs`` 48, ``nf_cg`` 16). ``signoff run signoff/lna.toml`` on the sources of commit 6ef248b, pinned to two cores of this machine, ended SIGNOFF OPEN with only the NF row open and took 43 min 53 s. It gives at every corner of ``signoff/lna.toml``:
+Before the cascodes, the block that CI built was the redrawn layout at the first cut's sizes of ``lna.param`` (``nf_cs`` 48, ``nf_cg`` 16). ``signoff run signoff/lna.toml`` on the sources of commit 6ef248b, pinned to two cores of this machine, ended SIGNOFF OPEN with only the NF row open and took 43 min 53 s. It gives at every corner of ``signoff/lna.toml``:
 
 =============  ======  =======  =====  ========  ========  ======  ============  ===============
 Corner         S11 dB  Gain dB  NF dB  IIP3 dBm  f3db GHz  idd mA  Imbalance dB  Phase error deg
@@ -340,27 +426,30 @@ met1, met2      2.8 mA per um
 met3, met4      6.8 mA per um
 ==============  ===================
 
-``make check`` simulates the currents before it checks anything. The testbench ``designs/lna/benches/currents.sp`` is the op bench with 0 V sources in the block's ``vdd``, ``vss``, ``ibcg`` and ``ibcs`` pins, and it prints the supply current, the four pin currents and the drain current of each transistor (``@m...[id]``, which includes the finger count). ``python -m lauwin.layout.density --simulate build/netlist/lna.spice signoff/lna.toml OUT`` runs it at every corner of the configuration (the eight of ``signoff/lna.toml`` today, crossings included) and refuses a corner where the pin currents and the device currents break Kirchhoff's current law. At tt it also compares each branch current with the replica's finger ratio times its pin current (``nf_cg / nf_bg`` times the ``ibcg`` current for ``Mcg``, ``nf_cs / nf_bs`` times the ``ibcs`` current for ``Mcs``), so a current written to the wrong net cannot pass. The mirrors run at 1.014 (``Mcg``) and 1.236 (``Mcs``) times that value at tt, because both devices sit at a higher drain voltage than their diode-connected replicas, and the check accepts 0.8 to 1.6 times. A swap of the two branches reads 2.13 on ``outp`` and 0.59 on ``outn``. The largest value over the corners goes to ``build/check/currents.toml`` with the configuration, the netlist and the date. The reader checks each of those entries against the file's own corner tables and refuses a zero current on a net that carries DC, and ``make check`` passes ``--config signoff/lna.toml``, which refuses a file whose corners are not the configuration's. At the sizes of ``lna.param`` (commit abdd708, and again at every corner of ``signoff/lna.toml`` on the sources of c8e1857) it gives:
+``make check`` simulates the currents before it checks anything. The testbench ``designs/lna/benches/currents.sp`` is the op bench with 0 V sources in the block's ``vdd``, ``vss``, ``ibcg`` and ``ibcs`` pins. It prints the supply current, the four pin currents, the drain current of each transistor (``@m...[id]``, which includes the finger count) and the body currents of ``Rkg1`` and ``Rkc1``. ``python -m lauwin.layout.density --simulate build/netlist/lna.spice signoff/lna.toml OUT`` runs it at every corner of the configuration (the ten of ``signoff/lna.toml``) and refuses a corner where Kirchhoff's current law breaks by more than 1e-3 relative. The ``vdd`` pin must carry ``Mkg``, ``Mkc`` and both dividers, each cascode its own device's current, the ``ibcs`` pin ``Mkbs`` and the ``ibcg`` pin ``Mbg``. Each divider draws at least 0.5 % of the ``vdd`` pin current, so a divider probe that reads nothing fails. At tt the check also compares each branch current with the replica's finger ratio times its pin current (``nf_cg / nf_bg`` times the ``ibcg`` current for ``Mcg``, ``nf_cs / nf_bs`` times the ``ibcs`` current for ``Mcs``), so a current written to the wrong net cannot pass. At the first sizing the mirrors run at 0.960 (``Mcg``) and 1.014 (``Mcs``) times that value. ``Mkbs`` keeps ``Mbs`` at the drain voltage of ``Mcs``, so the CS mirror is now nearly exact, where the first circuit's ran at 1.236. The check accepts 0.8 to 1.6 times, and a swap of the two branches reads 4.01 on ``outp`` and 0.24 on ``outn``. The largest value over the corners goes to ``build/check/currents.toml`` with the configuration, the netlist and the date. At the first sizing it gives:
 
-=====================  =========  =======
-Net                    Current    Corner
-=====================  =========  =======
-``vdd``, ``vss``       3.98 mA    ff_cold
-``outn``               2.59 mA    ff_cold
-``outp``, ``x``        1.07 mA    ff_hot
-``ibcs``               0.215 mA   all
-``ibcg``, ``sbg``      0.125 mA   all
-``g``, ``in``          no DC
-=====================  =========  =======
+=================================  =========  =======
+Net                                Current    Corner
+=================================  =========  =======
+``vdd``, ``vss``                   5.61 mA    ff_hot
+``outn``, ``dc``                   4.17 mA    ff_cold
+``outp``, ``dg``, ``x``            0.99 mA    ff_hot
+``ibcs``, ``dbs``                  0.280 mA   all
+``ibcg``, ``sbg``                  0.110 mA   all
+``vkg``, ``vkc``                   0.037 mA   ff_cold
+``g``, ``in``                      no DC
+=================================  =========  =======
 
-``vdd`` and ``vss`` both take ``idd``. On ``vdd`` that errs high by the two bias currents (0.34 mA), which the testbenches draw from ``vdd`` outside the block.
+``vdd`` and ``vss`` both take ``idd``. On ``vdd`` that errs high by the two bias currents (0.39 mA), which the testbenches draw from ``vdd`` outside the block.
 
-The check, ``python -m lauwin.layout.density build/gds/lna.gds build/check/currents.toml --config signoff/lna.toml``, finds the nets in the GDS itself. It merges li1 to met4, joins them through mcon, via, via2 and via3 (a via3 over capm is a MIM top-plate contact and is left out), and names each net from its port label. ``x``, ``g`` and ``sbg`` have no label, so they are named from the transistors: ``x`` is the side of the ``Mcg`` channel that is not ``outp``, ``sbg`` the side of the ``Mbg`` channel that is not ``ibcg``, and ``g`` the ``Mcs`` gate. Metal on no named net, one net with two names, or one name on two nets stops the check.
+The check, ``python -m lauwin.layout.density build/gds/lna.gds build/check/currents.toml --config signoff/lna.toml``, finds the nets in the GDS itself. It merges li1 to met4, joins them through mcon, via, via2 and via3 (a via3 over capm is a MIM top-plate contact and is left out), and names each net from its port label. The internal nets have no label, so they are named from the transistors: ``dg`` is the side of the ``Mkg`` channel that is not ``outp``, ``x`` the side of the ``Mcg`` channel that is not ``dg``, and so on for ``dc``, ``dbs`` and ``sbg``, while ``g``, ``vkg`` and ``vkc`` are named from the gates. A device with no named side waits until another device has named one. Metal on no named net, one net with two names, or one name on two nets stops the check.
 
 Outside the transistors, every wire drawn in the top cell is judged at its narrowest place, which a KLayout width check finds on the merged metal of its net, against 1.5 times the net's current. A via stack is the set of cuts of one layer that join the same two metal shapes. Stacks drawn in the top cell are judged against the net's current, and the contacts inside a resistor or a guard ring against the smallest current of the nets that the device touches. A top-cell box that is covered by cuts from end to end (no gap over 0.4 um between cut rows, and at most 0.4 um of metal past the outer cuts) is a via pad or a tie strip, so it is judged by its cuts and not by its width. Current along such a strip is shared with the metal that its cuts join. Inside each transistor, every source and drain strap with its mcon and via cuts is judged against its fingers' share of the device current (I/nf at the two ends, 2 I/nf between two fingers), and the bars and buses that gather the straps against the whole device current. The check prints each net's worst wire and worst stack with the ratio to its limit, then one line for every excess, and exits non-zero on any.
 
 On the first cut (the generator at abdd708) it found 50 excesses, all on ``vdd``, ``vss``, ``outn``, ``outp`` and ``x``. The 0.8 um met3 tracks and met4 drops of ``vdd`` and ``vss`` need 0.879 um (1.10 times over), every 2 by 2 via stack of ``vdd`` and ``vss`` needs 21 via cuts (5.15 times) and 13 via2 or via3 cuts (3.11 times), those of ``outn`` 14 and 9, and the ``outp`` and ``x`` via stacks 6 (1.38 times). The transistor straps use at most 0.28 of their limit.
 
 On the redrawn block (``make check`` on the generator of commit 814236f, redrawn for the wiring budgets) every one of the 354 wires, stacks and straps holds. The closest are the ``vdd`` via3 stacks on the load resistors (20 cuts where 13 are needed, 0.62 of the limit), the ``Mcs`` source and drain bars in met2 (2.35 um where 1.39 um is needed, 0.59) and the 1.6 um met4 drops of ``vdd`` and ``vss`` (0.55).
+
+On the cascoded block at the first sizing (``make check`` at commit 5479284) every one of the 895 wires, stacks and straps holds. The closest are the ``dc`` met2 bar that joins the ``Mcs`` drains to the ``Mkc`` sources and the ``Mcs`` source bar (2.35 um where 2.23 um is needed, 0.95 of the limit), the ``vdd`` via3 stack on the load resistors (0.88) and the ``outn`` via3 stack (0.81).
 
 The check has known limits. A width check cannot tell which way the current flows, so a wide strap that carries current across its long side is judged by its short side, which errs safe. The guard rings' own met1 and the resistor heads' met1 are not judged as wires, on the assumption that their current enters and leaves through straps and stacks that lie over them, which a change to the ring ties must keep true. A tie strip is not judged for current along its length, on the assumption that the metal above or below carries its share. Every stack in the top cell takes its net's whole current, even where only one branch passes through it.

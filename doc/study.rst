@@ -3,6 +3,8 @@ LNA design study on the schematic
 
 This page applies the design-window method of "Design-Window Methodology for Inductorless Noise-Cancelling CMOS LNAs", Section IV, to our CG-CS balun (``doc/lna.rst``). It runs the crossings of the corners first. Then it moves the scenario from the first cut's, one variable at a time as the paper's Fig. 4 does, and keeps a move only when the window's score grows (Figs. 6 to 8). Last, it draws the final scenario's window over both pairs of main variables. Every figure here is a schematic figure of ``build/netlist/lna.spice`` with the sizes of ``designs/lna/lna.param`` and the scenario named beside it. The study does not change ``lna.param``. The window after layout, the pick and the block's sign-off come with the next issue. Every file under ``doc/study/`` is a copy of a run's output, and ``doc/study/README.rst`` names the command that made each one.
 
+Every run on this page was made on the first circuit, before the cascodes of ``doc/lna.rst``, at the commits that each section names. The study files in ``designs/lna/`` now run the cascoded block, so they no longer give these figures.
+
 The design in a few lines
 -------------------------
 

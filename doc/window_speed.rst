@@ -32,7 +32,7 @@ ngspice prints an error within a point        failed, first error line and log p
 the extractor raises or gives NaN             failed                                       read again
 a study bench prints no figure, or one twice  failed                                       read again
 the worker process dies                       the point failed, the rest "not run"         no
-the deck takes over 300 s to load            the worker is killed, as above               no
+the deck takes over 300 s to load             the worker is killed, as above               no
 a point runs over 300 s                       the worker is killed, as above               no
 the deck does not load                        every point of the worker failed             no
 ============================================  ===========================================  ==================
@@ -126,3 +126,21 @@ The longer step keeps IIP3 at -30 and -25 dBm within 0.02 dB of the 10 ps bench,
 With the 10 ps step, recording from 1680 ns instead of 420 ns moves IIP3 at -30 dBm at ss_hot by only 0.014 dB. At -40 dBm it moves IIP3 by 0.089 dB at ff_cold and by 0.166 dB at ss_hot, but not steadily: from 840 ns IIP3 reads 0.078 dB and 0.413 dB above its figure from 420 ns, and the product's clearance goes from 43 to 32 to 40 dB at ff_cold and from 29 to 18 to 27 dB at ss_hot. A floor 18 dB below the product can move IIP3 by up to 0.5 dB and one 32 dB below by up to 0.1 dB, so at these corners and the sizes of ``lna.param`` the -40 dBm figure is set by the floor, not by the settling, and the settling cannot be judged from it. The plan's probe point had 420 ns within 0.04 dB of 1680 ns at -40 dBm. The headers set no ``reltol``, so ngspice runs at its default of 1e-3, and the floor of these records stands 115 to 125 dB below the tones. We have left the settling and the tolerances as they were. Note that neither corner runs the lower levels, because the slope holds at -30 and -25 dBm at both.
 
 The bench's records at -30 and -25 dBm are the same with and without the levels that it now leaves out, so its figures at these two corners are those of the three-level bench to the last digit. One corner's twotone run took 577 s at ff_cold and 619 s at ss_hot with the three-level bench, and 373 s at ff_cold with the new one (282 s and 291 s with the 13.95 ps step). A corner whose slope is off runs four levels, about a third more than the three-level bench.
+
+Twotone bench on the cascoded block
+-----------------------------------
+
+The cascoded block has 222 transistor fingers against 72, and its extracted netlist 9,773 wire resistors against 2,971. One level of the twotone bench took about 20 minutes a corner on it with ngspice's default solver, so ten corners at two levels would have taken over three hours on two cores. The bench now sets ``.options klu``. KLU factors the extracted matrix (2,582 equations) about four times faster and gives the same waveforms. The noise analysis does not run under KLU in ngspice 45, so only the twotone bench uses it.
+
+The check ran ``doc/study/twotone_check.py`` on the extracted netlist at the first sizing with ``Rg`` at 5 kohm (commit 5479284 and its working tree), under signoff's own op header for each corner, with the bench of commit e6ced6b (default solver) and the bench with KLU, both recording from 420 ns at a 10 ps maximum step:
+
+=========  ==================  ==================  =====================
+Corner     Default solver      KLU                 Wall time
+=========  ==================  ==================  =====================
+ff_cold    1.3222173 dBm       1.3222175 dBm       2,325 s against 573 s
+ss_hot     0.3519169 dBm       0.3519164 dBm       2,496 s against 582 s
+=========  ==================  ==================  =====================
+
+The records at -30 and -25 dBm agree to 1e-6 dB in IIP3 and 1e-5 dB in the products. Six such runs shared the eight cores of this machine, so the times are longer than in a pinned CI run.
+
+A shorter record start was tried as well and not kept. ``Rg`` went from 20 to 5 kohm, which takes the time constant of the ``Mcs`` gate bias from 316 to 79 ns. On the extracted block, IIP3 at -30 dBm from 200 ns is within 0.015 dB of the figure from 800 ns (0.338 against 0.353 dBm at ss_hot, 1.306 against 1.308 dBm at ff_cold). At -40 dBm the two starts differ by 0.06 dB at ff_cold and 0.11 dB at ss_hot, but the products there stand only 26 to 28 dB above the floor, so the floor and not the settling sets that difference, as it did on the first circuit. On the schematic at tt, IIP3 at -30 dBm reads 1.088, 1.255, 1.310, 1.332, 1.335 and 1.335 dBm from 100, 200, 300, 500, 800 and 1500 ns. What stopped the change was the bench's own check. Recording from 200, 300 or 350 ns, the stand-in cubic with a seventh-order term (``tests/cases/cubic_seventh.sp``) reads 1.138 dBm at -40 dBm against its intercept of 1.237 dBm, past the 0.05 dB that ``tests/test_measure_twotone.py`` allows, and from 420 ns it holds. The stand-in has no slow node, so the shift comes from where the solver's time points fall against the record's samples, which is the same floor. The batch runner at tt also moved to 0.13 dB from the plain deck of ``tests/test_window_agreement.py``. So the bench keeps its 420 ns start and 10 ps step, and ``Rg`` stays at 5 kohm because the bias is then settled well before the record starts.

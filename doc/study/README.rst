@@ -45,8 +45,8 @@ File                                     Made by
 ``moves_third.txt``                      ``lauwin moves designs/lna/moves_third.toml -j 4 --out build/moves_third`` (``moves.txt``)
 ``moves_third.csv``                      the same run (``moves.csv``)
 ``moves_third_final.toml``               the same run (``final.toml``)
-``crossings_cascode_first.txt``         ``lauwin crossings designs/lna/study_cascode.toml -j 1 --out build/crossings/cascode_first`` at commit 611447e, the cascoded block's first sizing (``crossings.txt``)
-``crossings_cascode_first.csv``         the same run (``crossings.csv``)
+``crossings_cascode_first.txt``          ``lauwin crossings designs/lna/study_cascode.toml -j 4 --out build/crossings/cascode_first`` (``crossings.txt``) at commit 5479284
+``crossings_cascode_first.csv``          the same run (``crossings.csv``)
 =======================================  ===================================================================================================================================================================
 
 The study's windows (``doc/study.rst``)
