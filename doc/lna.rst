@@ -64,24 +64,24 @@ On the schematic, ``lauwin crossings designs/lna/study_cascode.toml -j 4 --out b
 Figures at every corner
 -----------------------
 
-The block that CI builds is the cascoded layout at the first sizing. ``signoff run signoff/lna.toml`` on the sources of commit 5479284 gives at the ten corners of ``signoff/lna.toml``:
+The block that CI builds is the cascoded layout at the first sizing. After extraction with wire resistance, the sources of commit 5479284 give at the ten corners of ``signoff/lna.toml``:
 
 ==============  ======  =======  =====  ========  ========  ======  ============  ===============
 Corner          S11 dB  Gain dB  NF dB  IIP3 dBm  f3db GHz  idd mA  Imbalance dB  Phase error deg
 ==============  ======  =======  =====  ========  ========  ======  ============  ===============
-tt             -12.10  23.22    4.03   @tt@     2.52      5.35    0.77          4.26
-ss_cold        -12.51  25.08    3.28   @ss_cold@     2.29      5.29    0.34          4.10
-ss_hot         -11.33  23.29    4.96   @ss_hot@     2.06      5.31    0.69          4.92
-ff_cold        -12.48  22.92    3.29   @ff_cold@     3.10      5.55    0.45          3.91
-ff_hot         -10.85  20.03    5.15   @ff_hot@     2.70      5.56    0.15          4.75
-ss_low_hot_lv  -11.57  21.22    5.30   @ss_low_hot_lv@     2.64      5.34    0.71          4.34
-ss_low_hot_hv  -11.64  21.43    5.26   @ss_low_hot_hv@     2.70      5.37    0.96          4.44
-ff_low_hot_lv  -10.45  19.57    5.32   @ff_low_hot_lv@     2.67      5.44    0.15          4.58
-ff_high_hot_lv -9.68   21.20    5.00   @ff_high_hot_lv@     2.10      5.33    0.19          4.96
-ff_high_hot_hv -10.11  21.70    4.82   @ff_high_hot_hv@     2.12      5.46    0.20          5.35
+tt              -12.10  23.22    4.03   2.09      2.52      5.35    0.77          4.26
+ss_cold         -12.51  25.08    3.28   -0.10     2.29      5.29    0.34          4.10
+ss_hot          -11.33  23.29    4.96   0.35      2.06      5.31    0.69          4.92
+ff_cold         -12.48  22.92    3.29   1.32      3.10      5.55    0.45          3.91
+ff_hot          -10.85  20.03    5.15   4.37      2.70      5.56    0.15          4.75
+ss_low_hot_lv   -11.57  21.22    5.30   3.16      2.64      5.34    0.71          4.34
+ss_low_hot_hv   -11.64  21.43    5.26   2.15      2.70      5.37    0.96          4.44
+ff_low_hot_lv   -10.45  19.57    5.32   4.00      2.67      5.44    0.15          4.58
+ff_high_hot_lv  -9.68   21.20    5.00   1.96      2.10      5.33    0.19          4.96
+ff_high_hot_hv  -10.11  21.70    4.82   2.37      2.12      5.46    0.20          5.35
 ==============  ======  =======  =====  ========  ========  ======  ============  ===============
 
-@RUN@ Both headroom rows hold with at least 0.422 V (``vdd - V(ibcg)``) and 0.845 V (``vdd - V(ibcs)``), both at ss_cold. Over the 40 mismatch samples at tt, NF reads 4.00 to 4.08 dB and gain 22.97 to 23.35 dB.
+The small-signal rows come from ``signoff run`` with ``--only lock,drc,lvs,pex,spec`` on a scratch copy of ``signoff/lna.toml`` without the twotone bench, and IIP3 from ``signoff sim signoff/lna.toml twotone`` on the same extracted netlist, both on the sources of commit 5479284. IIP3 is least at ss_cold (-0.10 dBm), where it misses only its 0 dBm stretch row (``lauwin:stretch:iip3``). Both headroom rows hold with at least 0.422 V (``vdd - V(ibcg)``) and 0.845 V (``vdd - V(ibcs)``), both at ss_cold. Over the 40 mismatch samples at tt, NF reads 4.00 to 4.08 dB and gain 22.97 to 23.35 dB.
 
 NF misses its 5 dB row at four corners, by 0.32 dB at ``ff_low_hot_lv`` (``lna:spec:nf`` in ``signoff/pending``), and S11 misses its -10 dB row at ``ff_high_hot_lv`` by 0.32 dB (``lna:spec:s11``). The cascodes took the gain imbalance to 0.15 to 0.96 dB, so its 1 dB stretch row now holds, and the phase error to at most 5.35 degrees. The CG cascode's pole at ``dg`` did not raise the phase error as the plan's probe did (about 21 degrees), because ``Mkg`` has 22 fingers where ``Mcg`` has 45. The bounding box is 79,902 um² against the 50,000 um² stretch row. The MIM arrays take about half of it.
 
@@ -131,17 +131,17 @@ The project's rule deck finds the input pair behind the cascodes. The diffusions
 
 The generator stays clean over the range of the study and at the narrower fingers. Each case below ran ``make netlist layout rules``, ``python -m lauwin.layout.heads build/gds/lna.gds`` and ``signoff run signoff/lna.toml --only lock,drc,lvs,pex`` on a copy of ``lna.param`` (generator of commit 2730081, with ``Rg`` at 20 kohm as before commit 5479284), and the current-density check on the currents that ``python -m lauwin.layout.density --simulate`` gave for its own netlist at the ten corners (tools of commit 5479284). The range cases set ``nf_kc`` to ``nf_cs``, ``nf_kg`` to half of ``nf_cg``, ``nf_bg`` and ``nf_bs`` to an eighth of their devices and ``nf_kbs`` to ``nf_bs``, with ``Rcg``, ``Rcs`` and ``Rb`` at the value shown. The finger-width cases keep every width of the first sizing with 2.5 or 2 um fingers.
 
-=====================  ==================================  ====  ===  ===  =====  ======================  ========
-Case                   Fingers (cg/cs/bg/bs/kg/kc/kbs)     DRC   LVS  PEX  Rules  Current density, worst  Area um2
-=====================  ==================================  ====  ===  ===  =====  ======================  ========
-first sizing           45/70/5/5/22/70/5                   pass  pass pass pass   0.95                    79,902
-24/8, 700 ohm          8/24/1/3/4/24/3                     pass  pass pass pass   0.84                    79,541
-120/50, 150 ohm        50/120/6/15/25/120/15               pass  pass pass pass   0.72                    80,488
-24/50, 700 ohm         50/24/6/3/25/24/3                   pass  pass pass pass   0.72                    79,996
-120/8, 150 ohm         8/120/1/15/4/120/15                 pass  pass pass pass   0.88                    80,030
-w_finger 2.5 um        90/140/10/10/44/140/10              pass  pass pass pass   0.94                    80,342
-w_finger 2 um          113/175/13/13/55/175/13             pass  pass pass pass   0.94                    80,684
-=====================  ==================================  ====  ===  ===  =====  ======================  ========
+===============  ===============================  ====  ====  ====  =====  ======================  ========
+Case             Fingers (cg/cs/bg/bs/kg/kc/kbs)  DRC   LVS   PEX   Rules  Current density, worst  Area um2
+===============  ===============================  ====  ====  ====  =====  ======================  ========
+first sizing     45/70/5/5/22/70/5                pass  pass  pass  pass   0.95                    79,902
+24/8, 700 ohm    8/24/1/3/4/24/3                  pass  pass  pass  pass   0.84                    79,541
+120/50, 150 ohm  50/120/6/15/25/120/15            pass  pass  pass  pass   0.72                    80,488
+24/50, 700 ohm   50/24/6/3/25/24/3                pass  pass  pass  pass   0.72                    79,996
+120/8, 150 ohm   8/120/1/15/4/120/15              pass  pass  pass  pass   0.88                    80,030
+w_finger 2.5 um  90/140/10/10/44/140/10           pass  pass  pass  pass   0.94                    80,342
+w_finger 2 um    113/175/13/13/55/175/13          pass  pass  pass  pass   0.94                    80,684
+===============  ===============================  ====  ====  ====  =====  ======================  ========
 
 Every case has all 18 resistor heads full of cuts. The area hardly moves, because the MIM arrays and the resistor rows set the outline.
 
