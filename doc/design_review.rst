@@ -124,7 +124,7 @@ A later change to the plan added current-density sizing of wires and via stacks,
      - One current for every wire of a net cannot be met inside the devices (0.75 mA asked of a 0.26 um drain strap, 17 cuts of a head that holds 5).
      - medium
      - Each segment is sized for the largest current it carries over the corners, times 1.5. Inside a device that is a strap's share of the finger current, outside it the branch or supply current. li1 and licon are stated as unrated.
-     - ``make check`` runs ``python -m lauwin.layout.density`` on the built block with the branch currents of ``designs/lna/benches/currents.sp`` at every corner of ``signoff/lna.toml`` (eight today), judging each strap inside a device at I / nf at the two ends and 2 I / nf inside, and every wire and stack outside at its net's whole current. ``tests/test_layout_density.py`` has a case just past each layer's and cut's limit and the built block, and a swap of the ``Mcg`` and ``Mcs`` currents, which the replica-ratio comparison at tt refuses.
+     - ``make check`` runs ``python -m lauwin.layout.density`` on the built block with the branch currents of ``designs/lna/benches/currents.sp`` at every corner of ``signoff/lna.toml`` (ten since the cascode revision), judging each strap inside a device at I / nf at the two ends and 2 I / nf inside, and every wire and stack outside at its net's whole current. ``tests/test_layout_density.py`` has a case just past each layer's and cut's limit and the built block, and a swap of the ``Mcg`` and ``Mcs`` currents, which the replica-ratio comparison at tt refuses.
      - yes
    * - 13
      - The 90 C ratings were applied to the 125 C corners.
@@ -158,7 +158,7 @@ A third change to the plan put IIP3 into the window, set resistance budgets on t
      - The best schematic point reads 4.74 dB of NF at ss_hot, so the allowed 0.3 dB of layout penalty leaves an empty window at R_CG 400 ohm. The budget was set at tt and ss_hot only, while the first cut lost most at ff_hot (7.24 dB extracted against 5.03 dB).
      - high
      - The penalty is measured at all five corners, and the study moves the scenario until the schematic margin covers the penalty and the mismatch spread.
-     - The layout closure's penalty table (``signoff run signoff/lna.toml`` against ``signoff sim signoff/lna.toml BENCH --corner C --schematic``), now at every corner of ``signoff/lna.toml`` (eight, ``doc/lna.rst``), and the study's window after layout.
+     - The layout closure's penalty table (``signoff run signoff/lna.toml`` against ``signoff sim signoff/lna.toml BENCH --corner C --schematic``), now at every corner of ``signoff/lna.toml`` (eight for the first cut and ten for the cascoded block, ``doc/lna.rst``), and the study's window after layout.
      - no (pending rows ``lauwin:study:lna-window`` and ``lauwin:layout:window-shift``)
    * - 16
      - The crossings missed ss transistors with low passives when hot, where the best point reads 5.13 dB of NF on the schematic.
