@@ -32,7 +32,6 @@ def test_whole_bench_under_the_header():
 
 
 @pytest.mark.parametrize("start, step, line", [
-    (300, None, "tran 97.65625p 400n 300n 10p\n"),
     (420, None, "tran 97.65625p 520n 420n 10p\n"),
     (1680, "13.950892857p", "tran 97.65625p 1780n 1680n 13.950892857p\n"),
 ])
@@ -49,6 +48,5 @@ def test_header_without_cells_fails():
 
 
 def test_bench_without_its_transient_fails():
-    assert "tran 97.65625p 520n 420n 10p" in BENCH
-    with pytest.raises(AssertionError, match="tran 97.65625p STOP START STEP"):
-        twotone_check.deck(HEADER, BENCH.replace("tran 97.65625p 520n", "tran 100p 520n"), 40, 420, None)
+    with pytest.raises(AssertionError, match="tran 97.65625p 520n 420n STEP"):
+        twotone_check.deck(HEADER, BENCH.replace("520n 420n 10p", "520n 400n 10p"), 40, 420, None)

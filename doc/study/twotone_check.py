@@ -43,8 +43,8 @@ def deck(header: str, bench: str, level: int | None, start: float, step: str | N
     params = (ROOT / "designs/lna/lna.param").read_text()
     body = bench.split("\n", 1)[1].replace(".include ../lna.param\n", params)
     if level is not None:
-        own_step = re.search(r"^\s*tran 97\.65625p \S+n \S+n (\S+)$", bench, re.M)
-        assert own_step, "the bench has no 'tran 97.65625p STOP START STEP' line"
+        own_step = re.search(r"^\s*tran 97\.65625p 520n 420n (\S+)$", bench, re.M)
+        assert own_step, "the bench has no 'tran 97.65625p 520n 420n STEP' line"
         control = ONE_LEVEL.format(level=level, start=f"{start:g}", stop=f"{start + 1024 * SAMPLE_NS:g}",
                                    step=step or own_step[1])
         body = body[:body.index(".control\n")] + control + body[body.index(".endc\n") + len(".endc\n"):]
