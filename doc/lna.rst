@@ -53,9 +53,9 @@ Device      Size                        Value at tt
 ``Ckc``     2 MIM units of 22 um        2.0 pF
 ==========  ==========================  ==========================
 
-The sizing starts from the design study's candidate (``W_CS`` 350 um, ``W_CG`` 225 um, 35 units of ``Cin``, 250 and 110 uA, R_CS 270 and R_CG 380 ohm). With the cascodes in, a few ``lauwin crossings`` runs on the schematic over the ten sign-off corners and the other crossings moved it as follows. The first ``vkc`` of 0.55 vdd left ``Mcs`` and ``Mbs`` in triode at ss_cold and ss_hot (V_DS - V_DSAT of -0.001 to 0.02 V), and 0.65 vdd gives them at least 0.14 V. NF then read 5.36 dB at ``ss_low_hot_lv``. Because the CS load has lost the shunt of ``Mcs``'s output resistance, the cancellation wants a lower R_CS, and 180 ohm took NF down by about 0.15 dB. R_CG from 380 to 460 ohm gave another 0.15 dB, as eq. (9) of the paper suggests, but only after ``Mkg`` was cut from 45 to 22 fingers. With 45 fingers the capacitance on ``dg`` took f3db under 1.5 GHz at ss_hot at 420 ohm, and the phase error rose to 10 to 19 degrees. 280 uA into ``ibcs`` gave the last 0.1 dB for 0.5 mA of ``idd``. A 16-unit ``Cc`` keeps the divider that it forms with the gate capacitance of ``Mcs`` near unity, and 24 units gained only 0.03 dB more.
+The sizing starts from the design study's candidate (``W_CS`` 350 um, ``W_CG`` 225 um, 35 units of ``Cin``, 250 and 110 uA, R_CS 270 and R_CG 380 ohm). With the cascodes in, a few ``lauwin crossings STUDY --point ...`` runs on the schematic of commit 31e4bbf over the ten sign-off corners and the other crossings moved it as follows. STUDY was a scratch copy of ``designs/lna/study_cascode.toml`` without the twotone bench, and those runs were not kept. The first ``vkc`` of 0.55 vdd left ``Mcs`` and ``Mbs`` in triode at ss_cold and ss_hot (V_DS - V_DSAT of -0.001 to 0.02 V), and 0.65 vdd gives them at least 0.14 V. NF then read 5.36 dB at ``ss_low_hot_lv``. Because the CS load has lost the shunt of ``Mcs``'s output resistance, the cancellation wants a lower R_CS, and 180 ohm took NF down by about 0.15 dB. R_CG from 380 to 460 ohm gave another 0.15 dB, as eq. (9) of the paper suggests, but only after ``Mkg`` was cut from 45 to 22 fingers. With 45 fingers the capacitance on ``dg`` took f3db under 1.5 GHz at ss_hot at 420 ohm, and the phase error rose to 10 to 19 degrees. 280 uA into ``ibcs`` gave the last 0.1 dB for 0.5 mA of ``idd``. A 16-unit ``Cc`` keeps the divider that it forms with the gate capacitance of ``Mcs`` near unity, and 24 units gained only 0.03 dB more.
 
-The candidate kept ``Rbr`` at 8 ``Rb`` with 45 over 2 fingers, a replica ratio of 22.5. The first sizing sets ``nf_bg`` to 5 and ``Rbr`` to 9 ``Rb``, one ratio again. With 110 uA into ``ibcg``, the CG branch then carries 0.93 to 0.99 mA over the ten corners (``Mcg`` in ``designs/lna/benches/currents.sp``), against 0.91 to 1.03 mA with the broken ratio. The spread falls from 12 % to 6 % of the tt current, because the degeneration of the replica now follows that of ``Mcg`` over the resistor corners. The change is largest at the hot corners with low passives (0.99 to 1.03 mA before, 0.95 to 0.99 mA now).
+The candidate kept ``Rbr`` at 8 ``Rb`` with 45 over 2 fingers, a replica ratio of 22.5. The first sizing sets ``nf_bg`` to 5 and ``Rbr`` to 9 ``Rb``, one ratio again. With 110 uA into ``ibcg``, the CG branch then carries 0.93 to 0.99 mA over the ten corners, against 0.91 to 1.03 mA with the broken ratio. Both come from ``designs/lna/benches/currents.sp`` (``mcg_ma``) run under ``lauwin.spice.corner_header`` at each corner of ``signoff/lna.toml`` by a scratch script, on the schematic netlist of commit 611447e with ``nf_bg`` and ``rbr_l`` set each way. The spread falls from 12 % to 6 % of the tt current, because the degeneration of the replica now follows that of ``Mcg`` over the resistor corners. The change is largest at the hot corners with low passives (0.99 to 1.03 mA before, 0.95 to 0.99 mA now).
 
 ``Rg`` is 5 kohm, where the first circuit had 20 kohm. With the 16-unit ``Cc`` the bias of the ``Mcs`` gate settles with Cc Rg, 316 ns at 20 kohm, and the twotone bench records from 420 ns. At 5 kohm the time constant is 79 ns, and on the extracted block IIP3 at -30 dBm recorded from 200 ns is within 0.015 dB of the figure recorded from 800 ns (``doc/window_speed.rst``). The lower ``Rg`` costs 0.04 dB of NF on the schematic (4.720 against 4.760 dB at ``ff_low_hot_lv``), because its noise current reaches ``g``.
 
@@ -426,7 +426,7 @@ met1, met2      2.8 mA per um
 met3, met4      6.8 mA per um
 ==============  ===================
 
-``make check`` simulates the currents before it checks anything. The testbench ``designs/lna/benches/currents.sp`` is the op bench with 0 V sources in the block's ``vdd``, ``vss``, ``ibcg`` and ``ibcs`` pins. It prints the supply current, the four pin currents, the drain current of each transistor (``@m...[id]``, which includes the finger count) and the body currents of ``Rkg1`` and ``Rkc1``. ``python -m lauwin.layout.density --simulate build/netlist/lna.spice signoff/lna.toml OUT`` runs it at every corner of the configuration (the ten of ``signoff/lna.toml``) and refuses a corner where Kirchhoff's current law breaks by more than 1e-3 relative. The ``vdd`` pin must carry ``Mkg``, ``Mkc`` and both dividers, each cascode its own device's current, the ``ibcs`` pin ``Mkbs`` and the ``ibcg`` pin ``Mbg``. Each divider draws at least 0.5 % of the ``vdd`` pin current, so a divider probe that reads nothing fails. At tt the check also compares each branch current with the replica's finger ratio times its pin current (``nf_cg / nf_bg`` times the ``ibcg`` current for ``Mcg``, ``nf_cs / nf_bs`` times the ``ibcs`` current for ``Mcs``), so a current written to the wrong net cannot pass. At the first sizing the mirrors run at 0.960 (``Mcg``) and 1.014 (``Mcs``) times that value. ``Mkbs`` keeps ``Mbs`` at the drain voltage of ``Mcs``, so the CS mirror is now nearly exact, where the first circuit's ran at 1.236. The check accepts 0.8 to 1.6 times, and a swap of the two branches reads 4.01 on ``outp`` and 0.24 on ``outn``. The largest value over the corners goes to ``build/check/currents.toml`` with the configuration, the netlist and the date. At the first sizing it gives:
+``make check`` simulates the currents before it checks anything. The testbench ``designs/lna/benches/currents.sp`` is the op bench with 0 V sources in the block's ``vdd``, ``vss``, ``ibcg`` and ``ibcs`` pins. It prints the supply current, the four pin currents, the drain current of each transistor (``@m...[id]``, which includes the finger count) and the body currents of ``Rkg1`` and ``Rkc1``. ``python -m lauwin.layout.density --simulate build/netlist/lna.spice signoff/lna.toml OUT`` runs it at every corner of the configuration (the ten of ``signoff/lna.toml``) and refuses a corner where Kirchhoff's current law breaks by more than 1e-3 relative. The ``vdd`` pin must carry ``Mkg``, ``Mkc`` and both dividers, each cascode its own device's current, the ``ibcs`` pin ``Mkbs`` and the ``ibcg`` pin ``Mbg``. Each divider draws at least 0.5 % of the ``vdd`` pin current, so a divider probe that reads nothing fails. At tt the check also compares each branch current with the replica's finger ratio times its pin current (``nf_cg / nf_bg`` times the ``ibcg`` current for ``Mcg``, ``nf_cs / nf_bs`` times the ``ibcs`` current for ``Mcs``), so a current written to the wrong net cannot pass. At the first sizing the mirrors run at 0.960 (``Mcg``) and 1.014 (``Mcs``) times that value (``--simulate`` at commit 7ed1aea). ``Mkbs`` keeps ``Mbs`` at the drain voltage of ``Mcs``, so the CS mirror is now nearly exact, where the first circuit's ran at 1.236. The check accepts 0.8 to 1.6 times, and a swap of the two branches reads 4.01 on ``outp`` and 0.24 on ``outn``. The largest value over the corners goes to ``build/check/currents.toml`` with the configuration, the netlist and the date. At the first sizing it gives:
 
 =================================  =========  =======
 Net                                Current    Corner
