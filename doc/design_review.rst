@@ -171,7 +171,7 @@ A third change to the plan put IIP3 into the window, set resistance budgets on t
      - high
      - The crossings run on the schematic at the start of the study, and a failing one becomes a study corner and a ``[[corner]]`` of ``signoff/lna.toml`` before any pick.
      - The study's report and its crossing table. ``lauwin.limits`` reads the corners and rows of ``signoff/lna.toml`` with what it includes, so a corner added there enters every study that names that file (``tests/test_limits.py``). The crossings ran before any pick of this study. ``ss_low_hot_lv``, ``ss_low_hot_hv`` and ``ff_low_hot_lv`` (NF) and, since the cascode revision, ``ff_high_hot_lv`` and ``ff_high_hot_hv`` (S11) are ``[[corner]]`` tables of ``signoff/lna.toml``, so every row is held after extraction there.
-     - yes; the crossings have not yet run again on the extracted block (pending row ``lauwin:study:crossings``)
+     - yes; after extraction NF fails at four crossings that are not corners (pending rows ``lna:spec:nf`` and ``lauwin:study:crossings``)
    * - 18
      - A 5 by 5 extracted grid around the candidate could not show the shift, because NF at ss_hot moves only about 0.026 dB a grid step there. With the twotone testbench at three levels on every point the grid would cost about 17 CPU-hours.
      - medium

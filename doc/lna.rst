@@ -83,7 +83,7 @@ ff_high_hot_hv  -10.11  21.70    4.82   2.37      2.12      5.46    0.20        
 
 The small-signal rows come from ``signoff run`` with ``--only lock,drc,lvs,pex,spec`` on a scratch copy of ``signoff/lna.toml`` without the twotone bench, and IIP3 from ``signoff sim signoff/lna.toml twotone`` on the same extracted netlist, both on the sources of commit 5479284. IIP3 is least at ss_cold (-0.10 dBm), where it misses only its 0 dBm stretch row (``lauwin:stretch:iip3``). Both headroom rows hold with at least 0.422 V (``vdd - V(ibcg)``) and 0.845 V (``vdd - V(ibcs)``), both at ss_cold. Over the 40 mismatch samples at tt, NF reads 4.00 to 4.08 dB and gain 22.97 to 23.35 dB.
 
-NF misses its 5 dB row at four corners, by 0.32 dB at ``ff_low_hot_lv`` (``lna:spec:nf`` in ``signoff/pending``), and S11 misses its -10 dB row at ``ff_high_hot_lv`` by 0.32 dB (``lna:spec:s11``). The cascodes took the gain imbalance to 0.15 to 0.96 dB, so its 1 dB stretch row now holds, and the phase error to at most 5.35 degrees. The CG cascode's pole at ``dg`` did not raise the phase error as the plan's probe did (about 21 degrees), because ``Mkg`` has 22 fingers where ``Mcg`` has 45. The bounding box is 79,902 um² against the 50,000 um² stretch row. The MIM arrays take about half of it.
+NF misses its 5 dB row at four corners, by 0.32 dB at ``ff_low_hot_lv`` (``lna:spec:nf`` in ``signoff/pending``), and after extraction it also fails at four crossings that are not corners of ``signoff/lna.toml``: tt at 1.71 V and 125 C, ff with low passives at 1.8 V and 125 C, and tt with low passives at 125 C and 1.71 or 1.89 V. S11 misses its -10 dB row at ``ff_high_hot_lv`` by 0.32 dB (``lna:spec:s11``). The cascodes took the gain imbalance to 0.15 to 0.96 dB, so its 1 dB stretch row now holds, and the phase error to at most 5.35 degrees. The CG cascode's pole at ``dg`` did not raise the phase error as the plan's probe did (about 21 degrees), because ``Mkg`` has 22 fingers where ``Mcg`` has 45. The bounding box is 79,902 um² against the 50,000 um² stretch row. The MIM arrays take about half of it.
 
 Extraction penalty at the first sizing
 --------------------------------------
